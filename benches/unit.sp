@@ -1,0 +1,42 @@
+* ipg_cell unit bench: PMOS and NMOS current into OUT held at 0.4 VDD
+.param vsup={vdd}
+Vdd vdd 0 {vsup}
+Vss vss 0 0
+
+* 20 uA reference and long-channel feed mirrors
+Iref vdd md 20u
+XMmaster md md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
+XMfeedp vbp md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
+XMfeedn pm md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
+XMpmaster pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
+XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
+
+* NMOS line diode: one sink finger under one switch finger; the resistor
+* drops the diode's drain to about the cell's sink drain level
+XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=17.5
+XMnswitch nz vdd ny vss sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1
+XMnsink ny vbn vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.4 nf=1
+
+* PMOS line diode: one source finger over one switch finger, so the source
+* finger sees the same drain level as in the cell
+XMpsource px vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.2 nf=1
+XMpswitch vbp vss px vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1
+
+* one cell with its PMOS path on, one with its NMOS path on
+Xpmos vdd vss outp vbp vbn vss vss ipg_cell
+Xnmos vdd vss outn vbp vbn vdd vdd ipg_cell
+Voutp outp 0 {0.4*vsup}
+Voutn outn 0 {0.4*vsup}
+
+.control
+op
+let ip_ua = i(voutp) * 1e6
+let in_ua = -i(voutn) * 1e6
+let i_unit_ua = in_ua
+let pn_delta_pct = 100 * (ip_ua / in_ua - 1)
+let pn_err_pct = abs(pn_delta_pct)
+let vbp_v = v(vbp)
+let vbn_v = v(vbn)
+print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v
+.endc
+.end

@@ -1,0 +1,1 @@
+"""KLOMP: SKY130 layout primitives and blocks for radar front ends."""

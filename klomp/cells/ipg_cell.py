@@ -1,0 +1,183 @@
+"""ipg_cell, the unit current cell of the impulse generator DAC."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import devices
+from ..kit import DEFAULT_KIT, KlompError
+from ..layout.device import device_metal
+from ..layout.draw import Canvas, box
+
+FINGERS = 11
+PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
+
+# From the top down. Each device has two met2 strap slots across its
+# stripes: the net of its upper slot and of its lower one.
+STACK = (
+    ("source", devices.Variant("pfet_01v8", 1.82, 0.20, FINGERS), "VBP", ("VDD", "px")),
+    ("pswitch", devices.Variant("pfet_01v8", 1.82, 0.15, FINGERS), "SP", ("px", "OUT")),
+    ("nswitch", devices.Variant("nfet_01v8_lvt", 0.91, 0.15, FINGERS), "SN", ("OUT", "ny")),
+    ("sink", devices.Variant("nfet_01v8", 0.91, 0.40, FINGERS), "VBN", ("ny", "VSS")),
+)
+
+SLOT = 0.32          # met2 strap height, via1 with 0.085 above and below
+VIA_PAD = 0.26       # met1 pad of a stripe via, 0.055 either side
+GAP = 0.40           # between device boxes
+WELL_GAP = 0.90      # between the PMOS and NMOS device boxes
+TAP = 0.41           # tap strip height
+TAP_GAP = 0.30       # device box to tap strip
+SIDE = 0.20          # device or gate joiner to cell edge
+JOINER = 0.20        # width of the met1 that joins a device's gate pads
+
+
+@dataclass
+class Placed:
+    role: str
+    gate: str
+    slots: tuple
+    metal: object
+
+
+def _gate_rows(metal):
+    """The pad rows above and below the stripes, as boxes spanning each row."""
+    rows = {}
+    top = metal.diff.top
+    for pad in metal.gate_pads:
+        key = "top" if pad.bottom > top - 1e-6 else "bottom"
+        rows.setdefault(key, []).append(pad)
+    spans = {}
+    for key, pads in rows.items():
+        span = pads[0]
+        for pad in pads[1:]:
+            span = span + pad
+        spans[key] = span
+    return spans
+
+
+def build(out, kit=DEFAULT_KIT):
+    variants = [variant for _, variant, _, _ in STACK]
+    paths = devices.draw(variants, kit=kit)
+    canvas = Canvas("ipg_cell", kit)
+
+    # device stack, top down, centred on x = 0
+    heights = []
+    metals = []
+    for _, variant, _, _ in STACK:
+        metal = device_metal(paths[variant], variant.fingers, kit)
+        metals.append(metal)
+        heights.append(metal.bbox.height())
+    y = 0.0
+    placed = []
+    for index, ((role, variant, gate, slots), metal) in enumerate(zip(STACK, metals)):
+        if index:
+            y -= WELL_GAP if role == "nswitch" else GAP
+        centre = y - metal.bbox.top
+        canvas.place(paths[variant], 0.0, centre, what=role)
+        placed.append(Placed(role, gate, slots, metal.transformed(db.DTrans(0.0, centre))))
+        y = centre + metal.bbox.bottom
+
+    # gate pads joined by met1 rows and a joiner on the left
+    joiner_right = min(p.metal.stripes[0].center().x for p in placed) - VIA_PAD / 2 - 0.14
+    joiner_left = joiner_right - JOINER
+    gate_joiners = {}
+    for item in placed:
+        rows = _gate_rows(item.metal)
+        if set(rows) != {"top", "bottom"}:
+            raise KlompError(f"{item.role}: gate pads not found above and below the stripes")
+        for row in rows.values():
+            canvas.rect("met1", box(joiner_left, row.bottom, row.right, row.top), what=f"{item.gate} row")
+        joiner = box(joiner_left, rows["bottom"].bottom, joiner_right, rows["top"].top)
+        canvas.rect("met1", joiner, what=f"{item.gate} joiner")
+        gate_joiners[item.gate] = joiner
+
+    # source and drain straps
+    straps = {}
+    for item in placed:
+        stripes = item.metal.stripes
+        upper = (item.metal.diff.top - SLOT, item.metal.diff.top)
+        lower = (item.metal.diff.bottom, item.metal.diff.bottom + SLOT)
+        # even stripes carry the upper net, odd ones the lower net
+        for parity, (bottom, top), net in ((0, upper, item.slots[0]), (1, lower, item.slots[1])):
+            chosen = stripes[parity::2]
+            for stripe in chosen:
+                canvas.via("via", box(stripe.left, bottom, stripe.right, top), what=f"{net} via",
+                           enclose_x=0.055)
+            left = chosen[0].center().x - VIA_PAD / 2 - 0.03
+            right = chosen[-1].center().x + VIA_PAD / 2 + 0.03
+            strap = box(left, bottom, right, top)
+            canvas.rect("met2", strap, what=f"{net} strap")
+            straps.setdefault(net, []).append(strap)
+
+    # plates joining the straps of one net
+    plates = {}
+    for net, boxes in straps.items():
+        if len(boxes) == 2:
+            left = max(b.left for b in boxes)
+            right = min(b.right for b in boxes)
+            plate = box(left, min(b.bottom for b in boxes), right, max(b.top for b in boxes))
+            canvas.rect("met2", plate, what=f"{net} plate")
+            plates[net] = plate
+
+    # tap strips and rails
+    cell_left = joiner_left - SIDE
+    cell_right = max(max(p.metal.bbox.right for p in placed), max(b.right for bs in straps.values() for b in bs)) + SIDE
+    cell_left = min(cell_left, -cell_right)
+    cell_right = max(cell_right, -cell_left)
+    top_device = placed[0].metal.bbox.top
+    bottom_device = placed[-1].metal.bbox.bottom
+    ntap = box(cell_left, top_device + TAP_GAP, cell_right, top_device + TAP_GAP + TAP)
+    ptap = box(cell_left, bottom_device - TAP_GAP - TAP, cell_right, bottom_device - TAP_GAP)
+    vdd_rail = canvas.tap_strip("ntap", ntap, what="VDD rail")
+    vss_rail = canvas.tap_strip("ptap", ptap, what="VSS rail")
+
+    # supply plates from the outer straps to the cell edge, where a mirrored
+    # neighbour's plate and rail merge with them
+    edge = {"VDD": ntap.top, "VSS": ptap.bottom}
+    for net, rail in (("VDD", vdd_rail), ("VSS", vss_rail)):
+        strap = straps[net][0]
+        if net == "VDD":
+            plate = box(strap.left, strap.bottom, strap.right, edge[net])
+            canvas.rect("met1", box(rail.left, rail.bottom, rail.right, edge[net]), what=f"{net} rail to edge")
+        else:
+            plate = box(strap.left, edge[net], strap.right, strap.top)
+            canvas.rect("met1", box(rail.left, edge[net], rail.right, rail.top), what=f"{net} rail to edge")
+        canvas.rect("met2", plate, what=f"{net} plate")
+        canvas.via("via", box(strap.left + 0.1, rail.bottom, strap.right - 0.1, rail.top), what=f"{net} rail via")
+        plates[net] = plate
+
+    # n-well over the PMOS half, up to the tap strip
+    pdiff_bottom = placed[1].metal.diff.bottom - 0.18
+    ndiff_top = placed[2].metal.diff.top + 0.34
+    if pdiff_bottom < ndiff_top:
+        raise KlompError("no room for the n-well edge between the PMOS and NMOS devices")
+    well_bottom = (pdiff_bottom + ndiff_top) / 2
+    canvas.rect("nwell", box(cell_left - 0.18, well_bottom, cell_right + 0.18, ntap.top + 0.18), what="PMOS n-well")
+
+    # boundary and ports
+    boundary = box(cell_left, ptap.bottom, cell_right, ntap.top)
+    canvas.rect("prBoundary", boundary, purpose="boundary", what="cell boundary")
+    canvas.label("met1", "VDD", vdd_rail)
+    canvas.label("met1", "VSS", vss_rail)
+    canvas.label("met2", "OUT", plates["OUT"])
+    for gate, joiner in gate_joiners.items():
+        canvas.label("met1", gate, joiner)
+
+    canvas.save(out)
+    return {
+        "cell": "ipg_cell",
+        "gds": str(out),
+        "area_um2": round(boundary.width() * boundary.height(), 3),
+        "width_um": round(boundary.width(), 3),
+        "height_um": round(boundary.height(), 3),
+        "pins": {name: _pin(canvas, name) for name in PORTS},
+    }
+
+
+def _pin(canvas, name):
+    for drawn in canvas.drawn:
+        if drawn.what == f"pin {name}":
+            shape = drawn.box
+            return {"layer": drawn.layer.split(".")[0],
+                    "box": [round(v, 3) for v in (shape.left, shape.bottom, shape.right, shape.top)]}
+    raise KlompError(f"port {name} was not drawn")

@@ -1,0 +1,88 @@
+"""The klomp command."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .kit import DEFAULT_KIT, KlompError, kit_dir
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise KlompError(message)
+
+
+def _out_path(text):
+    path = Path(text)
+    if path.is_dir():
+        raise KlompError(f"output {path} is a folder, not a file")
+    if not path.parent.is_dir():
+        raise KlompError(f"output folder {path.parent} does not exist")
+    return path
+
+
+def _device(args):
+    from . import devices
+    kit_dir(args.kit)
+    variant = devices.Variant(args.dev, args.w, args.l, args.fingers)
+    out = _out_path(args.output)
+    path = devices.draw([variant], kit=args.kit)[variant]
+    out.write_bytes(path.read_bytes())
+    print(f"{out}: {variant.name()}")
+
+
+def _devices(args):
+    from . import devices
+    from .cells import VARIANTS
+    kit_dir(args.kit)
+    paths = devices.draw(VARIANTS, kit=args.kit)
+    for variant in VARIANTS:
+        print(paths[variant])
+
+
+def _cell(args):
+    from .cells import CELLS
+    kit_dir(args.kit)
+    if args.name not in CELLS:
+        raise KlompError(f"unknown cell '{args.name}' (known: {', '.join(sorted(CELLS))})")
+    out = _out_path(args.output)
+    report = CELLS[args.name](out, kit=args.kit)
+    print(json.dumps(report, indent=1, sort_keys=True))
+
+
+def main(argv=None):
+    parser = _Parser(prog="klomp", description="SKY130 layout primitives and blocks")
+    parser.add_argument("--kit", default=DEFAULT_KIT, help="kit folder under $PDK_ROOT")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    device = commands.add_parser("device", help="draw one kit device from the size table")
+    device.add_argument("--dev", required=True)
+    device.add_argument("--w", type=float, required=True, help="finger width, um")
+    device.add_argument("--l", type=float, required=True, help="length, um")
+    device.add_argument("--fingers", type=int, default=1)
+    device.add_argument("-o", "--output", required=True)
+    device.set_defaults(run=_device)
+
+    every = commands.add_parser("devices", help="draw every device the cells use, in one Magic run")
+    every.set_defaults(run=_devices)
+
+    cell = commands.add_parser("cell", help="draw a leaf cell")
+    cell.add_argument("name")
+    cell.add_argument("-o", "--output", required=True)
+    cell.set_defaults(run=_cell)
+
+    try:
+        args = parser.parse_args(argv)
+        args.run(args)
+    except KlompError as error:
+        print(f"klomp: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"klomp: {error.strerror}: {error.filename}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,188 @@
+"""Kit devices drawn by Magic's sky130 generators, and the sizes we allow."""
+
+import hashlib
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import DEFAULT_KIT, KlompError, magicrc, spice_lib
+
+DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CACHE = Path("build/devices")
+
+
+@dataclass(frozen=True)
+class Size:
+    """One netlist instance: total width w and length l in um, nf fingers."""
+
+    device: str
+    w: float
+    l: float
+    nf: int = 1
+
+    def spice(self):
+        return f"w={self.w:g} l={self.l:g} nf={self.nf}"
+
+    def __str__(self):
+        return f"{self.device} w={self.w:g} l={self.l:g} nf={self.nf}"
+
+
+# Every size a netlist of ours may hold. Each one is run at every process
+# corner by the tests, because some sizes stop ngspice at one corner only
+# (nfet_01v8_lvt w=4 l=0.15 nf=2 fails the Pclm check at ff).
+SIZE_TABLE = (
+    Size("pfet_01v8", 1.82, 0.20),       # ipg_cell source finger
+    Size("pfet_01v8", 1.82, 0.15),       # ipg_cell switch finger
+    Size("nfet_01v8_lvt", 0.91, 0.15),   # ipg_cell switch finger
+    Size("nfet_01v8", 0.91, 0.40),       # ipg_cell sink finger
+    Size("nfet_01v8", 8.0, 2.0),         # unit bench feed mirror
+    Size("pfet_01v8", 16.0, 2.0),        # unit bench PMOS mirror
+)
+
+
+def _same(a, b):
+    return abs(a - b) < 1e-6
+
+
+def check_device(device):
+    if device not in DEVICES:
+        raise KlompError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+
+
+def lookup(device, w, l, nf=1):
+    """The table entry for this size, or a KlompError saying why not."""
+    check_device(device)
+    for size in SIZE_TABLE:
+        if size.device == device and _same(size.w, w) and _same(size.l, l) and size.nf == nf:
+            return size
+    raise KlompError(
+        f"size {device} w={w:g} l={l:g} nf={nf} is not in the size table "
+        "(only sizes run at every process corner may be used)")
+
+
+@dataclass(frozen=True)
+class Variant:
+    """A drawn device: `fingers` gates, each a table size of width w and length l.
+
+    Magic extracts every gate as its own nf=1 device of width w, so the
+    table is asked for (device, w, l, nf=1) whatever the finger count.
+    """
+
+    device: str
+    w: float
+    l: float
+    fingers: int = 1
+    options: tuple = field(default_factory=tuple)
+
+    def __post_init__(self):
+        check_device(self.device)
+        if type(self.fingers) is not int or self.fingers < 1:
+            raise KlompError(f"finger count must be a positive integer, not {self.fingers!r}")
+        lookup(self.device, self.w, self.l, 1)
+        for key, _ in self.options:
+            if key in ("w", "l", "nf", "m"):
+                raise KlompError(f"device option '{key}' is set by the size, not by options")
+
+    def parameters(self):
+        pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nf", str(self.fingers)), ("guard", "0")]
+        pairs += [(key, str(value)) for key, value in self.options]
+        return pairs
+
+    def name(self):
+        def num(value):
+            return f"{value:g}".replace(".", "p")
+        digest = hashlib.sha1(repr((self.parameters())).encode()).hexdigest()[:6]
+        return f"{self.device}_w{num(self.w)}_l{num(self.l)}_f{self.fingers}_{digest}"
+
+
+def _tcl(variant, gds_path):
+    pars = " ".join(f"{key} {value}" for key, value in variant.parameters())
+    prefix = f"sky130::sky130_fd_pr__{variant.device}"
+    return (
+        f"load {variant.name()} -silent\n"
+        "box 0 0 0 0\n"
+        f"{prefix}_draw [dict merge [{prefix}_defaults] {{{pars}}}]\n"
+        f"gds write {gds_path}\n"
+        f"puts \"KLOMP_DRAWN {variant.name()}\"\n")
+
+
+def draw(variants, kit=DEFAULT_KIT, cache=CACHE):
+    """GDS files for the variants, drawn by one Magic run for all that are not cached."""
+    variants = list(dict.fromkeys(variants))
+    for variant in variants:
+        if not isinstance(variant, Variant):
+            raise KlompError(f"not a device variant: {variant!r}")
+    rc = magicrc(kit)
+    cache = Path(cache) / kit
+    cache.mkdir(parents=True, exist_ok=True)
+    paths = {variant: (cache / f"{variant.name()}.gds").resolve() for variant in variants}
+    missing = [variant for variant in variants if not paths[variant].is_file()]
+    if missing:
+        with tempfile.TemporaryDirectory(prefix="klomp-magic-") as work:
+            script = Path(work) / "draw.tcl"
+            body = "".join(_tcl(variant, Path(work) / f"{variant.name()}.gds") for variant in missing)
+            script.write_text(body + "quit -noprompt\n")
+            try:
+                run = subprocess.run(
+                    ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                    cwd=work, capture_output=True, text=True, timeout=600)
+            except FileNotFoundError:
+                raise KlompError("magic is not on PATH") from None
+            except subprocess.TimeoutExpired:
+                raise KlompError("magic did not finish drawing the devices in 600 s") from None
+            log = run.stdout + run.stderr
+            drawn = set(re.findall(r"^KLOMP_DRAWN (\S+)", log, re.M))
+            for variant in missing:
+                made = Path(work) / f"{variant.name()}.gds"
+                if variant.name() not in drawn or not made.is_file():
+                    tail = " | ".join(log.strip().splitlines()[-3:])
+                    raise KlompError(f"magic did not draw {variant.name()}: {tail}")
+                os.replace(made, paths[variant])
+    return paths
+
+
+def run_size(size, process, kit=DEFAULT_KIT, timeout=120):
+    """Operating point of one size at one process corner: None if ngspice ran, else why not."""
+    deck = (
+        f"* size check {size}\n"
+        f".lib {spice_lib(kit)} {process}\n"
+        ".option rshunt=1e12\n"
+        "vd d 0 0.9\n"
+        "vg g 0 0.9\n"
+        f"x1 d g 0 0 sky130_fd_pr__{size.device} {size.spice()}\n"
+        ".control\n"
+        "op\n"
+        "print i(vd)\n"
+        "quit\n"
+        ".endc\n"
+        ".end\n")
+    if size.device.startswith("p"):
+        deck = deck.replace("vd d 0 0.9", "vd d 0 -0.9").replace("vg g 0 0.9", "vg g 0 -0.9")
+    with tempfile.TemporaryDirectory(prefix="klomp-size-") as work:
+        path = Path(work) / "size.sp"
+        path.write_text(deck)
+        try:
+            run = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True,
+                                 text=True, timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except FileNotFoundError:
+            return "ngspice is not on PATH"
+        except subprocess.TimeoutExpired:
+            return f"ngspice did not finish in {timeout} s"
+    log = run.stdout + run.stderr
+    fatal = re.search(r"^(Fatal.*|.*[Ee]rror.*)$", log, re.M)
+    current = re.search(r"^i\(vd\)\s*=\s*(\S+)", log, re.M)
+    if fatal:
+        return fatal.group(1).strip()
+    if run.returncode != 0 or not current:
+        return f"ngspice gave no operating point (exit {run.returncode})"
+    try:
+        value = float(current.group(1))
+    except ValueError:
+        return f"unreadable current {current.group(1)}"
+    if value == 0 or value != value:
+        return f"no drain current ({value})"
+    return None

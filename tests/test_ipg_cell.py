@@ -1,0 +1,101 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from klomp.cells import ipg_cell
+from klomp.kit import kit_dir, spice_lib
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# 11 fingers, each mirroring the 20 uA of its one-finger diode
+HAND_UNIT_CURRENT_UA = 11 * 20.0
+
+
+@pytest.fixture(scope="module")
+def cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ipg_cell")
+    report = ipg_cell.build(folder / "ipg_cell.gds")
+    return folder, report
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), str(folder)],
+                   check=True, capture_output=True, text=True)
+    return folder / "ipg_cell.spice"
+
+
+def test_report_names_every_port(cell):
+    folder, report = cell
+    assert set(report["pins"]) == set(ipg_cell.PORTS)
+    assert report["area_um2"] == pytest.approx(report["width_um"] * report["height_um"], abs=0.01)
+    assert 50 < report["area_um2"] < 200
+
+
+def test_labels_lie_on_their_metal(cell):
+    folder, report = cell
+    layout = db.Layout()
+    layout.read(str(folder / "ipg_cell.gds"))
+    top = layout.top_cell()
+    found = {}
+    for layer, (drawing, label) in {"met1": ((68, 20), (68, 5)), "met2": ((69, 20), (69, 5))}.items():
+        metal = db.Region(top.begin_shapes_rec(layout.find_layer(*drawing))).merged()
+        for text in top.shapes(layout.find_layer(*label)).each():
+            point = db.Point(text.text.x, text.text.y)
+            assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, text.text_string
+            found[text.text_string] = layer
+    assert found == {name: pin["layer"] for name, pin in report["pins"].items()}
+
+
+def tile(source, out, columns=2):
+    """Two rows, the upper one mirrored about the shared top edge, as an array places them."""
+    layout = db.Layout()
+    layout.read(str(source))
+    unit = layout.top_cell()
+    boundary = db.Region(unit.begin_shapes_rec(layout.find_layer(235, 4))).bbox().to_dtype(layout.dbu)
+    top = layout.create_cell("tile")
+    for column in range(columns):
+        x = column * boundary.width()
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * boundary.top)))
+    layout.write(str(out))
+    return out
+
+
+def test_mirrored_tile_is_drc_clean(cell, tmp_path):
+    folder, _ = cell
+    gds = tile(folder / "ipg_cell.gds", tmp_path / "tile.gds")
+    deck = kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
+    report = tmp_path / "tile.lyrdb"
+    run = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", "top_cell=tile",
+                          "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true"],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert report.is_file(), "the DRC deck wrote no report"
+    markers = re.findall(r"<item>", report.read_text())
+    assert not markers, f"{len(markers)} DRC markers in the mirrored tile, see {report}"
+
+
+def run_unit_bench(netlist, corner="tt", vdd=1.8):
+    bench = (ROOT / "benches/unit.sp").read_text().replace("{vdd}", str(vdd))
+    title, body = bench.split("\n", 1)
+    deck = f"{title}\n.lib {spice_lib()} {corner}\n.include {netlist}\n{body}"
+    folder = netlist.parent
+    (folder / "unit.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M))
+    assert run.returncode == 0 and "pn_err_pct" in figures, run.stdout[-2000:] + run.stderr[-2000:]
+    return {name: float(value) for name, value in figures.items()}
+
+
+def test_unit_current_against_hand_calculation(netlist):
+    figures = run_unit_bench(netlist)
+    assert figures["in_ua"] == pytest.approx(HAND_UNIT_CURRENT_UA, rel=0.1)
+    assert figures["ip_ua"] == pytest.approx(HAND_UNIT_CURRENT_UA, rel=0.1)
+    assert figures["pn_err_pct"] == pytest.approx(abs(100 * (figures["ip_ua"] / figures["in_ua"] - 1)), abs=1e-3)

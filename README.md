@@ -1,0 +1,45 @@
+# KLOMP
+
+KLOMP is a Python library of SKY130 layout primitives for radar front-end blocks. Devices are drawn by Magic's sky130 generators in batch, and klayout.db places, wires and labels them. Every cell has an xschem schematic, netlisted by xschem, so LVS compares the placer's output with an independently drawn circuit. The first block is a current-steering impulse generator for the 0-960 MHz UWB imaging band; its unit current cell `ipg_cell` is the first cell that goes all the way to sign-off.
+
+## Set-up
+
+Both commands run from a fresh clone, with the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `sky130A`.
+
+    make signoff      # builds ipg_cell (devices, layout, netlist) and runs its sign-off
+    make test         # the test suite
+
+`make` creates a virtual environment in `build/venv` with the Python packages the project imports (klayout, sympy, numpy, scipy, matplotlib, and pytest for the tests).
+
+## Tools
+
+| tool | used for |
+|---|---|
+| magic | device generation (sky130 generators), extraction inside `signoff` |
+| klayout | placement and wiring (klayout.db), the kit's DRC deck |
+| xschem | schematics and their netlists |
+| ngspice | benches and the size-table test |
+| netgen | LVS inside `signoff` |
+| `signoff` | the project's sign-off command; `signoff help` describes it |
+
+Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints after every run.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `klomp/` | the library: kit access, device drawing and size table, layout helpers, cells |
+| `xschem/` | leaf-cell schematics and symbols, and the netlisting script |
+| `benches/` | ngspice testbenches used by `signoff` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes, the hand calculations and the design-review table |
+| `studies/` | the project's own studies, each with its script and report |
+| `tests/` | pytest suite; inputs the project writes are in `tests/cases/`, outside files in `tests/fixtures/` |
+
+## Command line
+
+    klomp devices                        # draw every device the cells use, one Magic run
+    klomp device --dev nfet_01v8 --w 0.91 --l 0.4 --fingers 11 -o build/n.gds
+    klomp cell ipg_cell -o build/gds/ipg_cell.gds
+
+A bad input (an unknown device or kit, a size outside the size table, a missing output folder) gives one line on stderr and exit status 2.
