@@ -37,6 +37,8 @@ let pn_delta_pct = 100 * (ip_ua / in_ua - 1)
 let pn_err_pct = abs(pn_delta_pct)
 let vbp_v = v(vbp)
 let vbn_v = v(vbn)
-print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v
+let px_v = v(xpmos.px)
+let ny_v = v(xnmos.ny)
+print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v px_v ny_v
 .endc
 .end
