@@ -13,13 +13,13 @@ XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
 
 * NMOS line diode: one sink finger under one switch finger; the resistor
 * drops the diode's drain to about the cell's sink drain level
-XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=17.5
+XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=21.5
 XMnswitch nz vdd ny vss sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1
 XMnsink ny vbn vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.4 nf=1
 
 * PMOS line diode: one source finger over one switch finger, so the source
 * finger sees the same drain level as in the cell
-XMpsource px vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.2 nf=1
+XMpsource px vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.02 l=0.18 nf=1
 XMpswitch vbp vss px vdd sky130_fd_pr__pfet_01v8 w=1.82 l=0.15 nf=1
 
 * one cell with its PMOS path on, one with its NMOS path on

@@ -35,7 +35,7 @@ class Size:
 # corner by the tests, because some sizes stop ngspice at one corner only
 # (nfet_01v8_lvt w=4 l=0.15 nf=2 fails the Pclm check at ff).
 SIZE_TABLE = (
-    Size("pfet_01v8", 1.82, 0.20),       # ipg_cell source finger
+    Size("pfet_01v8", 2.02, 0.18),       # ipg_cell source finger
     Size("pfet_01v8", 1.82, 0.15),       # ipg_cell switch finger
     Size("nfet_01v8_lvt", 0.91, 0.15),   # ipg_cell switch finger
     Size("nfet_01v8", 0.91, 0.40),       # ipg_cell sink finger

@@ -64,7 +64,9 @@ def gates(path):
 
 
 def test_draw_two_variants(tmp_path):
-    variants = [Variant("nfet_01v8", 0.91, 0.4, 3), Variant("pfet_01v8", 1.82, 0.2, 2)]
+    nmos = next(size for size in SIZE_TABLE if size.device == "nfet_01v8" and size.w < 2)
+    pmos = next(size for size in SIZE_TABLE if size.device == "pfet_01v8" and size.w < 4)
+    variants = [Variant(nmos.device, nmos.w, nmos.l, 3), Variant(pmos.device, pmos.w, pmos.l, 2)]
 
     paths = draw(variants, cache=tmp_path)
     assert set(paths) == set(variants)

@@ -15,7 +15,7 @@ PORTS = ["VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN"]
 
 # name: (model, pins D G S B, W, L)
 DEVICES = {
-    "XMPSRC": ("sky130_fd_pr__pfet_01v8", ["px", "VBP", "VDD", "VDD"], 1.82, 0.2),
+    "XMPSRC": ("sky130_fd_pr__pfet_01v8", ["px", "VBP", "VDD", "VDD"], 2.02, 0.18),
     "XMPSW": ("sky130_fd_pr__pfet_01v8", ["OUT", "SP", "px", "VDD"], 1.82, 0.15),
     "XMNSW": ("sky130_fd_pr__nfet_01v8_lvt", ["OUT", "SN", "ny", "VSS"], 0.91, 0.15),
     "XMNSINK": ("sky130_fd_pr__nfet_01v8", ["ny", "VBN", "VSS", "VSS"], 0.91, 0.4),

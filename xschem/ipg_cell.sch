@@ -39,8 +39,8 @@ C {devices/ipin.sym} 400 -180 0 0 {name=p7 lab=SN}
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l1 sig_type=std_logic lab=px}
 C {devices/lab_pin.sym} 520 -120 0 1 {name=l2 sig_type=std_logic lab=ny}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -420 0 0 {name=MPSRC
-W=1.82
-L=0.2
+W=2.02
+L=0.18
 nf=1
 mult=11
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,7 +15,7 @@ PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
 # From the top down. Each device has two met2 strap slots across its
 # stripes: the net of its upper slot and of its lower one.
 STACK = (
-    ("source", devices.Variant("pfet_01v8", 1.82, 0.20, FINGERS), "VBP", ("VDD", "px")),
+    ("source", devices.Variant("pfet_01v8", 2.02, 0.18, FINGERS), "VBP", ("VDD", "px")),
     ("pswitch", devices.Variant("pfet_01v8", 1.82, 0.15, FINGERS), "SP", ("px", "OUT")),
     ("nswitch", devices.Variant("nfet_01v8_lvt", 0.91, 0.15, FINGERS), "SN", ("OUT", "ny")),
     ("sink", devices.Variant("nfet_01v8", 0.91, 0.40, FINGERS), "VBN", ("ny", "VSS")),
