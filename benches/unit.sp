@@ -5,15 +5,15 @@ Vss vss 0 0
 
 * 20 uA reference and long-channel feed mirrors
 Iref vdd md 20u
-XMmaster md md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
-XMfeedp vbp md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
-XMfeedn pm md vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
+XMmaster md md vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1
+XMfeedp vbp md vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1
+XMfeedn pm md vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1
 XMpmaster pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
 XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
 
 * NMOS line diode: one sink finger under one switch finger; the resistor
 * drops the diode's drain to about the cell's sink drain level
-XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=21.5
+XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=22.5
 XMnswitch nz vdd ny vss sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1
 XMnsink ny vbn vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.4 nf=1
 

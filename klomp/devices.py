@@ -39,7 +39,7 @@ SIZE_TABLE = (
     Size("pfet_01v8", 1.82, 0.15),       # ipg_cell switch finger
     Size("nfet_01v8_lvt", 0.91, 0.15),   # ipg_cell switch finger
     Size("nfet_01v8", 0.91, 0.40),       # ipg_cell sink finger
-    Size("nfet_01v8", 8.0, 2.0),         # unit bench feed mirror
+    Size("nfet_01v8", 20.0, 2.0),        # unit bench feed mirror
     Size("pfet_01v8", 16.0, 2.0),        # unit bench PMOS mirror
 )
 

@@ -23,6 +23,7 @@ UNIT = 220e-6
 FINGERS = 11
 SOURCE = ("pfet_01v8", 2.02, 0.18)
 SINK = ("nfet_01v8", 0.91, 0.4)
+FEED = ("nfet_01v8", 20.0, 2.0)
 
 
 def ngspice(corner, body, control):
@@ -45,11 +46,10 @@ def fingers(name, device, drain, gate, source, bulk, count):
                      f"w={width} l={length} nf=1" for index in range(count))
 
 
-def operating_point(corner, device, drain_level):
-    """Gate drive, threshold, overdrive and Vdsat of one finger at the unit's current density."""
+def operating_point(corner, device, drain_level, per_finger=UNIT / FINGERS):
+    """Gate drive, threshold, overdrive and Vdsat of one finger, by default at the unit's current density."""
     vdd = corner[3]
     pmos = device[0].startswith("p")
-    per_finger = UNIT / FINGERS
     device_line = fingers("m", device, "d", "g", "vdd" if pmos else "0", "vdd" if pmos else "0", 1)
     drain = vdd - drain_level if pmos else drain_level
     body = f"{device_line}\nvd d 0 {drain}\nvg g 0 0"
@@ -99,6 +99,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         source = list(pool.map(lambda c: operating_point(c, SOURCE, 0.5), CORNERS))
         sink = list(pool.map(lambda c: operating_point(c, SINK, 0.4 * c[3] - 0.06), CORNERS))
+        feed = list(pool.map(lambda c: operating_point(c, FEED, 0.4, 20e-6), CORNERS))
         sensitivity = list(pool.map(drain_sensitivity, CORNERS))
         stacks_n = list(pool.map(lambda c: stack_ratio(c, SINK, 8, 3), CORNERS))
         stacks_p = list(pool.map(lambda c: stack_ratio(c, SOURCE, 8, 3), CORNERS))
@@ -111,10 +112,10 @@ def main():
               f"{p['line']:.3f} | {n['vgs']:.3f} | {n['vth']:.3f} | {n['vov']:.3f} | {n['vdsat']:.3f} |")
     print()
     print("| corner | sink current at 0.55 V against 0.9 V (%) | 8x3 stack NMOS ratio error (%) | "
-          "8x3 stack PMOS ratio error (%) |")
-    print("|---|---|---|---|")
-    for corner, change, stack_n, stack_p in zip(CORNERS, sensitivity, stacks_n, stacks_p):
-        print(f"| {corner[0]} | {change:+.2f} | {stack_n:+.1f} | {stack_p:+.1f} |")
+          "8x3 stack PMOS ratio error (%) | feed Vdsat at 20 uA |")
+    print("|---|---|---|---|---|")
+    for corner, change, stack_n, stack_p, mirror in zip(CORNERS, sensitivity, stacks_n, stacks_p, feed):
+        print(f"| {corner[0]} | {change:+.2f} | {stack_n:+.1f} | {stack_p:+.1f} | {mirror['vdsat']:.3f} |")
 
 
 if __name__ == "__main__":

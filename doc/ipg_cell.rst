@@ -1,0 +1,226 @@
+ipg_cell, the DAC unit cell
+===========================
+
+``ipg_cell`` is one unit current cell of the impulse generator DAC. A PMOS source and a PMOS switch push current into OUT, and an NMOS switch and an NMOS sink pull it out. Each device is 11 parallel fingers, and each gate line of the DAC is set by a diode made of one finger of the same kind, fed with 20 uA. The cell current is therefore 11 x 20 uA = 220 uA by construction, and a big lobe of 14 cells gives 3.08 mA, or 154 mV on 50 ohm.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - device
+     - finger W / L (um)
+     - fingers
+     - drain, gate, source, bulk
+   * - MPSRC
+     - pfet_01v8
+     - 2.02 / 0.18
+     - 11
+     - px, VBP, VDD, VDD
+   * - MPSW
+     - pfet_01v8
+     - 1.82 / 0.15
+     - 11
+     - OUT, SP, px, VDD
+   * - MNSW
+     - nfet_01v8_lvt
+     - 0.91 / 0.15
+     - 11
+     - OUT, SN, ny, VSS
+   * - MNSINK
+     - nfet_01v8
+     - 0.91 / 0.40
+     - 11
+     - ny, VBN, VSS, VSS
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.8 V +/-10%
+   * - OUT
+     - output
+     - DAC output, biased near 0.4 VDD
+   * - VBP
+     - input
+     - gate line of the PMOS source
+   * - VBN
+     - input
+     - gate line of the NMOS sink
+   * - SP
+     - input
+     - PMOS switch gate, active low
+   * - SN
+     - input
+     - NMOS switch gate, active high
+
+Every finger is its own nf=1 device in the schematic (``m=11`` on the kit's device). Magic extracts every gate of a multi-finger layout as its own nf=1 device, and a single nf=11 instance simulates about 12% differently in the kit's models, so keeping nf=1 makes the schematic, the extracted netlist and the one-finger diodes agree.
+
+Sizing
+------
+
+The PMOS source sets the headroom. At ss, -40 C the kit's pfet_01v8 has a threshold near 1 V, and the source must leave room for the NMOS feed that drives its diode at 1.62 V. The sizes follow two rules: the source's overdrive should be near 0.2 V at that corner, and its gate area should be near 4 um2 so the charge it dumps on its gate line when it is switched on stays small.
+
+With 11 fingers of 2.02 um / 0.18 um the source has W/L = 123 and W.L = 4.0 um2. In the square law, Vov = sqrt(2 I / (k'p W/L)). With k'p near 80 uA/V2 for a short pfet at ss, -40 C, I = 220 uA gives Vov = sqrt(440e-6 / (80e-6 x 123)) = 0.21 V. The kit's model gives 0.228 V at ss_cold_low (table below), and the gate line then sits at VBP = 1.62 - 1.19 = 0.43 V. An NMOS feed with Vdsat under 0.15 V has 0.28 V to spare there. The first plan's 17 um / 0.5 um source needed Vsg = 1.49 V, which left VBP at 0.14 V.
+
+The NMOS sink has W/L = 25 and W.L = 4.0 um2. With k'n near 350 uA/V2, Vov = sqrt(440e-6 / (350e-6 x 25)) = 0.22 V, against 0.232 V in the model at ss_cold_low.
+
+The PMOS switch has its gate at VSS when it is on, so it works as a cascode. Its source node px sits at its own Vsg, about 1.2 V at ss_cold_low, which leaves the current source 0.42 V of Vsd against a Vdsat of 0.21 V. The NMOS switch is an LVT device in its linear region and drops about 60 mV.
+
+Operating points of one finger at the unit's current density, from ``build/venv/bin/python studies/unit_sizing/run.py`` at commit f8658e8 (volts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - source Vsg
+     - source Vth
+     - source Vov
+     - VBP
+     - sink Vgs
+     - sink Vth
+     - sink Vov
+   * - tt
+     - 1.040
+     - 0.797
+     - 0.243
+     - 0.760
+     - 0.916
+     - 0.647
+     - 0.269
+   * - ss_cold_low
+     - 1.193
+     - 0.965
+     - 0.228
+     - 0.427
+     - 0.960
+     - 0.728
+     - 0.232
+   * - ss_hot_low
+     - 0.994
+     - 0.726
+     - 0.269
+     - 0.626
+     - 0.948
+     - 0.618
+     - 0.330
+   * - ff_cold_high
+     - 1.106
+     - 0.893
+     - 0.213
+     - 0.874
+     - 0.893
+     - 0.683
+     - 0.209
+   * - sf_cold_low
+     - 1.233
+     - 1.017
+     - 0.216
+     - 0.387
+     - 0.884
+     - 0.662
+     - 0.222
+   * - fs_hot_low
+     - 0.867
+     - 0.596
+     - 0.271
+     - 0.753
+     - 0.957
+     - 0.641
+     - 0.315
+
+Gate-line diodes
+----------------
+
+PMOS and NMOS lobes must track within 4%, so each diode is a replica of one finger of the cell, including its switch.
+
+* The PMOS diode is one source finger over one switch finger whose gate is at VSS, and VBP is taken at the switch's drain. The switch runs at the cell's current density, so the source finger sees the same Vsd as the cell's source, whatever OUT does.
+* The NMOS diode is one sink finger under one LVT switch finger whose gate is at VDD. A diode's drain sits at its Vgs, about 0.9 V, while the cell's sink sees about 0.4 VDD. The sink loses about 5% of its current between those two levels (second table of the sizing study), so a 21.5 um high-resistance poly resistor (about 27 kohm) between VBN and the switch drops the diode's drain by about 0.55 V at 20 uA. The residual error follows VDD and the sink's Vgs, and the resistor length centres it over the six CI corners.
+* The 20 uA reference feeds an NMOS master of 8 um / 2 um. Copies of it pull 20 uA out of the PMOS diode and, through a 16 um / 2 um PMOS mirror, push 20 uA into the NMOS diode. The long channels keep their currents within about 1% although their drains sit at different levels, and the 8 um / 2 um feed has a Vdsat of 0.145 V at ss_cold_low.
+
+This is the bias of the unit bench (``benches/unit.sp``). The block's bias cell, with its four lines and their decoupling, follows the same scheme. Series stacks of unit fingers are not used for the diodes because they do not mirror like their parallel counterparts. An 8-by-3 stack is off by 8 to 12% for the sink and 38 to 60% for the source across the corners (third table of the sizing study).
+
+Layout
+------
+
+.. image:: img/ipg_cell.png
+   :width: 320
+
+The cell is drawn by ``klomp cell ipg_cell``. The four devices come from Magic's sky130 generators and are stacked from the ntap strip (VDD) at the top to the ptap strip (VSS) at the bottom. Every device has two met2 straps across its source and drain stripes, and the straps of one net on neighbouring devices are joined by a met2 plate (px, OUT and ny). The gate contacts of each device are joined by met1 rows and a met1 joiner on the left, which carries the gate's port label. The n-well covers the PMOS half and the ntap strip.
+
+The cell's boundary runs along the outer edges of the two tap strips, and the supply rails and their met2 plates reach it. A row mirrored about the top edge therefore shares its n-well and ntap strip with the row above, and cells placed side by side merge their strips. A 2 x 2 tile placed that way is DRC clean in the kit's KLayout deck (``tests/test_ipg_cell.py``).
+
+The boundary is 8.9 um wide and 12.5 um high, so the cell reports ``area_um2`` = 111. signoff reports ``ipg_cell.area_um2`` = 120.26, because it measures the cell's bounding box, which includes the n-well beyond the boundary.
+
+Sign-off
+--------
+
+``signoff run signoff/ipg.toml`` at commit f8658e8 passes drc, lvs and pex of ``ipg_cell`` and gives these figures on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Ip (uA)
+     - In (uA)
+     - Ip/In - 1 (%)
+     - VBP (V)
+     - VBN (V)
+     - px (V)
+     - ny (V)
+   * - tt
+     - 221.1
+     - 224.5
+     - -1.49
+     - 0.775
+     - 0.919
+     - 1.084
+     - 0.680
+   * - ss_cold_low
+     - 211.7
+     - 209.0
+     - +1.29
+     - 0.421
+     - 0.953
+     - 1.200
+     - 0.589
+   * - ss_hot_low
+     - 218.4
+     - 217.3
+     - +0.47
+     - 0.631
+     - 0.947
+     - 1.038
+     - 0.576
+   * - ff_cold_high
+     - 225.6
+     - 230.4
+     - -2.10
+     - 0.913
+     - 0.898
+     - 1.139
+     - 0.770
+   * - sf_cold_low
+     - 209.7
+     - 212.0
+     - -1.09
+     - 0.385
+     - 0.878
+     - 1.221
+     - 0.614
+   * - fs_hot_low
+     - 223.4
+     - 218.7
+     - +2.16
+     - 0.766
+     - 0.956
+     - 0.920
+     - 0.578
+
+The row ``unit_pn`` (at most 4%) holds at every CI corner with 1.8% to spare. The tt unit current, 224.5 uA, is 2% over the hand value of 220 uA, and ``tests/test_ipg_cell.py`` holds the schematic's tt current to within 10% of it. Mismatch was not simulated for this row, and the cell's wiring is extracted as capacitance only (41 fF).
