@@ -34,11 +34,19 @@ let ip_ua = i(voutp) * 1e6
 let in_ua = -i(voutn) * 1e6
 let i_unit_ua = in_ua
 let pn_delta_pct = 100 * (ip_ua / in_ua - 1)
-let pn_err_pct = abs(pn_delta_pct)
+* a path that does not drive OUT the right way must fail the row, also when
+* both do not, which the ratio alone would hide
+if ip_ua <= 0 | in_ua <= 0
+  echo unit: a path current flows the wrong way, pn_err_pct set to 1000
+  let pn_err_pct = 1000
+else
+  let pn_err_pct = abs(pn_delta_pct)
+end
 let vbp_v = v(vbp)
 let vbn_v = v(vbn)
+print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v
 let px_v = v(xpmos.px)
 let ny_v = v(xnmos.ny)
-print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v px_v ny_v
+print px_v ny_v
 .endc
 .end

@@ -73,7 +73,7 @@ The NMOS sink has W/L = 25 and W.L = 4.0 um2. With k'n near 350 uA/V2, Vov = sqr
 
 The PMOS switch has its gate at VSS when it is on, so it works as a cascode. Its source node px sits at its own Vsg, about 1.2 V at ss_cold_low, which leaves the current source 0.42 V of Vsd against a Vdsat of 0.21 V. The NMOS switch is an LVT device in its linear region and drops about 60 mV.
 
-Operating points of one finger at the unit's current density, from ``build/venv/bin/python studies/unit_sizing/run.py`` at commit f8658e8 (volts):
+Operating points of one finger at the unit's current density, from ``build/venv/bin/python studies/unit_sizing/run.py`` at commit 7bda0e6 (volts):
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +141,8 @@ Gate-line diodes
 PMOS and NMOS lobes must track within 4%, so each diode is a replica of one finger of the cell, including its switch.
 
 * The PMOS diode is one source finger over one switch finger whose gate is at VSS, and VBP is taken at the switch's drain. The switch runs at the cell's current density, so the source finger sees the same Vsd as the cell's source, whatever OUT does.
-* The NMOS diode is one sink finger under one LVT switch finger whose gate is at VDD. A diode's drain sits at its Vgs, about 0.9 V, while the cell's sink sees about 0.4 VDD. The sink loses about 5% of its current between those two levels (second table of the sizing study), so a 21.5 um high-resistance poly resistor (about 27 kohm) between VBN and the switch drops the diode's drain by about 0.55 V at 20 uA. The residual error follows VDD and the sink's Vgs, and the resistor length centres it over the six CI corners.
-* The 20 uA reference feeds an NMOS master of 8 um / 2 um. Copies of it pull 20 uA out of the PMOS diode and, through a 16 um / 2 um PMOS mirror, push 20 uA into the NMOS diode. The long channels keep their currents within about 1% although their drains sit at different levels, and the 8 um / 2 um feed has a Vdsat of 0.145 V at ss_cold_low.
+* The NMOS diode is one sink finger under one LVT switch finger whose gate is at VDD. A diode's drain sits at its Vgs, about 0.9 V, while the cell's sink sees about 0.4 VDD. The sink loses about 5% of its current between those two levels (second table of the sizing study), so a 22.5 um high-resistance poly resistor (about 29 kohm) between VBN and the switch drops the diode's drain by about 0.57 V at 20 uA. The residual error follows VDD and the sink's Vgs, and the resistor length was chosen to centre it over the six CI corners.
+* The 20 uA reference feeds an NMOS master of 20 um / 2 um. Copies of it pull 20 uA out of the PMOS diode and, through a 16 um / 2 um PMOS mirror, push 20 uA into the NMOS diode. The long channels make these currents depend little on their drain levels, and the feed's Vdsat is 0.10 V at the cold corners and 0.15 V at the hot ones (last column of the sizing study).
 
 This is the bias of the unit bench (``benches/unit.sp``). The block's bias cell, with its four lines and their decoupling, follows the same scheme. Series stacks of unit fingers are not used for the diodes because they do not mirror like their parallel counterparts. An 8-by-3 stack is off by 8 to 12% for the sink and 38 to 60% for the source across the corners (third table of the sizing study).
 
@@ -156,12 +156,12 @@ The cell is drawn by ``klomp cell ipg_cell``. The four devices come from Magic's
 
 The cell's boundary runs along the outer edges of the two tap strips, and the supply rails and their met2 plates reach it. A row mirrored about the top edge therefore shares its n-well and ntap strip with the row above, and cells placed side by side merge their strips. A 2 x 2 tile placed that way is DRC clean in the kit's KLayout deck (``tests/test_ipg_cell.py``).
 
-The boundary is 8.9 um wide and 12.5 um high, so the cell reports ``area_um2`` = 111. signoff reports ``ipg_cell.area_um2`` = 120.26, because it measures the cell's bounding box, which includes the n-well beyond the boundary.
+The boundary is 8.93 um wide and 12.64 um high, so the cell reports ``area_um2`` = 112.9. signoff reports ``ipg_cell.area_um2`` = 120.26 in the same run, because it measures the bounding box of every layer, which includes the n-well and implants beyond the boundary.
 
 Sign-off
 --------
 
-``signoff run signoff/ipg.toml`` at commit f8658e8 passes drc, lvs and pex of ``ipg_cell`` and gives these figures on the extracted netlist:
+``signoff run signoff/ipg.toml`` at commit 7bda0e6 passes drc, lvs and pex of ``ipg_cell`` and gives these figures on the extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -175,52 +175,52 @@ Sign-off
      - px (V)
      - ny (V)
    * - tt
-     - 221.1
-     - 224.5
-     - -1.49
-     - 0.775
-     - 0.919
-     - 1.084
+     - 222.5
+     - 226.1
+     - -1.59
+     - 0.774
+     - 0.920
+     - 1.085
      - 0.680
    * - ss_cold_low
-     - 211.7
-     - 209.0
-     - +1.29
+     - 211.5
+     - 209.6
+     - +0.87
      - 0.421
-     - 0.953
+     - 0.954
      - 1.200
      - 0.589
    * - ss_hot_low
-     - 218.4
-     - 217.3
-     - +0.47
-     - 0.631
-     - 0.947
-     - 1.038
-     - 0.576
+     - 219.4
+     - 219.2
+     - +0.06
+     - 0.630
+     - 0.948
+     - 1.039
+     - 0.575
    * - ff_cold_high
-     - 225.6
-     - 230.4
-     - -2.10
-     - 0.913
-     - 0.898
-     - 1.139
+     - 227.6
+     - 232.2
+     - -2.01
+     - 0.912
+     - 0.899
+     - 1.140
      - 0.770
    * - sf_cold_low
-     - 209.7
-     - 212.0
-     - -1.09
-     - 0.385
-     - 0.878
+     - 209.6
+     - 213.6
+     - -1.90
+     - 0.386
+     - 0.879
      - 1.221
      - 0.614
    * - fs_hot_low
-     - 223.4
-     - 218.7
-     - +2.16
-     - 0.766
-     - 0.956
-     - 0.920
-     - 0.578
+     - 224.7
+     - 220.5
+     - +1.92
+     - 0.765
+     - 0.957
+     - 0.921
+     - 0.577
 
-The row ``unit_pn`` (at most 4%) holds at every CI corner with 1.8% to spare. The tt unit current, 224.5 uA, is 2% over the hand value of 220 uA, and ``tests/test_ipg_cell.py`` holds the schematic's tt current to within 10% of it. Mismatch was not simulated for this row, and the cell's wiring is extracted as capacitance only (41 fF).
+The row ``unit_pn`` (at most 4%) holds at every CI corner, the worst being 2.01% at ff_cold_high. The tt unit current, 226.1 uA, is 3% over the hand value of 220 uA, and ``tests/test_ipg_cell.py`` holds the schematic's tt current to within 10% of it. Mismatch was not simulated for this row, and the cell's wiring is extracted as capacitance only (41.5 fF).

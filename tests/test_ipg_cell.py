@@ -1,15 +1,12 @@
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from benchrun import ROOT, run_bench
 from klomp.cells import ipg_cell
-from klomp.kit import kit_dir, spice_lib
-
-ROOT = Path(__file__).resolve().parents[1]
+from klomp.kit import kit_dir
 
 # 11 fingers, each mirroring the 20 uA of its one-finger diode
 HAND_UNIT_CURRENT_UA = 11 * 20.0
@@ -81,17 +78,10 @@ def test_mirrored_tile_is_drc_clean(cell, tmp_path):
     assert not markers, f"{len(markers)} DRC markers in the mirrored tile, see {report}"
 
 
-def run_unit_bench(netlist, corner="tt", vdd=1.8):
-    bench = (ROOT / "benches/unit.sp").read_text().replace("{vdd}", str(vdd))
-    title, body = bench.split("\n", 1)
-    deck = f"{title}\n.lib {spice_lib()} {corner}\n.include {netlist}\n{body}"
-    folder = netlist.parent
-    (folder / "unit.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M))
+def run_unit_bench(netlist):
+    figures, run = run_bench("benches/unit.sp", [netlist], netlist.parent)
     assert run.returncode == 0 and "pn_err_pct" in figures, run.stdout[-2000:] + run.stderr[-2000:]
-    return {name: float(value) for name, value in figures.items()}
+    return figures
 
 
 def test_unit_current_against_hand_calculation(netlist):
