@@ -98,3 +98,13 @@ def test_place_mirrored(tmp_path):
     assert placed == db.DBox(5, -2, 6, -1)
     with pytest.raises(KlompError, match="no such layout"):
         canvas.place(tmp_path / "missing.gds")
+
+
+def test_strap_along_each_axis():
+    canvas = Canvas("t")
+    assert canvas.strap("met2", (0, 1), (3, 1), 0.32) == box(0, 0.84, 3, 1.16)
+    assert canvas.strap("met1", (2, 0), (2, -1), 0.2) == box(1.9, -1, 2.1, 0)
+    with pytest.raises(KlompError, match="along x or y"):
+        canvas.strap("met1", (0, 0), (1, 1), 0.2)
+    with pytest.raises(KlompError, match="width"):
+        canvas.strap("met1", (0, 0), (1, 0), 0.13)

@@ -105,8 +105,8 @@ def build(out, kit=DEFAULT_KIT):
                            enclose_x=0.055)
             left = chosen[0].center().x - VIA_PAD / 2 - 0.03
             right = chosen[-1].center().x + VIA_PAD / 2 + 0.03
-            strap = box(left, bottom, right, top)
-            canvas.rect("met2", strap, what=f"{net} strap")
+            middle = (bottom + top) / 2
+            strap = canvas.strap("met2", (left, middle), (right, middle), top - bottom, what=f"{net} strap")
             straps.setdefault(net, []).append(strap)
 
     # plates joining the straps of one net

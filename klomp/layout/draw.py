@@ -53,6 +53,18 @@ class Canvas:
         self.drawn.append(Drawn(what, f"{name}.{purpose}", shape))
         return shape
 
+    def strap(self, name, start, end, width, what="strap"):
+        """A straight wire of the given width between two points on one axis."""
+        (x0, y0), (x1, y1) = start, end
+        half = width / 2
+        if abs(y0 - y1) < 1e-9:
+            shape = box(min(x0, x1), y0 - half, max(x0, x1), y0 + half)
+        elif abs(x0 - x1) < 1e-9:
+            shape = box(x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+        else:
+            raise KlompError(f"{what}: a strap runs along x or y, not from {start} to {end}")
+        return self.rect(name, shape, what=what)
+
     # cuts and vias
 
     def cut_array(self, cut, region, what="cut"):
