@@ -28,6 +28,13 @@ Xnmos vdd vss outn vbp vbn vdd vdd ipg_cell
 Voutp outp 0 {0.4*vsup}
 Voutn outn 0 {0.4*vsup}
 
+* the same at the levels of a big lobe, 14 cells into 50 ohm
+.param lobe=0.154
+Xplobe vdd vss outph vbp vbn vss vss ipg_cell
+Xnlobe vdd vss outnl vbp vbn vdd vdd ipg_cell
+Voutph outph 0 {0.4*vsup+lobe}
+Voutnl outnl 0 {0.4*vsup-lobe}
+
 .control
 op
 let ip_ua = i(voutp) * 1e6
@@ -45,8 +52,21 @@ end
 let vbp_v = v(vbp)
 let vbn_v = v(vbn)
 print ip_ua in_ua i_unit_ua pn_delta_pct pn_err_pct vbp_v vbn_v
+
+let ip_lobe_ua = i(voutph) * 1e6
+let in_lobe_ua = -i(voutnl) * 1e6
+let pn_lobe_delta_pct = 100 * (ip_lobe_ua / in_lobe_ua - 1)
+if ip_lobe_ua <= 0 | in_lobe_ua <= 0
+  echo unit: a path current flows the wrong way at the lobe levels, pn_lobe_pct set to 1000
+  let pn_lobe_pct = 1000
+else
+  let pn_lobe_pct = abs(pn_lobe_delta_pct)
+end
+print ip_lobe_ua in_lobe_ua pn_lobe_delta_pct pn_lobe_pct
+let level_drop_v = v(vbn) - v(nz)
+let diode_ny_v = v(ny)
 let px_v = v(xpmos.px)
 let ny_v = v(xnmos.ny)
-print px_v ny_v
+print level_drop_v diode_ny_v px_v ny_v
 .endc
 .end

@@ -27,3 +27,20 @@ def run_bench(bench, includes, folder, corner="tt", vdd=1.8, params=""):
         except ValueError:
             pass
     return figures, run
+
+
+def listed_miss(key):
+    """True if signoff/pending lists key as a miss."""
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0] == key and (key.startswith("miss:") or fields[1].startswith("miss:")):
+            return True
+    return False
+
+
+def hold(key, ok, message):
+    """A case passes, or fails while the pending list names it as a miss."""
+    if listed_miss(key):
+        assert not ok, f"{key} passes now: take its row off signoff/pending"
+    else:
+        assert ok, message

@@ -58,6 +58,7 @@ class Device:
 
 NMOS = Device("sky130_fd_pr__nfet_01v8", 0.91, 0.40, 0.66, "n")
 PMOS = Device("sky130_fd_pr__pfet_01v8", 1.82, 0.20, SUPPLY - 1.0, "p")
+PMOS_SHORT = Device("sky130_fd_pr__pfet_01v8", 2.02, 0.18, SUPPLY - 1.0, "p")
 
 
 @dataclass(frozen=True)
@@ -83,6 +84,7 @@ BENCHES = (
     Bench("c_n", "NMOS cells from a mismatch-free diode", NMOS, 1, sum(LOBES), True, 3000),
     Bench("c_p", "PMOS cells from a mismatch-free diode", PMOS, 1, sum(LOBES), True, 4000),
     Bench("d", "NMOS sink, 8-finger diode at 160 uA", NMOS, 8, 1, False, 5000),
+    Bench("b2", "PMOS source of 2.02/0.18, 1-finger diode at 20 uA", PMOS_SHORT, 1, 1, False, 6000),
 )
 
 
@@ -171,7 +173,7 @@ def lobe_error(currents, planned):
 
 
 def campaigns(diode_sigma, lobe_sigma, planned, samples, rng):
-    # one own diode per line, lines independent
+    # every line has its own diode, lines independent
     shape = (CAMPAIGNS, samples, len(planned))
     errors = rng.standard_normal(shape) * diode_sigma + rng.standard_normal(shape) * lobe_sigma
     return lobe_error(planned * (1.0 + errors), planned).max(axis=1)
@@ -257,22 +259,28 @@ def main():
     worst = {}
     for fingers in (1, 2, 4, 8, 11, 16, 22):
         sigma = diode_part / math.sqrt(fingers)
-        cells = [f"{fingers:4d} {fingers * 20:5d}"]
+        fields = [f"{fingers:4d} {fingers * 20:5d}"]
         for count in (8, 40):
             result = campaigns(sigma, lobe_part, planned, count, rng)
             worst[(fingers, count)] = result
-            cells.append(f"{100 * np.median(result):17.1f}% {100 * np.quantile(result, 0.99):5.1f}%"
+            fields.append(f"{100 * np.median(result):17.1f}% {100 * np.quantile(result, 0.99):5.1f}%"
                          f" {np.mean(result > LIMIT):7.4f}")
-        print(" ".join(cells))
+        print(" ".join(fields))
 
     # plot
     figure, axes = plt.subplots(2, 3, figsize=(13, 7.5))
     labels = {bench.key: bench.label for bench in BENCHES}
     for axis, key in ((axes[0, 0], "a"), (axes[0, 1], "b"), (axes[0, 2], "d")):
         values = samples[key][:, 0]
-        axis.hist(100 * (values / np.mean(values) - 1), bins=30, color="tab:blue")
+        axis.hist(100 * (values / np.mean(values) - 1), bins=30, color="tab:blue",
+                  label=f"sigma {100 * relative_sigma(values):.2f} %")
         axis.set_title(f"({key}) {labels[key]}", fontsize=9)
-        axis.set_xlabel(f"cell current error, % (sigma {100 * relative_sigma(values):.2f} %)")
+        axis.set_xlabel("cell current error, %")
+    values = samples["b2"][:, 0]
+    axes[0, 1].hist(100 * (values / np.mean(values) - 1), bins=30, histtype="step", color="black",
+                    label=f"2.02/0.18 fingers, sigma {100 * relative_sigma(values):.2f} %")
+    for axis in axes[0]:
+        axis.legend(fontsize=8)
     for axis, key, polarity in ((axes[1, 0], "c_n", "NMOS"), (axes[1, 1], "c_p", "PMOS")):
         start = 0
         for count, colour in zip(LOBES, ("tab:orange", "tab:green")):
@@ -284,7 +292,7 @@ def main():
         axis.set_xlabel("lobe current error, %")
         axis.legend(fontsize=8)
     axis = axes[1, 2]
-    for fingers, colour in ((1, "tab:red"), (4, "tab:purple"), (16, "tab:gray")):
+    for fingers, colour in ((1, "tab:red"), (4, "tab:purple"), (8, "tab:gray")):
         axis.hist(100 * worst[(fingers, 40)], bins=60, histtype="step", color=colour,
                   label=f"{fingers}-finger diode", density=True)
     axis.axvline(100 * LIMIT, color="black", linestyle="--", label="limit")

@@ -95,6 +95,21 @@ def stack_ratio(corner, device, series, parallel):
     return 100 * (values["out"] / ideal - 1)
 
 
+def finger_count_effect(device):
+    """Current of 11 nf=1 fingers against one nf=11 device of the same total width, at tt."""
+    model, width, length = device
+    corner = CORNERS[0]
+    pmos = model.startswith("p")
+    rail = "vdd" if pmos else "0"
+    gate = corner[3] - 0.9 if pmos else 0.9
+    drain = corner[3] - 0.9 if pmos else 0.9
+    body = (f"vg g 0 {gate}\nva a 0 {drain}\nvb b 0 {drain}\n"
+            f"xa a g {rail} {rail} sky130_fd_pr__{model} w={width} l={length} nf=1 m={FINGERS}\n"
+            f"xb b g {rail} {rail} sky130_fd_pr__{model} w={width * FINGERS:.4g} l={length} nf={FINGERS}")
+    values = ngspice(corner, body, "op\nlet single = abs(i(va))\nlet multi = abs(i(vb))\nprint single multi")
+    return 100 * (values["multi"] / values["single"] - 1)
+
+
 def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         source = list(pool.map(lambda c: operating_point(c, SOURCE, 0.5), CORNERS))
@@ -116,6 +131,11 @@ def main():
     print("|---|---|---|---|---|")
     for corner, change, stack_n, stack_p, mirror in zip(CORNERS, sensitivity, stacks_n, stacks_p, feed):
         print(f"| {corner[0]} | {change:+.2f} | {stack_n:+.1f} | {stack_p:+.1f} | {mirror['vdsat']:.3f} |")
+    print()
+    print("| device at tt, 0.9 V drive | one nf=11 device against 11 nf=1 fingers (%) |")
+    print("|---|---|")
+    for device in (SOURCE, SINK):
+        print(f"| {device[0]} {device[1]}/{device[2]} | {finger_count_effect(device):+.1f} |")
 
 
 if __name__ == "__main__":
