@@ -20,8 +20,8 @@ First review
      - Not covered yet. Waits for ``ipg_bias`` and the pulse bench.
    * - R2
      - The first PMOS source left VBP near 0.14 V at ss, -40 C, 1.62 V, and PMOS lobes fell to 0.80 of NMOS ones.
-     - The row ``unit_pn`` of ``signoff/ipg.toml``: the unit cell's PMOS current against its NMOS current, each into OUT held at 0.4 VDD, at all six CI corners including sf_cold_low. ``signoff run signoff/ipg.toml`` at commit 7bda0e6 gives at most 2.01% against the 4% row, with VBP at 0.39 V or more.
-     - Covered for the unit cell. The pulse bench at sf_cold_low follows with the block.
+     - The rows ``unit_pn`` and ``unit_pn_lobe`` of ``signoff/ipg.toml``: the unit cell's PMOS current against its NMOS current, with OUT at 0.4 VDD and at the big lobes' levels, at the six CI corners including sf_cold_low. ``signoff run signoff/ipg.toml`` at commit f2dba2c gives at most 2.01% and 2.63% against the 4% rows, with VBP at 0.39 V or more.
+     - Covered for the unit cell at the six CI corners only. At the other temperatures and supplies of the full form the row misses (U2 below), and the pulse bench at sf_cold_low follows with the block.
    * - R3
      - Switch feedthrough puts spikes on every slot boundary, so a lobe's extremum overstates it by 21 to 29%.
      - The figure script's test on a staircase with spikes on its boundaries, whose plateaus are known.
@@ -74,8 +74,8 @@ A second reading of the plan raised four more cases, found by reading and not by
      - Holds for the plan. Not built yet, listed as ``unbuilt:case:pol_high_pulse``.
    * - S2
      - The four gate-line diodes are independent, and a diode of one finger at the unit's density has a large mismatch that lands on whole lobes.
-     - The bias mismatch study, and the rule for the bias cell in ``doc/ipg.rst``.
-     - See the bias mismatch study. Not built yet, listed as ``unbuilt:case:bias_diode_mismatch``.
+     - The bias mismatch study (``studies/bias_mismatch``, tt_mm, 200 samples a bench) and the rule for the bias cell in ``doc/ipg.rst``. A one-finger diode at 20 uA adds 6.0% (NMOS) and 6.6% (PMOS) of current sigma to its line, about half the 12% estimated, while a 6-cell lobe has 0.75% of its own. Four independent lines of that kind break the 15% row in 93% of 40-sample runs and 41% of 8-sample runs.
+     - Holds for the plan. Not built yet, listed as ``unbuilt:case:bias_diode_mismatch``.
    * - S3
      - A short TRIG pulse loses lobes, because the delay row needs TRIG high for about two slots.
      - TRIG high and low for at least 5 ns in the port table, and the pulse bench run at that minimum (``doc/ipg.rst``).
@@ -84,3 +84,55 @@ A second reading of the plan raised four more cases, found by reading and not by
      - An offset bisection that redraws mismatch at each step reports too small a sigma.
      - The search uses ``alter`` on the input source without ``reset``, and a test repeats a search on one sample (``doc/strongarm.rst``).
      - Holds for the plan, on paper. Not built yet, listed as ``unbuilt:case:offset_bisection``.
+
+Review of the unit cell
+-----------------------
+
+The unit cell departs from the plan in its unit current (220 uA), its finger sizes and the replica diodes of its bench, so it was read again by a reviewer who had no part in it. The reviewer ran the unit bench over 135 points (five processes, three temperatures, three supplies, three resistor corners), 100 mismatch samples at tt, and the switching charge on the gate lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - action
+     - status
+   * - U1
+     - A gate-line diode of one finger carries most of its line's mismatch, about 6% of current sigma for each line against 1.5% planned for a lobe, and many dies would fail the lobe ratio on mismatch alone. The bias mismatch study agrees (S2).
+     - The bias cell must build each diode from several parallel unit fingers at a matching multiple of 20 uA, and put the diodes into the lobe budget (``doc/ipg.rst``).
+     - Open, with S2. Listed as ``unbuilt:case:bias_diode_mismatch``.
+   * - U2
+     - ``unit_pn`` leaves 4% at the hot or high-supply ends of the full form, up to 5.48% at fs, 85 C, 1.98 V.
+     - Row ``unit_pn_grid`` runs those points in CI. The fix is a loop in the bias cell that holds the NMOS diode's drain at the OUT bias level.
+     - Listed miss ``ipg:spec:unit_pn_grid``.
+   * - U3
+     - The trim resistor's own spread is never run, and at its high corner ``unit_pn`` is 4.09% at tt.
+     - ``tests/test_unit_corners.py`` runs both resistor corners at tt.
+     - Listed miss ``miss:unit_pn_res_high``. Same fix as U2.
+   * - U4
+     - The resistor was described as bringing the diode's drain to the cell's level, but it overshoots by 0.24 V and works as a fitted trim.
+     - ``doc/ipg_cell.rst`` describes it as a trim, with the measured drop, and the bench prints the drop.
+     - Fixed.
+   * - U5
+     - R2 was claimed covered without saying that only the six CI corners are.
+     - The R2 row above names the corners and the misses.
+     - Fixed.
+   * - U6
+     - The bench held OUT at 0.4 VDD, where no lobe sits.
+     - The bench also measures each path at its big-lobe level, in row ``unit_pn_lobe``.
+     - Fixed (2.63% worst at the CI corners).
+   * - U7
+     - The 12% difference between one nf=11 device and 11 nf=1 fingers did not reproduce with the continuous model files alone.
+     - The sizing study now runs the case with the kit's combined library at tt, where it gives +11.9% for the sink and -11.4% for the source.
+     - Fixed (the claim now names its run).
+   * - U8
+     - With both switches off, a cell still leaks into OUT, 194 nA at ff, 85 C, 1.98 V. Twenty cells would move OUT by about 47 mV through a 12 kohm bias divider (worked out, not simulated).
+     - The block must keep dummy cells off OUT and include OUT's standby shift at the hot corners in its figures.
+     - Not built yet. Listed as ``unbuilt:case:off_cell_leakage``.
+   * - U9
+     - The bias mismatch study cited by ``doc/ipg.rst`` had no results yet and used old sizes.
+     - The study is finished. It keeps the earlier 1.82/0.2 source, runs the current 2.02/0.18 source once as a check (6.31% against 6.86% for the one-finger mirror), and says what it left out, the feed mirrors among them.
+     - Fixed, with the study's own list of what was not simulated.
+
+What held: the switching charge is about 2.2 fC a cell on VBP and 3.2 fC on VBN at tt, so about 9 pF keeps the big NMOS line within 5 mV; the mean over the central half of a slot equals the DC current within 0.01%; the lowest VBP over all 135 points is 0.386 V; no run failed to converge; the bias settles to one operating point after a supply ramp; and without mismatch the systematic lobe error stays under 2.6% with the nominal resistor.

@@ -42,4 +42,10 @@ Pulse bench
    The pulse bench runs TRIG high for exactly the 5 ns minimum. It appends one pulse with POL high after the 16-pulse FFT record and includes it in the swing, ringing and lobe figures. Lobes are compared with signed planned ratios for each POL level (-, +, -, + for POL low and +, -, +, - for POL high), and the fitted common gain must be positive. Without this, a block whose small-group POL muxes are stuck passes every binding row, because with POL low the lobes are right and only the stretch bpm bench ever drives POL high, and a swapped POL sense hides in the sign of the fitted gain.
 
 Gate-line bias
-   Each of the four gate lines has its own diode, so a diode's mismatch lands on its lobes as a whole and is not averaged over the lobe's cells. A diode built from one finger at the unit's current density holds 1/11 of a cell's gate area, so its current error is several times that of a whole lobe. The bias cell must show, over the 40 samples of the full mismatch run, that the diodes and their feed mirrors keep the lobe ratio row, and the diodes' mismatch must be part of the lobe budget. Diodes of series stacks of unit fingers are not a way out, because a stack does not mirror like parallel fingers. The figures are in the unit sizing and bias mismatch studies.
+   Each of the four gate lines has its own diode, so a diode's mismatch lands on its lobes as a whole and is not averaged over the lobe's cells. A diode of one finger at the unit's current density holds 1/11 of a cell's gate area and adds about 6% of current sigma to its line, against 0.75% for a 6-cell lobe, and four such lines break the 15% lobe row in most 40-sample runs (bias mismatch study). The bias cell must build each diode from parallel unit fingers at the same density, and the study recommends 8 fingers at 160 uA a line, which keeps the 99th percentile of the worst lobe error over 40 samples at 9.9%. Four such diodes draw 0.64 mA, so the bias current budget against the 1 mA supply row must be settled in the bias cell. The diodes' and feed mirrors' mismatch goes into the lobe budget. Diodes of series stacks of unit fingers are not a way out, because a stack does not mirror like parallel fingers (unit sizing study).
+
+NMOS diode level
+   The unit bench trims the NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the six CI corners but not at the hot, high-supply ends of the full form or at the resistor's high corner (``doc/ipg_cell.rst``). The bias cell must hold each NMOS diode's drain at the OUT bias level with a small loop, so that the diode is a replica of the cell as the PMOS diode is.
+
+Off cells on OUT
+   A cell with both switches off still leaks into OUT, about 194 nA at ff, 85 C, 1.98 V. Dummy cells must therefore stay off OUT, and the block's figures at the hot corners must include the shift of OUT's standby level.

@@ -73,7 +73,7 @@ The NMOS sink has W/L = 25 and W.L = 4.0 um2. With k'n near 350 uA/V2, Vov = sqr
 
 The PMOS switch has its gate at VSS when it is on, so it works as a cascode. Its source node px sits at its own Vsg, about 1.2 V at ss_cold_low, which leaves the current source 0.42 V of Vsd against a Vdsat of 0.21 V. The NMOS switch is an LVT device in its linear region and drops about 60 mV.
 
-Operating points of one finger at the unit's current density, from ``build/venv/bin/python studies/unit_sizing/run.py`` at commit 7bda0e6 (volts):
+Operating points of one finger at the unit's current density, from ``build/venv/bin/python studies/unit_sizing/run.py`` at commit f2dba2c (volts):
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The boundary is 8.93 um wide and 12.64 um high, so the cell reports ``area_um2``
 Sign-off
 --------
 
-``signoff run signoff/ipg.toml`` at commit 7bda0e6 passes drc, lvs and pex of ``ipg_cell`` and gives these figures on the extracted netlist:
+``signoff run signoff/ipg.toml`` at commit f2dba2c passes drc, lvs and pex of ``ipg_cell`` and gives these figures on the extracted netlist:
 
 .. list-table::
    :header-rows: 1

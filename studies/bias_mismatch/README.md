@@ -113,4 +113,4 @@ From the repository root, with `PDK_ROOT` set:
 build/venv/bin/python studies/bias_mismatch/run.py
 ```
 
-It writes the decks to a scratch folder (`--keep DIR` leaves them in DIR), runs 152 ngspice runs two at a time, prints the tables above, and saves the currents to `samples.csv` and the histograms to `sigma.png`. The simulation took 902 s on this machine. A second run gave the same numbers, because every deck's seed is fixed.
+It writes the decks to a scratch folder (`--keep DIR` leaves them in DIR), runs 152 ngspice runs two at a time, prints the tables above, and saves the currents to `samples.csv` and the histograms to `sigma.png`. The simulation took 902 s on this machine. A second run gave the same numbers, because every deck's seed is fixed. The tables above come from this script as committed at f2dba2c.
