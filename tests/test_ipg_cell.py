@@ -4,7 +4,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from benchrun import ROOT, run_bench
+from benchrun import run_bench
 from klomp.cells import ipg_cell
 from klomp.kit import kit_dir
 
@@ -17,14 +17,6 @@ def cell(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ipg_cell")
     report = ipg_cell.build(folder / "ipg_cell.gds")
     return folder, report
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), str(folder)],
-                   check=True, capture_output=True, text=True)
-    return folder / "ipg_cell.spice"
 
 
 def test_report_names_every_port(cell):
@@ -78,14 +70,14 @@ def test_mirrored_tile_is_drc_clean(cell, tmp_path):
     assert not markers, f"{len(markers)} DRC markers in the mirrored tile, see {report}"
 
 
-def run_unit_bench(netlist):
-    figures, run = run_bench("benches/unit.sp", [netlist], netlist.parent)
+def run_unit_bench(netlist, folder):
+    figures, run = run_bench("benches/unit.sp", [netlist], folder)
     assert run.returncode == 0 and "pn_err_pct" in figures, run.stdout[-2000:] + run.stderr[-2000:]
     return figures
 
 
-def test_unit_current_against_hand_calculation(netlist):
-    figures = run_unit_bench(netlist)
+def test_unit_current_against_hand_calculation(ipg_cell_netlist, tmp_path):
+    figures = run_unit_bench(ipg_cell_netlist, tmp_path)
     assert figures["in_ua"] == pytest.approx(HAND_UNIT_CURRENT_UA, rel=0.1)
     assert figures["ip_ua"] == pytest.approx(HAND_UNIT_CURRENT_UA, rel=0.1)
     assert figures["pn_err_pct"] == pytest.approx(abs(100 * (figures["ip_ua"] / figures["in_ua"] - 1)), abs=1e-3)
