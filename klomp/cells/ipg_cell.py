@@ -8,6 +8,7 @@ from .. import devices
 from ..kit import DEFAULT_KIT, KlompError
 from ..layout.device import device_metal
 from ..layout.draw import Canvas, box
+from ..layout.rules import NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, NWELL_SPACE_NDIFF
 
 FINGERS = 11
 PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
@@ -61,12 +62,7 @@ def build(out, kit=DEFAULT_KIT):
     canvas = Canvas("ipg_cell", kit)
 
     # device stack, top down, centred on x = 0
-    heights = []
-    metals = []
-    for _, variant, _, _ in STACK:
-        metal = device_metal(paths[variant], variant.fingers, kit)
-        metals.append(metal)
-        heights.append(metal.bbox.height())
+    metals = [device_metal(paths[variant], variant.fingers, kit) for _, variant, _, _ in STACK]
     y = 0.0
     placed = []
     for index, ((role, variant, gate, slots), metal) in enumerate(zip(STACK, metals)):
@@ -147,12 +143,13 @@ def build(out, kit=DEFAULT_KIT):
         plates[net] = plate
 
     # n-well over the PMOS half, up to the tap strip
-    pdiff_bottom = placed[1].metal.diff.bottom - 0.18
-    ndiff_top = placed[2].metal.diff.top + 0.34
+    pdiff_bottom = placed[1].metal.diff.bottom - NWELL_ENCLOSE_PDIFF
+    ndiff_top = placed[2].metal.diff.top + NWELL_SPACE_NDIFF
     if pdiff_bottom < ndiff_top:
         raise KlompError("no room for the n-well edge between the PMOS and NMOS devices")
     well_bottom = (pdiff_bottom + ndiff_top) / 2
-    canvas.rect("nwell", box(cell_left - 0.18, well_bottom, cell_right + 0.18, ntap.top + 0.18), what="PMOS n-well")
+    grow = NWELL_ENCLOSE_NTAP
+    canvas.rect("nwell", box(cell_left - grow, well_bottom, cell_right + grow, ntap.top + grow), what="PMOS n-well")
 
     # boundary and ports
     boundary = box(cell_left, ptap.bottom, cell_right, ntap.top)

@@ -28,11 +28,8 @@ STACK = ("li", "met1", "met2", "met3", "met4")
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 
 # taps, wells and implants
-TAP_LICON_ENCLOSURE = 0.12     # tap around licon, along the strip
-TAP_LICON_ENCLOSURE_SIDE = 0.12
+TAP_LICON_ENCLOSURE = 0.12     # tap around licon
 IMPLANT_ENCLOSURE = 0.125      # nsdm/psdm around tap or diff
 NWELL_ENCLOSE_PDIFF = 0.18
 NWELL_ENCLOSE_NTAP = 0.18
 NWELL_SPACE_NDIFF = 0.34
-DIFF_SPACE = 0.27
-NWELL_WIDTH = 0.84
