@@ -11,8 +11,9 @@ XMfeedn pm md vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1
 XMpmaster pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
 XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1
 
-* NMOS line diode: one sink finger under one switch finger; the resistor
-* drops the diode's drain to about the cell's sink drain level
+* NMOS line diode: one sink finger under one switch finger. The resistor is a
+* trim that centres the P/N error over the CI corners; it takes the diode's
+* drain below the cell's sink drain, so it is no replica of that level.
 XRlevel vbn nz vss sky130_fd_pr__res_high_po_0p35 l=22.5
 XMnswitch nz vdd ny vss sky130_fd_pr__nfet_01v8_lvt w=0.91 l=0.15 nf=1
 XMnsink ny vbn vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=0.4 nf=1

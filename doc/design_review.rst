@@ -29,7 +29,7 @@ First review
    * - R4
      - CI time of the extracted block at a fine time step.
      - One timed extracted run and a test of the step control against a 20 ps run.
-     - Not covered yet. Waits for the block. The unit cell's sign-off takes about 4 s.
+     - Not covered yet. Waits for the block. ``signoff run signoff/ipg.toml`` of the unit cell took 5.7 s wall at commit 756e3e9.
    * - R5
      - Opening the delay row at a later link leaves the swing row passing, and a figure script that finds no fourth lobe can crash.
      - The delay-row fault entries, and a test that feeds the figure script a pulse with lobes missing.
@@ -88,7 +88,7 @@ A second reading of the plan raised four more cases, found by reading and not by
 Review of the unit cell
 -----------------------
 
-The unit cell departs from the plan in its unit current (220 uA), its finger sizes and the replica diodes of its bench, so it was read again by a reviewer who had no part in it. The reviewer ran the unit bench over 135 points (five processes, three temperatures, three supplies, three resistor corners), 100 mismatch samples at tt, and the switching charge on the gate lines.
+The unit cell departs from the plan in its unit current (220 uA), its finger sizes and the replica diodes of its bench, so it was read again by a reviewer who had no part in it. The reviewer ran the unit bench over 135 points (five processes, three temperatures, three supplies, three resistor corners), 100 mismatch samples at tt, and the switching charge on the gate lines. Those runs were made on a scratch copy of commit 580e9d2 and are not kept in the repository, so the reviewer's figures below name that copy as their run. Figures that name a row or test were run again in the project at commit 756e3e9.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The unit cell departs from the plan in its unit current (220 uA), its finger siz
      - The sizing study now runs the case with the kit's combined library at tt, where it gives +11.9% for the sink and -11.4% for the source.
      - Fixed (the claim now names its run).
    * - U8
-     - With both switches off, a cell still leaks into OUT, 194 nA at ff, 85 C, 1.98 V. Twenty cells would move OUT by about 47 mV through a 12 kohm bias divider (worked out, not simulated).
+     - With both switches off, a cell still leaks into OUT, 194 nA at ff, 85 C, 1.98 V. Twenty cells would move OUT by about 47 mV through a 12 kohm bias divider (worked out, not simulated). The leakage was simulated in the reviewer's copy only.
      - The block must keep dummy cells off OUT and include OUT's standby shift at the hot corners in its figures.
      - Not built yet. Listed as ``unbuilt:case:off_cell_leakage``.
    * - U9

@@ -141,7 +141,7 @@ Gate-line diodes
 PMOS and NMOS lobes must track within 4%, so each diode is a replica of one finger of the cell, including its switch.
 
 * The PMOS diode is one source finger over one switch finger whose gate is at VSS, and VBP is taken at the switch's drain. The switch runs at the cell's current density, so the source finger sees the same Vsd as the cell's source, whatever OUT does.
-* The NMOS diode is one sink finger under one LVT switch finger whose gate is at VDD. A diode's drain sits at its Vgs, about 0.9 V, while the cell's sink sees about 0.4 VDD, and the sink loses about 5% of its current between those two levels (second table of the sizing study). A 22.5 um high-resistance poly resistor between VBN and the switch takes that out as a trim. It drops 0.458 V at tt, so the diode's sink drain sits at 0.438 V, below the cell's 0.680 V, and its length was chosen to centre the P/N error over the six CI corners. It is not a replica of the cell's drain level, so it cannot follow supply and temperature, and the error leaves the 4% row at the hot, high-supply ends of the full form (below).
+* The NMOS diode is one sink finger under one LVT switch finger whose gate is at VDD. A diode's drain sits at its Vgs, about 0.9 V, while the cell's sink sees about 0.4 VDD, and the sink loses about 5% of its current between those two levels (second table of the sizing study). A 22.5 um high-resistance poly resistor between VBN and the switch takes that out as a trim. In the sign-off run named below it drops 0.458 V at tt, so the diode's sink drain sits at 0.438 V, below the cell's 0.680 V, and its length was chosen to centre the P/N error over the six CI corners. It is not a replica of the cell's drain level, so it cannot follow supply and temperature, and the error leaves the 4% row at the hot, high-supply ends of the full form (below).
 * The 20 uA reference feeds an NMOS master of 20 um / 2 um. Copies of it pull 20 uA out of the PMOS diode and, through a 16 um / 2 um PMOS mirror, push 20 uA into the NMOS diode. The long channels make these currents depend little on their drain levels, and the feed's Vdsat is 0.10 V at the cold corners and 0.15 V at the hot ones (last column of the sizing study).
 
 This is the bias of the unit bench (``benches/unit.sp``). The block's bias cell, with its four lines and their decoupling, follows the same scheme. Series stacks of unit fingers are not used for the diodes because they do not mirror like their parallel counterparts. An 8-by-3 stack is off by 8 to 12% for the sink and 38 to 60% for the source across the corners (third table of the sizing study).
@@ -225,12 +225,12 @@ Sign-off
 
 The row ``unit_pn`` (at most 4%) holds at every CI corner, the worst being 2.01% at ff_cold_high. The tt unit current, 226.1 uA, is 3% over the hand value of 220 uA, and ``tests/test_ipg_cell.py`` holds the schematic's tt current to within 10% of it. Mismatch was not simulated for these rows, and the cell's wiring is extracted as capacitance only (41.5 fF).
 
-In a pulse, OUT is not at 0.4 VDD. A big lobe of 14 cells moves it by 154 mV, up for the PMOS lobes and down for the NMOS ones, so the bench also measures each path at its lobe level (row ``unit_pn_lobe``). The worst figure there is 2.63% at ss_cold_low.
+In a pulse, OUT is not at 0.4 VDD. A big lobe of 14 cells moves it by 154 mV, up for the PMOS lobes and down for the NMOS ones, so the bench also measures each path at its lobe level (row ``unit_pn_lobe``). The worst figure there is 2.63% at ss_cold_low, in the same run. These figures are unchanged at commit 756e3e9 (``signoff run signoff/ipg.toml`` inside ``.ci/run`` on a clean clone).
 
 Known misses
 ------------
 
-The trim resistor of the bench's NMOS diode is the weak point, and two cases are listed as misses on the pending list.
+The trim resistor of the bench's NMOS diode is the weak point, and two cases are listed as misses on the pending list. The figures come from ``signoff run signoff/ipg.toml`` at commit 756e3e9 and from ``tests/test_unit_corners.py`` at the same commit.
 
 * Row ``unit_pn_grid`` runs ``unit_pn`` at every temperature and supply of the full form. Six of its 54 points are over 4%, from -4.29% at sf, 27 C, 1.98 V to +5.48% at fs, 85 C, 1.98 V.
 * With the poly resistor at its high corner (tt devices, 27 C, 1.8 V), ``unit_pn`` is 4.09% (``tests/test_unit_corners.py``).

@@ -1,8 +1,9 @@
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
+
+from benchrun import ROOT
 
 from klomp.kit import DEFAULT_KIT, KlompError, kit_dir
 
@@ -22,8 +23,7 @@ def tools():
 @pytest.fixture(scope="session")
 def ipg_cell_netlist(tmp_path_factory):
     """ipg_cell netlisted from its schematic into a folder of its own."""
-    root = Path(__file__).resolve().parents[1]
     folder = tmp_path_factory.mktemp("netlist")
-    subprocess.run([str(root / "xschem/netlist.sh"), str(root / "xschem/ipg_cell.sch"), str(folder)],
+    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), str(folder)],
                    check=True, capture_output=True, text=True)
     return folder / "ipg_cell.spice"
