@@ -34,14 +34,14 @@ class Size:
 # Every size a netlist of ours may hold. Each one is run at every process
 # corner by the tests, because some sizes stop ngspice at one corner only
 # (nfet_01v8_lvt w=4 l=0.15 nf=2 fails the Pclm check at ff).
-SIZE_TABLE = (
-    Size("pfet_01v8", 2.02, 0.18),       # ipg_cell source finger
-    Size("pfet_01v8", 1.82, 0.15),       # ipg_cell switch finger
-    Size("nfet_01v8_lvt", 0.91, 0.15),   # ipg_cell switch finger
-    Size("nfet_01v8", 0.91, 0.40),       # ipg_cell sink finger
-    Size("nfet_01v8", 20.0, 2.0),        # unit bench feed mirror
-    Size("pfet_01v8", 16.0, 2.0),        # unit bench PMOS mirror
-)
+IPG_SOURCE = Size("pfet_01v8", 2.02, 0.18)
+IPG_PSWITCH = Size("pfet_01v8", 1.82, 0.15)
+IPG_NSWITCH = Size("nfet_01v8_lvt", 0.91, 0.15)
+IPG_SINK = Size("nfet_01v8", 0.91, 0.40)
+FEED_N = Size("nfet_01v8", 20.0, 2.0)
+FEED_P = Size("pfet_01v8", 16.0, 2.0)
+
+SIZE_TABLE = (IPG_SOURCE, IPG_PSWITCH, IPG_NSWITCH, IPG_SINK, FEED_N, FEED_P)
 
 
 def _same(a, b):

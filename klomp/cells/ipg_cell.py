@@ -15,12 +15,35 @@ PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
 
 # From the top down. Each device has two met2 strap slots across its
 # stripes: the net of its upper slot and of its lower one.
+def _fingers(size):
+    return devices.Variant(size.device, size.w, size.l, FINGERS)
+
+
 STACK = (
-    ("source", devices.Variant("pfet_01v8", 2.02, 0.18, FINGERS), "VBP", ("VDD", "px")),
-    ("pswitch", devices.Variant("pfet_01v8", 1.82, 0.15, FINGERS), "SP", ("px", "OUT")),
-    ("nswitch", devices.Variant("nfet_01v8_lvt", 0.91, 0.15, FINGERS), "SN", ("OUT", "ny")),
-    ("sink", devices.Variant("nfet_01v8", 0.91, 0.40, FINGERS), "VBN", ("ny", "VSS")),
+    ("source", _fingers(devices.IPG_SOURCE), "VBP", ("VDD", "px")),
+    ("pswitch", _fingers(devices.IPG_PSWITCH), "SP", ("px", "OUT")),
+    ("nswitch", _fingers(devices.IPG_NSWITCH), "SN", ("OUT", "ny")),
+    ("sink", _fingers(devices.IPG_SINK), "VBN", ("ny", "VSS")),
 )
+
+# finger sizes the benches read, for the cell's replicas and the feed mirrors
+BENCH_SIZES = (
+    ("src", devices.IPG_SOURCE),
+    ("psw", devices.IPG_PSWITCH),
+    ("nsw", devices.IPG_NSWITCH),
+    ("sink", devices.IPG_SINK),
+    ("feedn", devices.FEED_N),
+    ("feedp", devices.FEED_P),
+)
+
+
+def spice_params():
+    """The .param deck of BENCH_SIZES that the benches include."""
+    lines = ["* finger sizes of ipg_cell and its bench bias, written by benches/ipg_sizes.py; do not edit"]
+    for name, size in BENCH_SIZES:
+        lines.append(f".param {name}_w={size.w:g} {name}_l={size.l:g}")
+    return "\n".join(lines) + "\n"
+
 
 SLOT = 0.32          # met2 strap height, via1 with 0.085 above and below
 VIA_PAD = 0.26       # met1 pad of a stripe via, 0.055 either side
