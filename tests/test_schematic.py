@@ -7,19 +7,21 @@ from pathlib import Path
 
 import pytest
 
+from klomp.cells import ipg_cell
 from klomp.kit import spice_lib
 
 XSCHEM = Path(__file__).resolve().parent.parent / "xschem"
 NETLIST = XSCHEM / "netlist.sh"
 PORTS = ["VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN"]
 
-# name: (model, pins D G S B, W, L)
+# name: (stack role, pins D G S B); sizes come from the layout's stack
 DEVICES = {
-    "XMPSRC": ("sky130_fd_pr__pfet_01v8", ["px", "VBP", "VDD", "VDD"], 2.02, 0.18),
-    "XMPSW": ("sky130_fd_pr__pfet_01v8", ["OUT", "SP", "px", "VDD"], 1.82, 0.15),
-    "XMNSW": ("sky130_fd_pr__nfet_01v8_lvt", ["OUT", "SN", "ny", "VSS"], 0.91, 0.15),
-    "XMNSINK": ("sky130_fd_pr__nfet_01v8", ["ny", "VBN", "VSS", "VSS"], 0.91, 0.4),
+    "XMPSRC": ("source", ["px", "VBP", "VDD", "VDD"]),
+    "XMPSW": ("pswitch", ["OUT", "SP", "px", "VDD"]),
+    "XMNSW": ("nswitch", ["OUT", "SN", "ny", "VSS"]),
+    "XMNSINK": ("sink", ["ny", "VBN", "VSS", "VSS"]),
 }
+STACK = {role: variant for role, variant, _, _ in ipg_cell.STACK}
 
 
 def run_netlist(schematic, outdir, home):
@@ -60,14 +62,15 @@ def test_four_kit_devices(netlist):
     assert sorted(tokens[0] for tokens in devices) == sorted(DEVICES)
 
     for tokens in devices:
-        model, pins, width, length = DEVICES[tokens[0]]
+        role, pins = DEVICES[tokens[0]]
+        variant = STACK[role]
         params = dict(token.lower().split("=", 1) for token in tokens[6:])
-        assert tokens[5] == model, tokens[0]
+        assert tokens[5] == f"sky130_fd_pr__{variant.device}", tokens[0]
         assert tokens[1:5] == pins, tokens[0]
-        assert float(params["w"]) == pytest.approx(width), tokens[0]
-        assert float(params["l"]) == pytest.approx(length), tokens[0]
+        assert float(params["w"]) == pytest.approx(variant.w), tokens[0]
+        assert float(params["l"]) == pytest.approx(variant.l), tokens[0]
         assert int(params["nf"]) == 1, tokens[0]
-        assert int(params["m"]) == 11, tokens[0]
+        assert int(params["m"]) == variant.fingers, tokens[0]
 
 
 def test_missing_schematic_fails(tmp_path):

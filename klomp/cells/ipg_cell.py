@@ -8,7 +8,8 @@ from .. import devices
 from ..kit import DEFAULT_KIT, KlompError
 from ..layout.device import device_metal
 from ..layout.draw import Canvas, box
-from ..layout.rules import NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, NWELL_SPACE_NDIFF
+from ..layout.rules import (CUTS, NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, NWELL_SPACE_NDIFF,
+                            TAP_LICON_ENCLOSURE, WIRES)
 
 FINGERS = 11
 PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
@@ -45,14 +46,30 @@ def spice_params():
     return "\n".join(lines) + "\n"
 
 
-SLOT = 0.32          # met2 strap height, via1 with 0.085 above and below
-VIA_PAD = 0.26       # met1 pad of a stripe via, 0.055 either side
+VIA = CUTS["via"]
+VIA_PAD = VIA["size"] + 2 * VIA["enc_below"]        # met1 pad of a stripe via, across the stripe
+STRAP_END = VIA["size"] / 2 + VIA["enc_above_end"]  # met2 strap past its end via's centre
+TAP = CUTS["licon"]["size"] + 2 * TAP_LICON_ENCLOSURE    # tap strip height, one licon row
 GAP = 0.40           # between device boxes
 WELL_GAP = 0.90      # between the PMOS and NMOS device boxes
-TAP = 0.41           # tap strip height
 TAP_GAP = 0.30       # device box to tap strip
 SIDE = 0.20          # device or gate joiner to cell edge
 JOINER = 0.20        # width of the met1 that joins a device's gate pads
+
+
+def slot_height(rows):
+    """A met2 strap slot holding rows of via1 with their end enclosure."""
+    return rows * VIA["size"] + (rows - 1) * VIA["space"] + 2 * VIA["enc_above_end"]
+
+
+def via_rows(diff_height):
+    """The most via1 rows a slot can hold while two slots fit the stripes met2 spacing apart."""
+    rows = 0
+    while 2 * slot_height(rows + 1) + WIRES["met2"]["space"] <= diff_height + 1e-9:
+        rows += 1
+    if rows == 0:
+        raise KlompError(f"no room for two strap slots on a {diff_height:g} um stripe")
+    return rows
 
 
 @dataclass
@@ -97,7 +114,7 @@ def build(out, kit=DEFAULT_KIT):
         y = centre + metal.bbox.bottom
 
     # gate pads joined by met1 rows and a joiner on the left
-    joiner_right = min(p.metal.stripes[0].center().x for p in placed) - VIA_PAD / 2 - 0.14
+    joiner_right = min(p.metal.stripes[0].center().x for p in placed) - VIA_PAD / 2 - WIRES["met1"]["space"]
     joiner_left = joiner_right - JOINER
     gate_joiners = {}
     for item in placed:
@@ -114,16 +131,17 @@ def build(out, kit=DEFAULT_KIT):
     straps = {}
     for item in placed:
         stripes = item.metal.stripes
-        upper = (item.metal.diff.top - SLOT, item.metal.diff.top)
-        lower = (item.metal.diff.bottom, item.metal.diff.bottom + SLOT)
+        slot = slot_height(via_rows(item.metal.diff.height()))
+        upper = (item.metal.diff.top - slot, item.metal.diff.top)
+        lower = (item.metal.diff.bottom, item.metal.diff.bottom + slot)
         # even stripes carry the upper net, odd ones the lower net
         for parity, (bottom, top), net in ((0, upper, item.slots[0]), (1, lower, item.slots[1])):
             chosen = stripes[parity::2]
             for stripe in chosen:
                 canvas.via("via", box(stripe.left, bottom, stripe.right, top), what=f"{net} via",
-                           enclose_x=0.055)
-            left = chosen[0].center().x - VIA_PAD / 2 - 0.03
-            right = chosen[-1].center().x + VIA_PAD / 2 + 0.03
+                           enclose_x=VIA["enc_below"])
+            left = chosen[0].center().x - STRAP_END
+            right = chosen[-1].center().x + STRAP_END
             middle = (bottom + top) / 2
             strap = canvas.strap("met2", (left, middle), (right, middle), top - bottom, what=f"{net} strap")
             straps.setdefault(net, []).append(strap)
@@ -162,7 +180,9 @@ def build(out, kit=DEFAULT_KIT):
             plate = box(strap.left, edge[net], strap.right, strap.top)
             canvas.rect("met1", box(rail.left, edge[net], rail.right, rail.top), what=f"{net} rail to edge")
         canvas.rect("met2", plate, what=f"{net} plate")
-        canvas.via("via", box(strap.left + 0.1, rail.bottom, strap.right - 0.1, rail.top), what=f"{net} rail via")
+        # the via pads take the end enclosure all round, so they stay inside the strap
+        inset = VIA["enc_above_end"]
+        canvas.via("via", box(strap.left + inset, rail.bottom, strap.right - inset, rail.top), what=f"{net} rail via")
         plates[net] = plate
 
     # n-well over the PMOS half, up to the tap strip

@@ -155,12 +155,14 @@ class Canvas:
         li = box(region.left, bound.bottom, region.right, bound.top)
         self.rect("li", li, what=what)
         # half the mcon spacing from the ends, so strips can abut
-        mcon_region = box(region.left + 0.1, bound.bottom, region.right - 0.1, bound.top)
+        half_space = CUTS["mcon"]["space"] / 2
+        mcon_region = box(region.left + half_space, bound.bottom, region.right - half_space, bound.top)
         mcons = self.cut_array("mcon", mcon_region, what)
         mbound = db.DBox()
         for item in mcons:
             mbound += item
-        rail = box(region.left, mbound.bottom - 0.06, region.right, mbound.top + 0.06)
+        enclose = CUTS["mcon"]["enc_above_end"]
+        rail = box(region.left, mbound.bottom - enclose, region.right, mbound.top + enclose)
         self.rect("met1", rail, what=what)
         return rail
 
