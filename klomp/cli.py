@@ -2,9 +2,13 @@
 
 import argparse
 import json
+import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
+from . import devices
 from .kit import DEFAULT_KIT, KlompError, kit_dir
 
 
@@ -22,18 +26,25 @@ def _out_path(text):
     return path
 
 
+def _scratch(out):
+    # Outputs are written into a hidden folder beside them and renamed into
+    # place, so a failed run leaves no partial file under the output name.
+    return tempfile.TemporaryDirectory(prefix=".klomp-", dir=out.parent)
+
+
 def _device(args):
-    from . import devices
     kit_dir(args.kit)
     variant = devices.Variant(args.dev, args.w, args.l, args.fingers)
     out = _out_path(args.output)
     path = devices.draw([variant], kit=args.kit)[variant]
-    out.write_bytes(path.read_bytes())
+    with _scratch(out) as work:
+        staged = Path(work) / out.name
+        shutil.copyfile(path, staged)
+        os.replace(staged, out)
     print(f"{out}: {variant.name()}")
 
 
 def _devices(args):
-    from . import devices
     from .cells import VARIANTS
     kit_dir(args.kit)
     paths = devices.draw(VARIANTS, kit=args.kit)
@@ -47,13 +58,28 @@ def _cell(args):
     if args.name not in CELLS:
         raise KlompError(f"unknown cell '{args.name}' (known: {', '.join(sorted(CELLS))})")
     out = _out_path(args.output)
-    report = CELLS[args.name](out, kit=args.kit)
-    print(json.dumps(report, indent=1, sort_keys=True))
+    if out.suffix != ".gds":
+        raise KlompError(f"cell output {out} must end in .gds")
+    report_path = _out_path(str(out.with_suffix(".json")))
+
+    # both files are renamed into place once both are written
+    with _scratch(out) as work:
+        gds = Path(work) / out.name
+        report = CELLS[args.name](gds, kit=args.kit)
+        report["gds"] = str(out)
+        text = json.dumps(report, indent=1, sort_keys=True)
+        staged = Path(work) / report_path.name
+        staged.write_text(text + "\n")
+        os.replace(gds, out)
+        os.replace(staged, report_path)
+    print(text)
 
 
 def main(argv=None):
     parser = _Parser(prog="klomp", description="SKY130 layout primitives and blocks")
     parser.add_argument("--kit", default=DEFAULT_KIT, help="kit folder under $PDK_ROOT")
+    parser.add_argument("--cache", type=Path, metavar="DIR",
+                        help="device cache (default: build/devices of the project)")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
 
     device = commands.add_parser("device", help="draw one kit device from the size table")
@@ -67,13 +93,14 @@ def main(argv=None):
     every = commands.add_parser("devices", help="draw every device the cells use, in one Magic run")
     every.set_defaults(run=_devices)
 
-    cell = commands.add_parser("cell", help="draw a leaf cell")
+    cell = commands.add_parser("cell", help="draw a leaf cell and its report beside it (X.gds, X.json)")
     cell.add_argument("name")
     cell.add_argument("-o", "--output", required=True)
     cell.set_defaults(run=_cell)
 
     try:
         args = parser.parse_args(argv)
+        devices.use_cache(args.cache)
         args.run(args)
     except KlompError as error:
         print(f"klomp: {error}", file=sys.stderr)

@@ -3,16 +3,17 @@
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
-from .kit import DEFAULT_KIT, KlompError, magicrc, spice_lib
+from .kit import DEFAULT_KIT, KlompError, magic_generators, magic_tech, magicrc, spice_lib
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-CACHE = Path("build/devices")
 
 
 @dataclass(frozen=True)
@@ -99,33 +100,103 @@ class Variant:
         return f"{self.device}_w{num(self.w)}_l{num(self.l)}_f{self.fingers}_{digest}"
 
 
+# Magic script for one device. The text is part of the cache key, and the
+# fields it is filled from are all in Variant.name().
+DRAW_TCL = (
+    "load {name} -silent\n"
+    "box 0 0 0 0\n"
+    "{prefix}_draw [dict merge [{prefix}_defaults] {{{parameters}}}]\n"
+    "gds write {gds}\n"
+    'puts "KLOMP_DRAWN {name}"\n')
+QUIT_TCL = "quit -noprompt\n"
+
+
 def _tcl(variant, gds_path):
-    pars = " ".join(f"{key} {value}" for key, value in variant.parameters())
-    prefix = f"sky130::sky130_fd_pr__{variant.device}"
-    return (
-        f"load {variant.name()} -silent\n"
-        "box 0 0 0 0\n"
-        f"{prefix}_draw [dict merge [{prefix}_defaults] {{{pars}}}]\n"
-        f"gds write {gds_path}\n"
-        f"puts \"KLOMP_DRAWN {variant.name()}\"\n")
+    parameters = " ".join(f"{key} {value}" for key, value in variant.parameters())
+    return DRAW_TCL.format(name=variant.name(), prefix=f"sky130::sky130_fd_pr__{variant.device}",
+                           parameters=parameters, gds=gds_path)
 
 
-def draw(variants, kit=DEFAULT_KIT, cache=CACHE):
-    """GDS files for the variants, drawn by one Magic run for all that are not cached."""
+_chosen_cache = None
+
+
+def use_cache(folder):
+    """Make folder the device cache for every later draw that names none (None restores the default)."""
+    global _chosen_cache
+    _chosen_cache = Path(folder).resolve() if folder is not None else None
+
+
+def cache_folder(package=Path(__file__).resolve().parent):
+    """The chosen cache, else build/devices of the project tree holding this package, else the user's cache."""
+    if _chosen_cache is not None:
+        return _chosen_cache
+    root = package.parent
+    if (root / "pyproject.toml").is_file():
+        return root / "build" / "devices"
+    base = os.environ.get("XDG_CACHE_HOME", "")
+    base = Path(base) if Path(base).is_absolute() else Path.home() / ".cache"
+    return base / "klomp" / "devices"
+
+
+def magic_version():
+    """The version of the magic on PATH, read once per process."""
+    executable = shutil.which("magic")
+    if executable is None:
+        raise KlompError("magic is not on PATH")
+    return _read_magic_version(executable)
+
+
+@lru_cache(maxsize=None)
+def _read_magic_version(executable):
+    try:
+        run = subprocess.run([executable, "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise KlompError(f"cannot read the Magic version from {executable} --version: {error}") from None
+    lines = run.stdout.strip().splitlines()
+    version = lines[0].strip() if lines else ""
+    if run.returncode != 0 or not re.fullmatch(r"\d+(\.\d+)+", version):
+        raise KlompError(f"cannot read the Magic version from {executable} --version "
+                         f"(exit {run.returncode}, first line {version!r})")
+    return version
+
+
+def cache_key(kit=DEFAULT_KIT):
+    """Digest of what shapes a drawn device besides its parameters."""
+    parts = (
+        ("tech", magic_tech(kit).read_bytes()),
+        ("magicrc", magicrc(kit).read_bytes()),
+        ("generators", magic_generators(kit).read_bytes()),
+        ("magic", magic_version().encode()),
+        ("script", (DRAW_TCL + QUIT_TCL).encode()),
+    )
+    digest = hashlib.sha256()
+    for name, data in parts:
+        digest.update(f"{name} {len(data)}\n".encode())
+        digest.update(data)
+    return digest.hexdigest()[:12]
+
+
+def draw(variants, kit=DEFAULT_KIT, cache=None):
+    """GDS files for the variants, drawn by one Magic run for all that are not cached.
+
+    A device is kept as <cache>/<kit>/<key>/<Variant.name()>.gds, with key from
+    cache_key(), so the cell name stays the same while a new tech file, generator
+    script, Magic or draw script puts the device in a new folder.
+    """
     variants = list(dict.fromkeys(variants))
     for variant in variants:
         if not isinstance(variant, Variant):
             raise KlompError(f"not a device variant: {variant!r}")
     rc = magicrc(kit)
-    cache = Path(cache) / kit
-    cache.mkdir(parents=True, exist_ok=True)
-    paths = {variant: (cache / f"{variant.name()}.gds").resolve() for variant in variants}
+    folder = (Path(cache) if cache is not None else cache_folder()) / kit / cache_key(kit)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {variant: (folder / f"{variant.name()}.gds").resolve() for variant in variants}
     missing = [variant for variant in variants if not paths[variant].is_file()]
     if missing:
         with tempfile.TemporaryDirectory(prefix="klomp-magic-") as work:
             script = Path(work) / "draw.tcl"
             body = "".join(_tcl(variant, Path(work) / f"{variant.name()}.gds") for variant in missing)
-            script.write_text(body + "quit -noprompt\n")
+            script.write_text(body + QUIT_TCL)
             try:
                 run = subprocess.run(
                     ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],

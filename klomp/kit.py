@@ -46,3 +46,17 @@ def spice_lib(kit=DEFAULT_KIT):
     if not path.is_file():
         raise KlompError(f"kit '{kit}' has no combined ngspice library at {path}")
     return path
+
+
+def magic_tech(kit=DEFAULT_KIT):
+    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tech"
+    if not path.is_file():
+        raise KlompError(f"kit '{kit}' has no Magic tech file at {path}")
+    return path
+
+
+def magic_generators(kit=DEFAULT_KIT):
+    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tcl"
+    if not path.is_file():
+        raise KlompError(f"kit '{kit}' has no Magic device generator script at {path}")
+    return path

@@ -42,4 +42,8 @@ Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNO
     klomp device --dev nfet_01v8 --w 0.91 --l 0.4 --fingers 11 -o build/n.gds
     klomp cell ipg_cell -o build/gds/ipg_cell.gds
 
+`klomp cell` also writes the cell's report (size, area and pins) as JSON beside the GDS (`build/gds/ipg_cell.json` here) and prints it. A run that fails leaves neither file.
+
+Drawn devices are cached in `build/devices/<kit>/<key>/` of the project tree, whatever the working folder, and the key changes with the kit's Magic set-up (magicrc, tech file and generator script), the Magic version and our draw script. `klomp --cache DIR ...` puts the cache in DIR instead, and an installed copy outside the project tree uses `$XDG_CACHE_HOME/klomp/devices` (by default `~/.cache/klomp/devices`).
+
 A bad input (an unknown device or kit, a size outside the size table, a missing output folder) gives one line on stderr and exit status 2.
