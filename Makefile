@@ -3,13 +3,15 @@
 PYTHON ?= python3
 VENV := build/venv
 KLOMP := $(VENV)/bin/klomp
-CELLS := ipg_cell
+CELLS := ipg_cell ipg_tile
+GDS_DIR ?= build/gds
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard klomp/*.py klomp/*/*.py)
 
 .PHONY: all venv devices layout netlists signoff test clean
+.DELETE_ON_ERROR:
 
 all: layout netlists
 
@@ -26,14 +28,18 @@ devices: venv
 
 layout: $(GDS)
 
-build/gds/%.gds: $(SOURCES) $(VENV)/.done
-	mkdir -p build/gds
-	$(KLOMP) cell $* -o $@ > build/gds/$*.json
+# klomp cell writes the report beside the layout ($*.json)
+$(GDS_DIR)/%.gds: $(SOURCES) $(VENV)/.done
+	mkdir -p $(GDS_DIR)
+	$(KLOMP) cell $* -o $@
 
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $< build/netlist
+
+# the tile's netlist holds the unit's subcircuit
+build/netlist/ipg_tile.spice: xschem/ipg_cell.sch xschem/ipg_cell.sym
 
 signoff: layout netlists
 	signoff run signoff/ipg.toml

@@ -1,12 +1,8 @@
-import re
-import subprocess
-
 import klayout.db as db
 import pytest
 
 from benchrun import run_bench
 from klomp.cells import ipg_cell
-from klomp.kit import kit_dir
 
 # 11 fingers, each mirroring the 20 uA of its one-finger diode
 HAND_UNIT_CURRENT_UA = 11 * 20.0
@@ -39,35 +35,6 @@ def test_labels_lie_on_their_metal(cell):
             assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, text.text_string
             found[text.text_string] = layer
     assert found == {name: pin["layer"] for name, pin in report["pins"].items()}
-
-
-def tile(source, out, columns=2):
-    """Two rows, the upper one mirrored about the shared top edge, as an array places them."""
-    layout = db.Layout()
-    layout.read(str(source))
-    unit = layout.top_cell()
-    boundary = db.Region(unit.begin_shapes_rec(layout.find_layer(235, 4))).bbox().to_dtype(layout.dbu)
-    top = layout.create_cell("tile")
-    for column in range(columns):
-        x = column * boundary.width()
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * boundary.top)))
-    layout.write(str(out))
-    return out
-
-
-def test_mirrored_tile_is_drc_clean(cell, tmp_path):
-    folder, _ = cell
-    gds = tile(folder / "ipg_cell.gds", tmp_path / "tile.gds")
-    deck = kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
-    report = tmp_path / "tile.lyrdb"
-    run = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", "top_cell=tile",
-                          "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true"],
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    assert report.is_file(), "the DRC deck wrote no report"
-    markers = re.findall(r"<item>", report.read_text())
-    assert not markers, f"{len(markers)} DRC markers in the mirrored tile, see {report}"
 
 
 def run_unit_bench(netlist, folder):

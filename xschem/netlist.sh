@@ -44,12 +44,13 @@ log=$workdir/xschem.log
 # lvs_format drops the junction areas and mult, and without mult the model
 # scales the mismatch of an m=11 device as if it were one finger. Netgen
 # ignores both. The bespice server is switched off because it would claim a
-# TCP port in every run.
-xschem -n -s -q -x -r \
+# TCP port in every run. xschem finds a bare symbol name of our own in its
+# working folder only, so it runs in the schematic's folder.
+(cd "$(dirname "$schematic")" && xschem -n -s -q -x -r \
     --rcfile "$rcfile" \
     --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set bespice_listen_port {}' \
     -o "$workdir" -N "$cell.spice" \
-    "$schematic" </dev/null >"$log" 2>&1
+    "$schematic") </dev/null >"$log" 2>&1
 status=$?
 
 # A damaged line is skipped with a message and exit 0, and a cut-off device
