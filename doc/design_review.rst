@@ -136,3 +136,37 @@ The unit cell departs from the plan in its unit current (220 uA), its finger siz
      - Fixed, with the study's own list of what was not simulated.
 
 What held: the switching charge is about 2.2 fC a cell on VBP and 3.2 fC on VBN at tt, so about 9 pF keeps the big NMOS line within 5 mV; the mean over the central half of a slot equals the DC current within 0.01%; the lowest VBP over all 135 points is 0.386 V; no run failed to converge; the bias settles to one operating point after a supply ramp; and without mismatch the systematic lobe error stays under 2.6% with the nominal resistor.
+
+Review of the unit cell as landed
+---------------------------------
+
+The landed cell was read once more for what its figures rest on. Each finding below names the test or run that now covers it, or the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - C1
+     - The unit bench's NMOS diode carries a poly resistor fitted to centre the P/N error over the six CI corners. It passes there and misses at 7 of the 54 full-grid points, and the block cannot build that bias.
+     - The unit rows fed from the extracted ``ipg_bias``, whose loop holds the NMOS diode's drain at the cell's level.
+     - Not covered yet. Waits for ``ipg_bias``. Listed as ``ipg:spec:unit_pn_grid`` and ``miss:unit_pn_res_high``.
+   * - C2
+     - Capacitance-only extraction hid about 20 ohm of source and sink wiring a cell.
+     - ``parasitics = "rc"`` on every cell of ``signoff/ipg.toml``, and the wiring study (``studies/cell_wiring``), which finds most of it in the diffusion contacts of the device fingers (``doc/ipg_cell.rst``).
+     - Covered for the unit cell and the tile.
+   * - C3
+     - Switching was never measured: slot charge, the kick onto the gate lines and the edge spike at OUT.
+     - The ``switch`` bench of ``signoff/ipg.toml`` prints them at every CI corner, and ``tests/test_switch.py`` holds the kick against a hand calculation.
+     - Covered with ideal gate lines. The decoupling is sized from these figures in ``ipg_bias``.
+   * - C4
+     - A lobe's current would run along the cells' 0.29 um met1 rails, about 24 mV of drop for seven cells.
+     - Column straps on an upper metal in UnitArray, and the supply drop as a figure of the array bench.
+     - Not covered yet. Waits for UnitArray. Listed as ``unbuilt:case:column_straps``.
+   * - C5
+     - The mirrored tile was judged by an own run of the kit's KLayout deck, which has no diff/tap.9 rule.
+     - ``ipg_tile``, two by two cells with the upper row mirrored, is a cell of ``signoff/ipg.toml``, so its DRC runs the kit's deck and Magic's full rules and its LVS runs against its own schematic. The fault ``tests/faults/nwell_in_nswitch.patch`` moves the n-well 0.5 um into the NMOS switch's diffusion and must fail the tile's DRC. The own deck run is gone.
+     - Covered.

@@ -1,5 +1,6 @@
 """Run one of our ngspice benches outside signoff, on a netlist or a stand-in."""
 
+import math
 import os
 import re
 import subprocess
@@ -8,25 +9,35 @@ from pathlib import Path
 from klomp.kit import spice_lib
 
 ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "benches/ipg_sizes.spice"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+).*$", re.M)
 
 
 def run_bench(bench, includes, folder, corner="tt", vdd=1.8, params=""):
     """The figures the bench prints, and ngspice's exit status and output."""
     text = (ROOT / bench).read_text().replace("{vdd}", str(vdd))
     title, body = text.split("\n", 1)
-    lines = [title, f".lib {spice_lib()} {corner}", params]
+    lines = [title, f".lib {spice_lib()} {corner}", f".include {SIZES}", params]
     lines += [f".include {path}" for path in includes]
     deck = Path(folder) / "bench.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                          timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return figures_in(run.stdout), run
+
+
+def figures_in(text):
+    """{name: value} of the lines 'name = number'; any other 'name = ...' line raises."""
     figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M):
+    for match in FIGURE.finditer(text):
         try:
-            figures[name] = float(value)
+            value = float(match[2])
         except ValueError:
-            pass
-    return figures, run
+            value = math.nan
+        if not math.isfinite(value):
+            raise ValueError(f"figure line without a finite number: {match[0]!r}")
+        figures[match[1]] = value
+    return figures
 
 
 def listed_miss(key):

@@ -1,12 +1,12 @@
 # KLOMP
 
-KLOMP is a Python library of SKY130 layout primitives for radar front-end blocks. Devices are drawn by Magic's sky130 generators in batch, and klayout.db places, wires and labels them. Every cell has an xschem schematic, netlisted by xschem, so LVS compares the placer's output with an independently drawn circuit. The first block is a current-steering impulse generator for the 0-960 MHz UWB imaging band; its unit current cell `ipg_cell` is the first cell that goes all the way to sign-off.
+KLOMP is a Python library of SKY130 layout primitives for radar front-end blocks. Devices are drawn by Magic's sky130 generators in batch, and klayout.db places, wires and labels them. Every cell has an xschem schematic, netlisted by xschem, so LVS compares the placer's output with an independently drawn circuit. The first block is a current-steering impulse generator for the 0-960 MHz UWB imaging band; its unit current cell `ipg_cell`, and `ipg_tile`, two by two of those cells mirrored as the DAC array will place them, are the first cells that go all the way to sign-off.
 
 ## Set-up
 
 Both commands run from a fresh clone, with the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-    make signoff      # builds ipg_cell (devices, layout, netlist) and runs its sign-off
+    make signoff      # builds ipg_cell and ipg_tile (devices, layouts, netlists) and runs their sign-off
     make test         # the test suite
 
 `make` creates a virtual environment in `build/venv` with the Python packages the project imports (klayout, sympy, numpy, scipy, matplotlib, and pytest for the tests).
@@ -41,6 +41,7 @@ Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNO
     klomp devices                        # draw every device the cells use, one Magic run
     klomp device --dev nfet_01v8 --w 0.91 --l 0.4 --fingers 11 -o build/n.gds
     klomp cell ipg_cell -o build/gds/ipg_cell.gds
+    klomp cell ipg_tile -o build/gds/ipg_tile.gds
 
 `klomp cell` also writes the cell's report (size, area and pins) as JSON beside the GDS (`build/gds/ipg_cell.json` here) and prints it. A run that fails leaves neither file.
 
