@@ -116,7 +116,7 @@ let spike_n_mv = abs(v_n_plateau - v_n_bottom) * 1e3
 * and the run ends with exit status 1. Each partial sum has a name of its own,
 * because a let that fails keeps the value its name held before.
 let figures_dc = i_p_dc_ua + i_n_dc_ua + i_p_idle_na + i_n_idle_na + q_p_fc + q_n_fc
-let figures_charge = q_p_err_pct + q_n_err_pct + pn_charge_pct + kick_p_fc + kick_n_fc
+let figures_charge = q_p_err_pct + q_n_err_pct + pn_charge_delta_pct + pn_charge_pct + kick_p_fc + kick_n_fc
 let figures_spike = plateau_p_mv + plateau_n_mv + spike_p_mv + spike_n_mv
 let figures_levels = px_on_v + ny_on_v + vbp_v + vbn_v
 let every_figure = figures_dc + figures_charge + figures_spike + figures_levels

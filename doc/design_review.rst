@@ -129,7 +129,7 @@ The unit cell departs from the plan in its unit current (220 uA), its finger siz
    * - U8
      - With both switches off, a cell still leaks into OUT, 194 nA at ff, 85 C, 1.98 V. Twenty cells would move OUT by about 47 mV through a 12 kohm bias divider (worked out, not simulated). The leakage was simulated in the reviewer's copy only.
      - The block must keep dummy cells off OUT and include OUT's standby shift at the hot corners in its figures.
-     - Not built yet. Listed as ``unbuilt:case:off_cell_leakage``.
+     - The unit bench now prints the off cell's current as ``i_off_na`` (193.9 nA at ff, 85 C, 1.98 V, commit f6628f8). The block part is not built yet and stays listed as ``unbuilt:case:off_cell_leakage``.
    * - U9
      - The bias mismatch study cited by ``doc/ipg.rst`` had no results yet and used old sizes.
      - The study is finished. It keeps the earlier 1.82/0.2 source, runs the current 2.02/0.18 source once as a check (6.31% against 6.86% for the one-finger mirror), and says what it left out, the feed mirrors among them.
@@ -161,7 +161,7 @@ The landed cell was read once more for what its figures rest on. Each finding be
    * - C3
      - Switching was never measured: slot charge, the kick onto the gate lines and the edge spike at OUT.
      - The ``switch`` bench of ``signoff/ipg.toml`` prints them at every CI corner, and ``tests/test_switch.py`` holds the kick against a hand calculation.
-     - Covered with ideal gate lines. The decoupling is sized from these figures in ``ipg_bias``.
+     - Covered with ideal gate lines. Two stretch rows of our own miss and are listed: the slot P/N difference reaches 5.84% at sf_cold_low (``miss:unit_slot_pn``), and the VBP kick 4.28 fC against the 4.0 fC that the planned 11.2 pF holds to 5 mV (``miss:unit_kick_p``). The decoupling is sized from these figures in ``ipg_bias``.
    * - C4
      - A lobe's current would run along the cells' 0.29 um met1 rails, about 24 mV of drop for seven cells.
      - Column straps on an upper metal in UnitArray, and the supply drop as a figure of the array bench.

@@ -48,4 +48,4 @@ NMOS diode level
    The unit bench trims the NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the six CI corners but not at the hot, high-supply ends of the full form or at the resistor's high corner (``doc/ipg_cell.rst``). The bias cell must hold each NMOS diode's drain at the OUT bias level with a small loop, so that the diode is a replica of the cell as the PMOS diode is.
 
 Off cells on OUT
-   A cell with both switches off still leaks into OUT, about 194 nA at ff, 85 C, 1.98 V (the unit cell review, U8 in the design review table, run on a scratch copy of commit 580e9d2). Dummy cells must therefore stay off OUT, and the block's figures at the hot corners must include the shift of OUT's standby level.
+   A cell with both switches off still leaks into OUT, 193.9 nA at ff, 85 C, 1.98 V (``i_off_na`` of the unit bench, ``signoff sim signoff/ipg.toml unit`` at that point, commit f6628f8). Dummy cells must therefore stay off OUT, and the block's figures at the hot corners must include the shift of OUT's standby level.

@@ -10,7 +10,7 @@ from klomp.cells.ipg_cell import FINGERS
 STANDIN = ROOT / "tests/cases/switch_standin.sp"
 BENCH = ROOT / "benches/switch.sp"
 VDD = 1.8
-FIGURES = ("q_p_err_pct", "q_n_err_pct", "kick_p_fc", "kick_n_fc", "spike_p_mv", "spike_n_mv")
+FIGURES = ("q_p_err_pct", "q_n_err_pct", "pn_charge_pct", "kick_p_fc", "kick_n_fc", "spike_p_mv", "spike_n_mv")
 
 # bench load and edges
 LOAD_OHM = 50.0
@@ -49,6 +49,29 @@ def test_extra_charge_on_turn_on(tmp_path, qp, qn, expected_p, expected_n):
     figures = standin_figures(tmp_path, qp=qp, qn=qn)
     assert figures["q_p_err_pct"] == pytest.approx(expected_p, abs=0.01)
     assert figures["q_n_err_pct"] == pytest.approx(expected_n, abs=0.01)
+
+
+# slot P/N just past the 4% row and just inside, in both orders
+@pytest.mark.parametrize("ip, current_n, expected", [
+    (208.4, 200.0, 4.2),
+    (200.0, 208.4, -4.031),
+    (207.9, 200.0, 3.95),
+])
+def test_slot_pn_both_orders(tmp_path, ip, current_n, expected):
+    figures = standin_figures(tmp_path, ip=ip, current_n=current_n)
+    assert figures["pn_charge_delta_pct"] == pytest.approx(expected, abs=0.005)
+    assert figures["pn_charge_pct"] == pytest.approx(abs(expected), abs=0.005)
+
+
+def test_slot_pn_counts_the_extra_charge(tmp_path):
+    # 11 fC more on the PMOS turn-on is 231 fC against 220 fC
+    figures = standin_figures(tmp_path, qp=11.0)
+    assert figures["pn_charge_delta_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_slot_charge_the_wrong_way_fails_the_row(tmp_path):
+    figures = standin_figures(tmp_path, ip=-220.0)
+    assert figures["pn_charge_pct"] == 1000
 
 
 def test_standby_current_is_taken_out(tmp_path):
@@ -204,4 +227,4 @@ def test_kick_against_hand_calculation(ipg_cell_netlist, tmp_path):
 
     for path in ("p", "n"):
         ratio = simulated[f"kick_{path}_fc"] / hand[path]
-        assert 0.65 <= ratio <= 1.35, f"kick_{path}_fc {simulated[f'kick_{path}_fc']:.2f} fC, by hand {hand[path]:.2f} fC"
+        assert 0.65 <= ratio <= 1.35, f"kick_{path}_fc {simulated[f'kick_{path}_fc']:.2f} fC, hand calculation {hand[path]:.2f} fC"

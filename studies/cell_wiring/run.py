@@ -28,15 +28,31 @@ PATHS = (
 )
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_number(text, line):
+    found = re.fullmatch(r"([-+0-9.eE]+)([fpnua]?)[fF]?", text)
+    if not found:
+        raise ValueError(f"unreadable value {text}: {line}")
+    return float(found[1]) * SUFFIX.get(found[2].lower(), 1.0)
+
+
+def coupling(capacitors, first, second):
+    """Total capacitance in farad between two nets."""
+    return sum(value for a, b, value in capacitors
+               if {net_of(a), net_of(b)} == {first, second})
+
+
 def read_netlist(text):
-    """Resistors (a, b, ohm) and devices (drain, gate, source, bulk) of one flat subcircuit."""
+    """Resistors (a, b, ohm), devices (drain, gate, source, bulk) and capacitors (a, b, farad) of one flat subcircuit."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         elif line.strip():
             lines.append(line.strip())
-    resistors, transistors = [], []
+    resistors, transistors, capacitors = [], [], []
     for line in lines:
         if line[0] in "*.":
             continue
@@ -53,11 +69,15 @@ def read_netlist(text):
             if len(fields) < 6:
                 raise ValueError(f"device line too short: {line}")
             transistors.append(tuple(fields[1:5]))
-        elif kind != "C":
+        elif kind == "C":
+            if len(fields) < 4:
+                raise ValueError(f"capacitor without a value: {line}")
+            capacitors.append((fields[1], fields[2], spice_number(fields[3], line)))
+        else:
             raise ValueError(f"unexpected line: {line}")
     if not resistors:
         raise ValueError("no resistors: was the cell extracted with parasitics = \"rc\"?")
-    return resistors, transistors
+    return resistors, transistors, capacitors
 
 
 def net_of(node):
@@ -179,10 +199,10 @@ def main(argv=None):
     if not path.is_file():
         print(f"run.py: no extracted netlist {path} (run signoff with parasitics = \"rc\" first)", file=sys.stderr)
         return 2
-    resistors, transistors = read_netlist(path.read_text())
+    resistors, transistors, capacitors = read_netlist(path.read_text())
     contacts = contact_ohms()
 
-    print("| port | devices | extracted (ohm) | worst finger (ohm) | contacts by hand (ohm) | contact share |")
+    print("| port | devices | extracted (ohm) | worst finger (ohm) | contacts, hand calculation (ohm) | contact share |")
     print("|---|---|---|---|---|---|")
     for port, gate, role in PATHS:
         terminals = path_terminals(transistors, port, gate)
@@ -191,6 +211,13 @@ def main(argv=None):
         mean, worst = effective_resistance(resistors, port, terminals)
         hand, _, _ = hand_contacts(role, port, contacts)
         print(f"| {port} | {role} | {mean:.2f} | {worst:.2f} | {hand:.2f} | {100 * hand / mean:.0f}% |")
+
+    # wiring that couples each gate line to the nodes a turn-on swings
+    print()
+    print("| gate line | to drain node (fF) | to switch gate (fF) |")
+    print("|---|---|---|")
+    for line, drain, switch in (("VBP", "px", "SP"), ("VBN", "ny", "SN")):
+        print(f"| {line} | {1e15 * coupling(capacitors, line, drain):.2f} | {1e15 * coupling(capacitors, line, switch):.2f} |")
     return 0
 
 
