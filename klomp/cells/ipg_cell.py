@@ -14,12 +14,13 @@ from ..layout.rules import (CUTS, NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, NWELL
 FINGERS = 11
 PORTS = ("VDD", "VSS", "OUT", "VBP", "VBN", "SP", "SN")
 
-# From the top down. Each device has two met2 strap slots across its
-# stripes: the net of its upper slot and of its lower one.
+
 def _fingers(size):
     return devices.Variant(size.device, size.w, size.l, FINGERS)
 
 
+# From the top down. Each device has two met2 strap slots across its
+# stripes: the net of its upper slot and of its lower one.
 STACK = (
     ("source", _fingers(devices.IPG_SOURCE), "VBP", ("VDD", "px")),
     ("pswitch", _fingers(devices.IPG_PSWITCH), "SP", ("px", "OUT")),
