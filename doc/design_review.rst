@@ -155,7 +155,7 @@ The landed cell was read once more for what its figures rest on. Each finding be
      - The unit rows fed from the extracted ``ipg_bias``, whose loop holds the NMOS diode's drain at the cell's level.
      - Not covered yet. Waits for ``ipg_bias``. Listed as ``ipg:spec:unit_pn_grid`` and ``miss:unit_pn_res_high``.
    * - C2
-     - Capacitance-only extraction hid about 20 ohm of source and sink wiring a cell.
+     - Capacitance-only extraction hid about 20 ohm of source and sink wiring a cell (20.4 and 20.0 ohm in the wiring study at commit f6628f8).
      - ``parasitics = "rc"`` on every cell of ``signoff/ipg.toml``, and the wiring study (``studies/cell_wiring``), which finds most of it in the diffusion contacts of the device fingers (``doc/ipg_cell.rst``).
      - Covered for the unit cell and the tile.
    * - C3
@@ -163,7 +163,7 @@ The landed cell was read once more for what its figures rest on. Each finding be
      - The ``switch`` bench of ``signoff/ipg.toml`` prints them at every CI corner, and ``tests/test_switch.py`` holds the kick against a hand calculation.
      - Covered with ideal gate lines. Two stretch rows of our own miss and are listed: the slot P/N difference reaches 5.84% at sf_cold_low (``miss:unit_slot_pn``), and the VBP kick 4.28 fC against the 4.0 fC that the planned 11.2 pF holds to 5 mV (``miss:unit_kick_p``). The decoupling is sized from these figures in ``ipg_bias``.
    * - C4
-     - A lobe's current would run along the cells' 0.29 um met1 rails, about 24 mV of drop for seven cells.
+     - A lobe's current would run along the cells' 0.29 um met1 rails, about 24 mV of drop for seven cells (worked out in the plan's second review, not simulated here).
      - Column straps on an upper metal in UnitArray, and the supply drop as a figure of the array bench.
      - Not covered yet. Waits for UnitArray. Listed as ``unbuilt:case:column_straps``.
    * - C5

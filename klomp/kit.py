@@ -27,36 +27,28 @@ def kit_dir(kit=DEFAULT_KIT):
     return path
 
 
-def magicrc(kit=DEFAULT_KIT):
-    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
+def _kit_file(kit, relative, what):
+    path = kit_dir(kit) / "libs.tech" / relative
     if not path.is_file():
-        raise KlompError(f"kit '{kit}' has no Magic set-up at {path}")
+        raise KlompError(f"kit '{kit}' has no {what} at {path}")
     return path
+
+
+def magicrc(kit=DEFAULT_KIT):
+    return _kit_file(kit, f"magic/{kit}.magicrc", "Magic set-up")
 
 
 def layer_props(kit=DEFAULT_KIT):
-    path = kit_dir(kit) / "libs.tech" / "klayout" / "tech" / f"{kit}.lyp"
-    if not path.is_file():
-        raise KlompError(f"kit '{kit}' has no KLayout layer file at {path}")
-    return path
+    return _kit_file(kit, f"klayout/tech/{kit}.lyp", "KLayout layer file")
 
 
 def spice_lib(kit=DEFAULT_KIT):
-    path = kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise KlompError(f"kit '{kit}' has no combined ngspice library at {path}")
-    return path
+    return _kit_file(kit, "combined/sky130.lib.spice", "combined ngspice library")
 
 
 def magic_tech(kit=DEFAULT_KIT):
-    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tech"
-    if not path.is_file():
-        raise KlompError(f"kit '{kit}' has no Magic tech file at {path}")
-    return path
+    return _kit_file(kit, f"magic/{kit}.tech", "Magic tech file")
 
 
 def magic_generators(kit=DEFAULT_KIT):
-    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tcl"
-    if not path.is_file():
-        raise KlompError(f"kit '{kit}' has no Magic device generator script at {path}")
-    return path
+    return _kit_file(kit, f"magic/{kit}.tcl", "Magic device generator script")

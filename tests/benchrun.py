@@ -40,6 +40,13 @@ def figures_in(text):
     return figures
 
 
+def assert_void(figures, run, message):
+    """A run that ngspice ended with exit status 1, saying message, and gave no figure."""
+    assert run.returncode == 1, run.stdout[-1500:] + run.stderr[-1500:]
+    assert message in run.stdout + run.stderr
+    assert figures == {}
+
+
 def listed_miss(key):
     """True if signoff/pending lists key as a miss."""
     for line in (ROOT / "signoff/pending").read_text().splitlines():

@@ -131,9 +131,9 @@ def test_unit_missing_a_pin_fails(tmp_path, monkeypatch):
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     top = tmp_path_factory.mktemp("ipg_tile_netlist")
-    # The tile names its unit's symbol from the project root, so xschem runs there
-    result = subprocess.run([str(ROOT / "xschem/netlist.sh"), "xschem/ipg_tile.sch", str(top)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    # run from elsewhere, since xschem must still find the unit's symbol beside the tile
+    result = subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_tile.sch"), str(top)],
+                            cwd=top, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     return top / "ipg_tile.spice"
 

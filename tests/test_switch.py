@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from benchrun import ROOT, run_bench
+from benchrun import ROOT, assert_void, run_bench
 from klomp import devices
 from klomp.cells.ipg_cell import FINGERS
 
@@ -115,18 +115,14 @@ def test_a_pulse_against_the_plateau_is_no_spike(tmp_path):
 
 def test_missing_cell_gives_no_figure(tmp_path):
     figures, run = run_bench("benches/switch.sp", [], tmp_path)
-    assert run.returncode == 1
-    assert "unknown subckt" in run.stderr
-    assert figures == {}
+    assert_void(figures, run, "unknown subckt")
 
 
 def test_garbled_cell_gives_no_figure(tmp_path):
     garbled = tmp_path / "garbled.sp"
     garbled.write_text(STANDIN.read_text().replace("Bp VDD OUT I =", "Bp VDD OUT"))
     figures, run = run_bench("benches/switch.sp", [garbled], tmp_path, params=standin_params())
-    assert run.returncode == 1
-    assert "mal formed B source instance" in run.stderr
-    assert figures == {}
+    assert_void(figures, run, "mal formed B source instance")
 
 
 def test_failed_measure_gives_no_figure(tmp_path):

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from benchrun import ROOT, SIZES, figures_in, run_bench
+from benchrun import ROOT, SIZES, assert_void, figures_in, run_bench
 from klomp.cells.ipg_cell import spice_params
 
 STANDIN = ROOT / "tests/cases/unit_standin.sp"
@@ -53,9 +53,7 @@ def test_off_cell_current_sense(tmp_path, leak, expected_na):
 
 def test_missing_cell_gives_no_figure(tmp_path):
     figures, run = run_bench("benches/unit.sp", [], tmp_path)
-    assert run.returncode == 1
-    assert "unknown subckt" in run.stderr
-    assert figures == {}
+    assert_void(figures, run, "unknown subckt")
 
 
 def test_garbled_cell_gives_no_figure(tmp_path):
@@ -63,9 +61,7 @@ def test_garbled_cell_gives_no_figure(tmp_path):
     garbled.write_text(STANDIN.read_text().replace("Bn OUT VSS I =", "Bn OUT VSS"))
     figures, run = run_bench("benches/unit.sp", [garbled], tmp_path,
                              params=".param standin_ip=220u standin_in=220u")
-    assert run.returncode == 1
-    assert "mal formed B source instance" in run.stderr
-    assert figures == {}
+    assert_void(figures, run, "mal formed B source instance")
 
 
 def test_figure_lines_parse_or_raise():

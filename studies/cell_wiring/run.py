@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from klomp import devices  # noqa: E402
 from klomp.cells import ipg_cell  # noqa: E402
-from klomp.kit import DEFAULT_KIT, KlompError, kit_dir  # noqa: E402
+from klomp.kit import DEFAULT_KIT, KlompError, magic_tech  # noqa: E402
 from klomp.layout.layers import gds_layer  # noqa: E402
 
 NETLIST = ROOT / "build/signoff/ipg/netlists/ipg_cell.spice"
@@ -131,7 +131,7 @@ def path_terminals(transistors, port, gate):
 
 def contact_ohms(kit=DEFAULT_KIT):
     """Resistance of one cut of each contact type, from the kit's Magic tech file (milliohm there)."""
-    tech = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.tech"
+    tech = magic_tech(kit)
     text = tech.read_text()
     start = text.find("style ngspice variants ()")
     if start < 0:
