@@ -10,10 +10,10 @@ GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard klomp/*.py klomp/*/*.py)
 
-.PHONY: all venv devices layout netlists signoff test clean
+.PHONY: all venv plan devices layout netlists signoff test clean
 .DELETE_ON_ERROR:
 
-all: layout netlists
+all: plan layout netlists
 
 venv: $(VENV)/.done
 
@@ -22,6 +22,11 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+plan: build/ipg_plan.json
+
+build/ipg_plan.json: klomp/pulse.py klomp/devices.py klomp/cells/ipg_cell.py $(VENV)/.done
+	$(KLOMP) size ipg -o $@
 
 devices: venv
 	$(KLOMP) devices

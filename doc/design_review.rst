@@ -24,16 +24,16 @@ First review
      - Covered for the unit cell at the six CI corners only. At the other temperatures and supplies of the full form the row misses (U2 below), and the pulse bench at sf_cold_low follows with the block.
    * - R3
      - Switch feedthrough puts spikes on every slot boundary, so a lobe's extremum overstates it by 21 to 29%.
-     - The figure script's test on a staircase with spikes on its boundaries, whose plateaus are known.
-     - Not covered yet. Waits for the pulse figure code.
+     - ``tests/test_measure.py``: ``test_plateaus_not_spikes`` and ``test_offset_lobe_gives_its_plateau_error`` feed a staircase train with 100 ps spikes on every slot bound. The lobe error comes from the plateaus (under 0.1%, and the known error of a lobe set 8% high), while ``lobe_peak_err_pct`` reads over 10% (``doc/pulse.rst``).
+     - Covered in the figure code. The pulse bench that runs it on the block is not built yet.
    * - R4
      - CI time of the extracted block at a fine time step.
      - One timed extracted run and a test of the step control against a 20 ps run.
      - Not covered yet. Waits for the block. ``signoff run signoff/ipg.toml`` of the unit cell took 5.7 s wall at commit 756e3e9.
    * - R5
      - Opening the delay row at a later link leaves the swing row passing, and a figure script that finds no fourth lobe can crash.
-     - The delay-row fault entries, and a test that feeds the figure script a pulse with lobes missing.
-     - Not covered yet. Waits for the delay row and the figure code.
+     - The delay-row fault entries, and a test that feeds the figure script a pulse with lobes missing. ``tests/test_pulse_figures.py``: ``test_pulse_without_its_last_lobe_keeps_the_other_figures`` and ``test_long_first_slot_reaches_dc`` (slot 0 held for 50 ns, as with the delay row open) exit 0, print the seven figures that need no lobes, and omit the lobe figures and ringing. The swing is taken over 0 to 20 ns after each TRIG edge.
+     - Figure part covered. The fault entries wait for the delay row and the pulse bench (``unbuilt:fault:delay_row_open_swing`` and ``unbuilt:fault:delay_row_open_band``).
    * - R6
      - Too wide a trim range pushes the band out of 0-960 MHz at the trim ends.
      - The delay row's own rows at both trim ends at the CI corners, and the pulse bench at both VCTRL ends in the full configuration.
@@ -48,8 +48,8 @@ First review
      - Not covered yet. Waits for GuardRing.
    * - R9
      - The bpm margin was overstated, since two lines of a 16-pulse pattern can fall in one 1 MHz window.
-     - The bpm bench of the full configuration, with the searched pattern.
-     - Not covered yet. Waits for the pattern search and the bpm bench.
+     - The bpm bench of the full configuration, with the searched pattern. ``studies/bpm_pattern`` searches all 65,536 patterns and commits the best, and ``tests/test_bpm_pattern.py`` repeats the search, holds its reduction of the worst 1 MHz window between 8.5 and 9.1 dB (9.03 dB found), and feeds the plain and the patterned record through the figure code's sliding 1 MHz window. The sliding window itself is tested on bins 625 kHz and 1.25 MHz apart (``tests/test_measure.py``).
+     - Pattern and margin measure covered, at the plan's nominal levels. The bpm bench waits for the block (``unbuilt:ipg_full:psd_margin_bpm``).
    * - R10
      - nfet_01v8_lvt at L = 0.15 um with nf = 2 and 2 um fingers stops ngspice at ff.
      - ``tests/test_devices.py``: every size of the size table runs at tt, ss, ff, sf and fs, and the R10 size is refused by the table and stops ngspice at ff but not at tt.

@@ -75,6 +75,17 @@ def _cell(args):
     print(text)
 
 
+def _size(args):
+    from . import pulse
+    out = _out_path(args.output)
+    if out.suffix != ".json":
+        raise KlompError(f"plan output {out} must end in .json")
+    content = pulse.write_plan(out)
+    groups = content["groups"]
+    print(f"{out}: slot {content['slot_ns']:g} ns, groups {groups['big']} big and {groups['small']} small, "
+          f"unit {content['unit_current_ua']:g} uA")
+
+
 def main(argv=None):
     parser = _Parser(prog="klomp", description="SKY130 layout primitives and blocks")
     parser.add_argument("--kit", default=DEFAULT_KIT, help="kit folder under $PDK_ROOT")
@@ -97,6 +108,11 @@ def main(argv=None):
     cell.add_argument("name")
     cell.add_argument("-o", "--output", required=True)
     cell.set_defaults(run=_cell)
+
+    size = commands.add_parser("size", help="size a block and write its plan as JSON")
+    size.add_argument("design", choices=["ipg"])
+    size.add_argument("-o", "--output", required=True, help="plan file (.json)")
+    size.set_defaults(run=_size)
 
     try:
         args = parser.parse_args(argv)

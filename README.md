@@ -38,10 +38,13 @@ Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNO
 
 ## Command line
 
+    klomp size ipg -o build/ipg_plan.json  # the pulse plan: lobes, group counts, slot width, sizes
     klomp devices                        # draw every device the cells use, one Magic run
     klomp device --dev nfet_01v8 --w 0.91 --l 0.4 --fingers 11 -o build/n.gds
     klomp cell ipg_cell -o build/gds/ipg_cell.gds
     klomp cell ipg_tile -o build/gds/ipg_tile.gds
+
+`klomp size ipg` derives the pulse from the fifth derivative of a Gaussian and writes the plan as JSON (`make plan` does the same). The plan is replaced as a whole or not at all. The derivation and the figures measured on the pulse are described in `doc/pulse.rst`.
 
 `klomp cell` also writes the cell's report (size, area and pins) as JSON beside the GDS (`build/gds/ipg_cell.json` here) and prints it. A run that fails leaves neither file.
 
