@@ -84,7 +84,7 @@ The plan
    * - ``output``
      - the OUT bias divider (50 kohm) and its level (0.4 VDD)
 
-The least decoupling of a line holds its group's turn-on kick to 5 mV, at 4 fC a cell on VBP and 6 fC on VBN: 11.2 and 4.8 pF on VBP_BIG and VBP_SMALL, 16.8 and 7.2 pF on VBN_BIG and VBN_SMALL. The figures in this section come from ``klomp size ipg -o build/ipg_plan.json`` at commit COMMIT.
+The least decoupling of a line holds its group's turn-on kick to 5 mV, at 4 fC a cell on VBP and 6 fC on VBN: 11.2 and 4.8 pF on VBP_BIG and VBP_SMALL, 16.8 and 7.2 pF on VBN_BIG and VBN_SMALL. The figures in this section come from ``klomp size ipg -o build/ipg_plan.json`` at commit 9cc3bb2.
 
 The tests in ``tests/test_pulse.py`` hold the derivation against second methods. The sympy zeros and peaks are compared with the roots of the Hermite polynomials H5 and H6 from numpy, and the lobe values with numpy's Hermite series. The counts are compared with a brute-force search over every even pair up to 64 cells, over a sweep of ratios and tolerances. The band edges are compared with the plan's slot table at T = 0.7, 0.8, 1.0 and 1.2 ns (within 1.5 MHz), and the closed-form spectrum with the FFT of a staircase sampled every 1 ps through the same pole. The window is tested just inside and just outside both of its ends.
 
@@ -162,4 +162,4 @@ Each row of the specification that reads a pulse figure also has a case just ins
 Polarity pattern
 ----------------
 
-A plain 10 MHz train puts all its power into lines 10 MHz apart, and at the plan's nominal levels (-66, 154, -154 and 66 mV) the strongest line is 6.5 dB over -41.3 dBm/MHz. When POL follows a fixed 16-pulse pattern that repeats every 1.6 us, each line splits into 16 lines 625 kHz apart, and a 1 MHz window holds one or two of them. ``studies/bpm_pattern/search.py`` searches all 65,536 patterns for the lowest worst window and commits the best one as ``studies/bpm_pattern/pattern.json``. The pattern 1101011100100000 (pulse 0 first, 1 for POL high) lowers the worst window by 9.03 dB, which is the limit for a perfectly flat pattern spectrum, and gives +2.54 dB of margin at the nominal levels (plain train -6.49 dB). These figures come from ``build/venv/bin/python studies/bpm_pattern/search.py`` at commit COMMIT, and the study's report has the method and the plot. ``tests/test_bpm_pattern.py`` repeats the search, and also feeds a sampled record of the plain train and of the pattern through the figure code above, which gives the same margins within 0.1 dB. The bpm bench that will drive POL with this pattern belongs to the full configuration and is not built yet.
+A plain 10 MHz train puts all its power into lines 10 MHz apart, and at the plan's nominal levels (-66, 154, -154 and 66 mV) the strongest line is 6.5 dB over -41.3 dBm/MHz. When POL follows a fixed 16-pulse pattern that repeats every 1.6 us, each line splits into 16 lines 625 kHz apart, and a 1 MHz window holds one or two of them. ``studies/bpm_pattern/search.py`` searches all 65,536 patterns for the lowest worst window and commits the best one as ``studies/bpm_pattern/pattern.json``. The pattern 1101011100100000 (pulse 0 first, 1 for POL high) lowers the worst window by 9.03 dB, which is the limit for a perfectly flat pattern spectrum, and gives +2.54 dB of margin at the nominal levels (plain train -6.49 dB). These figures come from ``build/venv/bin/python studies/bpm_pattern/search.py`` at commit 9cc3bb2, and the study's report has the method and the plot. ``tests/test_bpm_pattern.py`` repeats the search, and also feeds a sampled record of the plain train and of the pattern through the figure code above, which gives the same margins within 0.1 dB. The bpm bench that will drive POL with this pattern belongs to the full configuration and is not built yet.
