@@ -42,7 +42,7 @@ With the shape index sigma = 1, the fifth derivative of exp(-t^2/2) has its zero
      - small, 6 cells
      - PMOS
 
-The planned ratio is a lobe's analytic peak over the largest one. It is stored in the plan apart from the cell counts, so that a wrong count is measured against the shape and cannot hide in its own reference. The counts are the smallest even pair whose ratio lies within 2% of the planned one. No pair with fewer than 14 big cells comes within 8%, and 6/14 = 0.4286 is 1.7% low.
+The planned ratio is a lobe's analytic peak over the largest one. It is stored in the plan apart from the cell counts, so that a wrong count is measured against the shape and cannot hide in its own reference. The counts are the smallest even pair whose ratio lies within 2% of the planned one. The best pair with fewer than 14 big cells is 4/10, 8.3% low, while 6/14 = 0.4286 is 1.7% low.
 
 Slot width
 ----------
@@ -84,7 +84,7 @@ The plan
    * - ``output``
      - the OUT bias divider (50 kohm) and its level (0.4 VDD)
 
-The least decoupling of a line holds its group's turn-on kick to 5 mV, at 4 fC a cell on VBP and 6 fC on VBN: 11.2 and 4.8 pF on VBP_BIG and VBP_SMALL, 16.8 and 7.2 pF on VBN_BIG and VBN_SMALL. The figures in this section come from ``klomp size ipg -o build/ipg_plan.json`` at commit 9cc3bb2.
+The least decoupling of a line holds its group's turn-on kick to 5 mV, at 4 fC a cell on VBP and 6 fC on VBN: 11.2 and 4.8 pF on VBP_BIG and VBP_SMALL, 16.8 and 7.2 pF on VBN_BIG and VBN_SMALL. The figures of this section and the two before it come from ``klomp size ipg -o build/ipg_plan.json`` at commit 9cc3bb2, and the plot from ``build/venv/bin/python doc/img/pulse_plan.py`` at the same commit.
 
 The tests in ``tests/test_pulse.py`` hold the derivation against second methods. The sympy zeros and peaks are compared with the roots of the Hermite polynomials H5 and H6 from numpy, and the lobe values with numpy's Hermite series. The counts are compared with a brute-force search over every even pair up to 64 cells, over a sweep of ratios and tolerances. The band edges are compared with the plan's slot table at T = 0.7, 0.8, 1.0 and 1.2 ns (within 1.5 MHz), and the closed-form spectrum with the FFT of a staircase sampled every 1 ps through the same pole. The window is tested just inside and just outside both of its ends.
 
