@@ -25,7 +25,7 @@ $(VENV)/.done: pyproject.toml
 
 plan: build/ipg_plan.json
 
-build/ipg_plan.json: klomp/pulse.py klomp/devices.py klomp/cells/ipg_cell.py $(VENV)/.done
+build/ipg_plan.json: $(SOURCES) $(VENV)/.done
 	$(KLOMP) size ipg -o $@
 
 devices: venv

@@ -3,7 +3,6 @@
 import json
 import math
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 import sympy
@@ -244,11 +243,6 @@ def plan(order=ORDER):
 
 def write_plan(path, content=None):
     """Write the plan as JSON through a temporary file in the same folder, then rename it into place."""
-    path = Path(path)
-    if path.is_dir():
-        raise KlompError(f"output {path} is a folder, not a file")
-    if not path.parent.is_dir():
-        raise KlompError(f"output folder {path.parent} does not exist")
     content = plan() if content is None else content
     replace_whole(path, json.dumps(content, indent=1) + "\n")
     return content
