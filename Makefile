@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := build/venv
 KLOMP := $(VENV)/bin/klomp
-CELLS := ipg_cell ipg_tile
+CELLS := ipg_cell ipg_tile ipg_bias
 GDS_DIR ?= build/gds
 
 GDS := $(CELLS:%=$(GDS_DIR)/%.gds)

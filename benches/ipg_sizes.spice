@@ -1,7 +1,12 @@
-* finger sizes of ipg_cell and its bench bias, written by benches/ipg_sizes.py; do not edit
+* finger sizes of ipg_cell, its bench bias and the bias cell's drawn line capacitance,
+* written by benches/ipg_sizes.py; do not edit
 .param src_w=2.02 src_l=0.18
 .param psw_w=1.82 psw_l=0.15
 .param nsw_w=0.91 nsw_l=0.15
 .param sink_w=0.91 sink_l=0.4
 .param feedn_w=20 feedn_l=2
 .param feedp_w=16 feedp_l=2
+.param cpb_drawn_pf=12.99
+.param cps_drawn_pf=5.494
+.param cnb_drawn_pf=19.98
+.param cns_drawn_pf=8.491

@@ -17,7 +17,7 @@ First review
    * - R1
      - Switching a group on dumps charge on its gate line, which recovers over tens of ns and skews the lobes.
      - The pulse bench at ss_cold_low and sf_cold_low with the bias_kick row, once the block and its bias cell exist. The unit cell already keeps each source at W.L = 4.0 um2 (``doc/ipg_cell.rst``).
-     - Not covered yet. Waits for ``ipg_bias`` and the pulse bench.
+     - Not covered yet. ``ipg_bias`` decouples each line for the measured kick (B1 below), and the pulse bench still waits for the block.
    * - R2
      - The first PMOS source left VBP near 0.14 V at ss, -40 C, 1.62 V, and PMOS lobes fell to 0.80 of NMOS ones.
      - The rows ``unit_pn`` and ``unit_pn_lobe`` of ``signoff/ipg.toml``: the unit cell's PMOS current against its NMOS current, with OUT at 0.4 VDD and at the big lobes' levels, at the six CI corners including sf_cold_low. ``signoff run signoff/ipg.toml`` at commit f2dba2c gives at most 2.01% and 2.63% against the 4% rows, with VBP at 0.39 V or more.
@@ -153,7 +153,7 @@ The landed cell was read once more for what its figures rest on. Each finding be
    * - C1
      - The unit bench's NMOS diode carries a poly resistor fitted to centre the P/N error over the six CI corners. It passes there and misses at 7 of the 54 full-grid points, and the block cannot build that bias.
      - The unit rows fed from the extracted ``ipg_bias``, whose loop holds the NMOS diode's drain at the cell's level.
-     - Not covered yet. Waits for ``ipg_bias``. Listed as ``ipg:spec:unit_pn_grid`` and ``miss:unit_pn_res_high``.
+     - Not covered yet. ``ipg_bias`` holds its NMOS diode's sink drain within 16 mV of a cell's at every CI corner (row ``bias_sink_level``, B3 below), and the unit rows move onto it next. Listed as ``ipg:spec:unit_pn_grid`` and ``miss:unit_pn_res_high``.
    * - C2
      - Capacitance-only extraction hid about 20 ohm of source and sink wiring a cell (20.4 and 20.0 ohm in the wiring study at commit f6628f8).
      - ``parasitics = "rc"`` on every cell of ``signoff/ipg.toml``, and the wiring study (``studies/cell_wiring``), which finds most of it in the diffusion contacts of the device fingers (``doc/ipg_cell.rst``).
@@ -170,3 +170,34 @@ The landed cell was read once more for what its figures rest on. Each finding be
      - The mirrored tile was judged by an own run of the kit's KLayout deck, which has no diff/tap.9 rule.
      - ``ipg_tile``, two by two cells with the upper row mirrored, is a cell of ``signoff/ipg.toml``, so its DRC runs the kit's deck and Magic's full rules and its LVS runs against its own schematic. The fault ``tests/faults/nwell_in_nswitch.patch`` moves the n-well 0.5 um into the NMOS switch's diffusion and must fail the tile's DRC. The own deck run is gone.
      - Covered.
+
+The bias revision
+-----------------
+
+The bias was redesigned after the bias mismatch study, and the revised plan was read for faults before ``ipg_bias`` was drawn. The runs named below are ``signoff run signoff/ipg.toml`` at commit COMMIT, whose bias rows are tabled in ``doc/ipg_bias.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - B1
+     - With 10 pF a big line moves more than 5 mV in a lobe, and a PMOS capacitor from VBP to VDD keeps only 57 to 83% of its oxide value.
+     - The line capacitance rows of the bias bench (``bias_vbp_big_cap`` and the three others), each line's capacitance at its own bias on the extracted cell at 100 MHz, against cells x worst kick / 5 mV (12.0 and 5.2 pF on VBP, 16.8 and 7.2 pF on VBN). The VBP lines use an nfet_01v8 with its gate on VDD. ``tests/test_bias_bench.py`` holds the figures against finger area times the kit's capacitance per area at each line's bias.
+     - The capacitance part is covered at the six CI corners: at least 12.93, 5.51, 17.57 and 7.74 pF. The excursion of a line under switching cells waits for the kick bench with the unit cells on the real bias, and the pulse bench's ``bias_kick`` row for the block.
+   * - B2
+     - The lobe budget added to 14.6% with four-finger diodes, and the feed copies add about 1.4% to a polarity.
+     - Eight-finger diodes at 160 uA with real feeds in ``ipg_bias``. The 8-sample row and the 40-sample campaign with the unit cells on the real bias.
+     - The diodes and feeds are built. The mismatch runs are not made yet, listed as ``unbuilt:case:bias_diode_mismatch``.
+   * - B3
+     - The NMOS diode's level loop must sense 0.59 to 0.65 V at 1.62 V, -40 C, where a standard-threshold NMOS pair needs 0.67 V.
+     - The level loop of ``ipg_bias``, an nfet_01v8_lvt pair in weak inversion against a replica of the OUT divider. Rows ``bias_sink_level``, ``bias_loop_input`` and ``bias_loop_phase`` at every CI corner.
+     - Covered at the six CI corners: sink drain within 15.7 mV of a cell's, tail headroom at least 62 mV (ss_cold_low), phase margin at least 75 degrees.
+   * - B4
+     - The CI time table left out the unit and bias benches.
+     - The bias bench is one operating point and two AC runs, and the ramp bench the only transient, each at the six corners. ``doc/ipg.rst`` gives the time of ``.ci/run`` before and after the bias cell.
+     - Covered for the bias cell: CI_AFTER. The unit bench's move onto the real bias comes next.
+

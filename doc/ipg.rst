@@ -1,7 +1,7 @@
 Impulse generator
 =================
 
-The impulse generator fires one four-lobe pulse on every rising edge of TRIG. A delay row of current-starved stages gives five taps one slot apart, a slot decoder turns neighbouring taps into four slot drives, and a DAC of unit current cells (``ipg_cell``) switches a weighted current into OUT in each slot. The lobes follow the fifth derivative of a Gaussian with its two end lobes dropped, as in section 4.1.1 of *The Design of CMOS Impulse Generators for Ultra-Wideband Communication and Radar Systems*. The unit cell, the pulse plan and the code that measures the pulse are built so far (``doc/pulse.rst``). This page holds the block's interface and the rules its parts must keep, so that each part is built to them.
+The impulse generator fires one four-lobe pulse on every rising edge of TRIG. A delay row of current-starved stages gives five taps one slot apart, a slot decoder turns neighbouring taps into four slot drives, and a DAC of unit current cells (``ipg_cell``) switches a weighted current into OUT in each slot. The lobes follow the fifth derivative of a Gaussian with its two end lobes dropped, as in section 4.1.1 of *The Design of CMOS Impulse Generators for Ultra-Wideband Communication and Radar Systems*. The unit cell, its bias cell ``ipg_bias`` (``doc/ipg_bias.rst``), the pulse plan and the code that measures the pulse are built so far (``doc/pulse.rst``). This page holds the block's interface and the rules its parts must keep, so that each part is built to them.
 
 Ports
 -----
@@ -41,11 +41,21 @@ These come from a second reading of the plan. Each one stands on the pending lis
 Pulse bench
    The pulse bench runs TRIG high for exactly the 5 ns minimum. It appends one pulse with POL high after the 16-pulse FFT record and includes it in the swing, ringing and lobe figures. Lobes are compared with signed planned ratios for each POL level (-, +, -, + for POL low and +, -, +, - for POL high), and the fitted common gain must be positive. Without this, a block whose small-group POL muxes are stuck passes every binding row, because with POL low the lobes are right and only the stretch bpm bench ever drives POL high, and a swapped POL sense hides in the sign of the fitted gain. The figure code already measures pulses whose TRIG edges come after the 16 periods, reads POL 1 ns after each edge, and finds a pulse's lobes only where their signs are those of the plan for that POL level, so a pulse of the wrong sense loses its lobe figures.
 
-Gate-line bias
-   Each of the four gate lines has its own diode, so a diode's mismatch lands on its lobes as a whole and is not averaged over the lobe's cells. A diode of one finger at the unit's current density holds 1/11 of a cell's gate area and adds about 6% of current sigma to its line, against 0.75% for a 6-cell lobe, and four such lines break the 15% lobe row in most 40-sample runs (bias mismatch study). The bias cell must build each diode from parallel unit fingers at the same density, and the study recommends 8 fingers at 160 uA a line, which keeps the 99th percentile of the worst lobe error over 40 samples at 9.9%. Four such diodes draw 0.64 mA, so the bias current budget against the 1 mA supply row must be settled in the bias cell. The diodes' and feed mirrors' mismatch goes into the lobe budget. Diodes of series stacks of unit fingers are not a way out, because a stack does not mirror like parallel fingers (unit sizing study).
+Gate-line mismatch
+   A gate line's diode sets the current of its lobes as a whole, so its mismatch is not averaged over the lobe's cells. ``ipg_bias`` has one diode per polarity of eight unit fingers at 160 uA, shared by the big and the small line of that polarity, as the bias mismatch study recommends. The lobe error of these diodes and their feeds over mismatch samples is judged with the unit cells on the real bias, and stands on the pending list until then.
 
-NMOS diode level
-   The unit bench trims the NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the six CI corners but not at the hot, high-supply ends of the full form or at the resistor's high corner (``doc/ipg_cell.rst``). The bias cell must hold each NMOS diode's drain at the OUT bias level with a small loop, so that the diode is a replica of the cell as the PMOS diode is.
+Unit bench on the real bias
+   The unit bench still trims its own NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the six CI corners but not at the hot, high-supply ends of the full form or at the resistor's high corner (``doc/ipg_cell.rst``). ``ipg_bias`` holds its NMOS diode's drain at the OUT bias level with a loop, and the unit bench must take its lines from the extracted ``ipg_bias`` instead of its own diodes.
 
 Off cells on OUT
    A cell with both switches off still leaks into OUT, 193.9 nA at ff, 85 C, 1.98 V (``i_off_na`` of the unit bench, ``signoff sim signoff/ipg.toml unit`` at that point, commit f6628f8). Dummy cells must therefore stay off OUT, and the block's figures at the hot corners must include the shift of OUT's standby level.
+
+Budget of the bias
+------------------
+
+The plan gives the bias 360 uA (two 160 uA diodes, the reference and one PMOS mirror input) and the starving branch about 20 uA. ``ipg_bias`` draws 381 to 403 uA over the six CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``), because the level loop's tail adds 10 uA and its replica divider 6 to 8 uA. The block's supply estimate moves from about 0.56 mA to about 0.59 mA, still well inside the 1 mA row.
+
+The plan puts the block at about 15,000 um2, with 7,000 um2 drawn for 40 pF of gate-line decoupling. ``ipg_bias`` alone is 19,806 um2, of which 5,640 um2 is decoupling gate (94 fingers of 20 um by 3 um, 47 pF of oxide on the four lines). The rest is the wells, taps and gate straps of the decoupling rows, the routing channels and the mirrors. That leaves about 10,000 um2 of the 30,000 um2 area row for the DAC, the delay row, the decoder, the output divider and the rings, against about 8,000 um2 planned for them, so the block's floorplan must not add much to this cell's.
+
+Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to CI_AFTER.
+

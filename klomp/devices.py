@@ -13,6 +13,7 @@ from pathlib import Path
 from .kit import DEFAULT_KIT, KlompError, magic_generators, magic_tech, magicrc, spice_lib
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+RESISTORS = ("res_high_po_0p35", "res_xhigh_po_0p35")
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -41,8 +42,18 @@ IPG_NSWITCH = Size("nfet_01v8_lvt", 0.91, 0.15)
 IPG_SINK = Size("nfet_01v8", 0.91, 0.40)
 FEED_N = Size("nfet_01v8", 20.0, 2.0)
 FEED_P = Size("pfet_01v8", 16.0, 2.0)
+LOOP_PAIR = Size("nfet_01v8_lvt", 6.0, 0.45)
+LOOP_LOAD = Size("pfet_01v8", 4.0, 0.75)
+STARVE = Size("nfet_01v8", 2.0, 1.5)
+DECAP = Size("nfet_01v8", 20.0, 3.0)
 
-SIZE_TABLE = (IPG_SOURCE, IPG_PSWITCH, IPG_NSWITCH, IPG_SINK, FEED_N, FEED_P)
+SIZE_TABLE = (IPG_SOURCE, IPG_PSWITCH, IPG_NSWITCH, IPG_SINK, FEED_N, FEED_P, LOOP_PAIR, LOOP_LOAD, STARVE, DECAP)
+
+# poly resistors: kit device and drawn length in um, at the device's fixed width
+LINE_RESISTOR = Size("res_high_po_0p35", 0.35, 4.0)
+DIVIDER_RESISTOR = Size("res_xhigh_po_0p35", 0.35, 7.0)
+
+RESISTOR_TABLE = (LINE_RESISTOR, DIVIDER_RESISTOR)
 
 
 def _same(a, b):
@@ -50,14 +61,14 @@ def _same(a, b):
 
 
 def check_device(device):
-    if device not in DEVICES:
-        raise KlompError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+    if device not in DEVICES + RESISTORS:
+        raise KlompError(f"unknown device '{device}' (known: {', '.join(DEVICES + RESISTORS)})")
 
 
 def lookup(device, w, l, nf=1):
     """The table entry for this size, or a KlompError saying why not."""
     check_device(device)
-    for size in SIZE_TABLE:
+    for size in SIZE_TABLE + RESISTOR_TABLE:
         if size.device == device and _same(size.w, w) and _same(size.l, l) and size.nf == nf:
             return size
     raise KlompError(
@@ -88,8 +99,14 @@ class Variant:
             if key in ("w", "l", "nf", "m"):
                 raise KlompError(f"device option '{key}' is set by the size, not by options")
 
+    def is_resistor(self):
+        return self.device in RESISTORS
+
     def parameters(self):
-        pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nf", str(self.fingers)), ("guard", "0")]
+        if self.is_resistor():
+            pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nx", str(self.fingers)), ("guard", "0")]
+        else:
+            pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nf", str(self.fingers)), ("guard", "0")]
         pairs += [(key, str(value)) for key, value in self.options]
         return pairs
 

@@ -108,3 +108,11 @@ def test_strap_along_each_axis():
         canvas.strap("met1", (0, 0), (1, 1), 0.2)
     with pytest.raises(KlompError, match="width"):
         canvas.strap("met1", (0, 0), (1, 0), 0.13)
+
+
+def test_pin_record_reads_the_drawn_pin():
+    canvas = Canvas("t")
+    canvas.label("met2", "OUT", box(0, 0, 1, 0.5))
+    assert canvas.pin_record("OUT") == {"layer": "met2", "box": [0.0, 0.0, 1.0, 0.5]}
+    with pytest.raises(KlompError, match="port VDD was not drawn"):
+        canvas.pin_record("VDD")

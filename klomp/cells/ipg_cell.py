@@ -41,10 +41,13 @@ BENCH_SIZES = (
 
 def spice_params():
     """The .param deck of BENCH_SIZES that the benches include."""
-    lines = ["* finger sizes of ipg_cell and its bench bias, written by benches/ipg_sizes.py; do not edit"]
+    from . import ipg_bias
+
+    lines = ["* finger sizes of ipg_cell, its bench bias and the bias cell's drawn line capacitance,",
+             "* written by benches/ipg_sizes.py; do not edit"]
     for name, size in BENCH_SIZES:
         lines.append(f".param {name}_w={size.w:g} {name}_l={size.l:g}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + ipg_bias.spice_params()
 
 
 VIA = CUTS["via"]
@@ -211,14 +214,6 @@ def build(out, kit=DEFAULT_KIT):
         "area_um2": round(boundary.width() * boundary.height(), 3),
         "width_um": round(boundary.width(), 3),
         "height_um": round(boundary.height(), 3),
-        "pins": {name: _pin(canvas, name) for name in PORTS},
+        "pins": {name: canvas.pin_record(name) for name in PORTS},
     }
 
-
-def _pin(canvas, name):
-    for drawn in canvas.drawn:
-        if drawn.what == f"pin {name}":
-            shape = drawn.box
-            return {"layer": drawn.layer.split(".")[0],
-                    "box": [round(v, 3) for v in (shape.left, shape.bottom, shape.right, shape.top)]}
-    raise KlompError(f"port {name} was not drawn")

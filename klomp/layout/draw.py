@@ -128,11 +128,12 @@ class Canvas:
 
     # taps
 
-    def tap_strip(self, kind, region, what=None):
+    def tap_strip(self, kind, region, what=None, contact_every=None):
         """An ntap or ptap strip filling region, contacted up to met1.
 
         An ntap is given its own n-well around it; the caller merges it with
-        the n-well of the devices.
+        the n-well of the devices. With contact_every, the contacts come in
+        short groups that far apart, which keeps resistance extraction small.
         """
         if kind not in ("ntap", "ptap"):
             raise KlompError(f"unknown tap kind '{kind}'")
@@ -148,19 +149,25 @@ class Canvas:
                       what=what)
         inner = box(region.left + TAP_LICON_ENCLOSURE, region.bottom + TAP_LICON_ENCLOSURE,
                     region.right - TAP_LICON_ENCLOSURE, region.top - TAP_LICON_ENCLOSURE)
-        licons = self.cut_array("licon", inner, what)
+        windows = [(inner.left, inner.right)]
+        if contact_every is not None and inner.width() > 2 * contact_every:
+            count = math.ceil(inner.width() / contact_every)
+            pitch = (inner.width() - 1.0) / count
+            windows = [(inner.left + index * pitch, inner.left + index * pitch + 1.0) for index in range(count + 1)]
         bound = db.DBox()
-        for item in licons:
-            bound += item
+        for left, right in windows:
+            for item in self.cut_array("licon", box(left, inner.bottom, right, inner.top), what):
+                bound += item
         li = box(region.left, bound.bottom, region.right, bound.top)
         self.rect("li", li, what=what)
         # half the mcon spacing from the ends, so strips can abut
         half_space = CUTS["mcon"]["space"] / 2
-        mcon_region = box(region.left + half_space, bound.bottom, region.right - half_space, bound.top)
-        mcons = self.cut_array("mcon", mcon_region, what)
         mbound = db.DBox()
-        for item in mcons:
-            mbound += item
+        for left, right in windows:
+            mcon_region = box(max(left, region.left + half_space), bound.bottom,
+                              min(right, region.right - half_space), bound.top)
+            for item in self.cut_array("mcon", mcon_region, what):
+                mbound += item
         enclose = CUTS["mcon"]["enc_above_end"]
         rail = box(region.left, mbound.bottom - enclose, region.right, mbound.top + enclose)
         self.rect("met1", rail, what=what)
@@ -175,6 +182,15 @@ class Canvas:
         self.top.shapes(self.layer(layer, "label")).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
         self.drawn.append(Drawn(what or f"label {text}", f"{layer}.label", db.DBox(centre, centre)))
         return centre
+
+    def pin_record(self, name):
+        """Layer and box of the pin drawn for port name, for a cell's report."""
+        for drawn in self.drawn:
+            if drawn.what == f"pin {name}":
+                shape = drawn.box
+                return {"layer": drawn.layer.split(".")[0],
+                        "box": [round(v, 3) for v in (shape.left, shape.bottom, shape.right, shape.top)]}
+        raise KlompError(f"port {name} was not drawn")
 
     # instances
 

@@ -1,0 +1,100 @@
+import shlex
+
+import pytest
+
+from test_schematic import XSCHEM, run_netlist, spice_lines
+
+PORTS = ["VDD", "VSS", "IBIAS", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE"]
+
+# name: (pins, kit device, W, L, mult); the poly resistors have a fixed width
+DEVICES = {
+    # mirrors
+    "XMN0": (["IBIAS", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
+    "XMNFP": (["vbpd", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 16),
+    "XMNPM": (["pm", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
+    "XMNT": (["tail", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
+    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 2),
+    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 16),
+    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 2),
+
+    # diodes
+    "XMDPS": (["px", "vbpd", "VDD", "VDD"], "pfet_01v8", 2.02, 0.18, 8),
+    "XMDPW": (["vbpd", "VSS", "px", "VDD"], "pfet_01v8", 1.82, 0.15, 8),
+    "XMDNW": (["nz", "VDD", "ny", "VSS"], "nfet_01v8_lvt", 0.91, 0.15, 8),
+    "XMDNS": (["ny", "vbnd", "VSS", "VSS"], "nfet_01v8", 0.91, 0.4, 8),
+
+    # level loop
+    "XM1": (["o1", "nz", "tail", "VSS"], "nfet_01v8_lvt", 6, 0.45, 16),
+    "XM2": (["vbnd", "vref", "tail", "VSS"], "nfet_01v8_lvt", 6, 0.45, 16),
+    "XM3": (["o1", "o1", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
+    "XM4": (["vbnd", "o1", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
+
+    # divider
+    "XR1": (["VDD", "d1", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+    "XR2": (["d1", "d2", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+    "XR3": (["d2", "vref", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+    "XR4": (["vref", "d4", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+    "XR5": (["d4", "VSS", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+
+    # lines
+    "XMST": (["VSTARVE", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 2, 1.5, 4),
+    "XRPB": (["vbpd", "VBP_BIG", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRPS": (["vbpd", "VBP_SMALL", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRNB": (["vbnd", "VBN_BIG", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRNS": (["vbnd", "VBN_SMALL", "VSS"], "res_high_po_0p35", None, 4, 1),
+
+    # decoupling
+    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 26),
+    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 11),
+    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 40),
+    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 17),
+    "XCZ": (["nz", "VDD", "nz", "VSS"], "nfet_01v8", 20, 3, 5),
+    "XCST": (["VSS", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 20, 3, 3),
+}
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    top = tmp_path_factory.mktemp("ipg_bias")
+    result = run_netlist(XSCHEM / "ipg_bias.sch", top / "out", top / "home")
+    assert result.returncode == 0, result.stderr
+    return top / "out" / "ipg_bias.spice"
+
+
+def instances(path):
+    """name: (pins, model, parameters) for every instance line."""
+    found = {}
+    for line in spice_lines(path):
+        if not line[0].isalpha():
+            continue
+        tokens = shlex.split(line)
+        words = [token for token in tokens if "=" not in token]
+        params = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+        found[words[0]] = (words[1:-1], words[-1], params)
+    return found
+
+
+def test_subckt_ports(netlist):
+    headers = [line.split() for line in spice_lines(netlist) if line.lower().startswith(".subckt")]
+    assert headers == [[".subckt", "ipg_bias"] + PORTS]
+
+
+def test_devices_match_the_design(netlist):
+    found = instances(netlist)
+    assert sorted(found) == sorted(DEVICES)
+
+    for name, (pins, device, width, length, mult) in DEVICES.items():
+        wired, model, params = found[name]
+        assert wired == pins, name
+        assert model == f"sky130_fd_pr__{device}", name
+        if width is not None:
+            assert float(params["w"]) == pytest.approx(width), name
+        assert float(params["l"]) == pytest.approx(length), name
+        assert int(params["mult"]) == int(params["m"]) == mult, name
+
+
+def test_own_subcircuits_carry_no_m(netlist):
+    own = {symbol.stem for symbol in XSCHEM.glob("*.sym")}
+    for name, (_, model, params) in instances(netlist).items():
+        if model in own:
+            assert "m" not in params, name

@@ -1,0 +1,123 @@
+import klayout.db as db
+import pytest
+
+from klomp import devices
+from klomp.cells import ipg_bias
+from klomp.kit import KlompError
+from klomp.layout import blocks
+from klomp.layout.draw import Canvas
+
+# line: cells switched at once, worst kick per cell in fC (switching bench, six CI corners)
+KICKS = {"VBP_BIG": (14, 4.28), "VBP_SMALL": (6, 4.28), "VBN_BIG": (14, 6.0), "VBN_SMALL": (6, 6.0)}
+# least capacitance per 20 um / 3 um finger over the six CI corners, at each line's bias (fF)
+FINGER_FF = {"VBP": 491.9, "VBN": 451.2}
+
+
+@pytest.fixture(scope="module")
+def cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ipg_bias")
+    report = ipg_bias.build(folder / "ipg_bias.gds")
+    layout = db.Layout()
+    layout.read(str(folder / "ipg_bias.gds"))
+    return report, layout
+
+
+def test_report_names_every_port(cell):
+    report, _ = cell
+    assert set(report["pins"]) == set(ipg_bias.PORTS)
+    assert all(pin["layer"] == "met4" for pin in report["pins"].values())
+    assert report["area_um2"] == pytest.approx(report["width_um"] * report["height_um"], abs=0.01)
+
+
+def test_labels_lie_on_met4(cell):
+    _, layout = cell
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(71, 20))).merged()
+    names = []
+    for text in top.shapes(layout.find_layer(71, 5)).each():
+        point = db.Point(text.text.x, text.text.y)
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1, text.text_string
+        names.append(text.text_string)
+    assert sorted(names) == sorted(ipg_bias.PORTS)
+
+
+def test_gates_drawn_match_the_schematic(cell):
+    _, layout = cell
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(66, 20)))
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(65, 20)))
+    gates = (poly & diff).merged()
+    # diode fingers and dummies, mirrors with theirs, loop, starving diode, decoupling
+    expected = 4 * 10 + 23 + 22 + 34 + 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
+    assert gates.count() == expected
+
+
+def test_diode_fingers_have_a_dummy_at_each_end():
+    plan = {name: (variant, stripes, gates) for name, variant, stripes, gates, _, _ in ipg_bias.layout_plan()}
+    for name in ("psource", "pswitch", "nswitch", "nsink"):
+        variant, stripes, gates = plan[name]
+        assert variant.fingers == ipg_bias.DIODE_FINGERS + 2
+        assert gates[0] == stripes[0] == stripes[1] and gates[-1] == stripes[-1] == stripes[-2], name
+        assert len({gate for gate in gates[1:-1]}) == 1
+
+
+def test_mirror_ratios():
+    plan = {name: (stripes, gates) for name, _, stripes, gates, _, _ in ipg_bias.layout_plan()}
+
+    def fingers(name, drain):
+        stripes, gates = plan[name]
+        active = [index for index in range(len(gates)) if not gates[index] == stripes[index] == stripes[index + 1]]
+        return sum(drain in (stripes[index], stripes[index + 1]) for index in active)
+
+    # NMOS: master 2, PMOS diode feed 16, PMOS master 2, tail 1; PMOS: master 2, NMOS diode 16, starving 2
+    assert [fingers("nmirror", net) for net in ("IBIAS", "vbpd", "pm", "tail")] == [2, 16, 2, 1]
+    assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [2, 16, 2]
+
+
+def test_drawn_capacitance_against_hand_numbers():
+    drawn = ipg_bias.drawn_capacitance_pf()
+    # 26 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
+    assert drawn["VBP_BIG"] == pytest.approx(26 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    assert drawn["VBN_BIG"] == pytest.approx(40 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", sorted(KICKS))
+def test_decoupling_holds_the_kick_to_5_mv(line):
+    cells, kick = KICKS[line]
+    fingers = ipg_bias.decoupling_fingers()[line]
+    least = fingers * FINGER_FF[line[:3]] / 1000
+    assert cells * kick / least <= 5.0
+
+
+def test_big_and_small_lines_decoupled_alike_per_cell():
+    fingers = ipg_bias.decoupling_fingers()
+    for polarity in ("VBP", "VBN"):
+        big = fingers[f"{polarity}_BIG"] / 14
+        small = fingers[f"{polarity}_SMALL"] / 6
+        assert big == pytest.approx(small, rel=0.1)
+
+
+def test_block_refuses_wrong_net_counts(tmp_path):
+    canvas = Canvas("t")
+    variant = devices.Variant(devices.IPG_SINK.device, devices.IPG_SINK.w, devices.IPG_SINK.l, 2)
+    path = devices.draw([variant])[variant]
+    with pytest.raises(KlompError, match="3 stripe nets"):
+        blocks.fet_block(canvas, "x", path, 2, ["a", "b"], ["g", "g"], 0, 0)
+    with pytest.raises(KlompError, match="sides named"):
+        blocks.fet_block(canvas, "x", path, 2, ["a", "b", "a"], ["g", "h"], 0, 0)
+
+
+def test_slots_refuse_too_many_nets():
+    with pytest.raises(KlompError, match="no room for 3"):
+        blocks._slots(db.DBox(0, 0, 1, 0.91), 3)
+    two = blocks._slots(db.DBox(0, 0, 1, 0.91), 2)
+    assert two[0][0] >= two[1][1] + blocks.SPACE2 - 1e-9
+
+
+def test_tap_contacts_come_in_groups():
+    canvas = Canvas("t")
+    canvas.tap_strip("ptap", db.DBox(0, 0, 40, 0.41), contact_every=8.0)
+    licons = [shape.dbbox() for shape in canvas.top.shapes(canvas.layer("licon")).each()]
+    xs = sorted(shape.left for shape in licons)
+    gaps = [right - left for left, right in zip(xs, xs[1:])]
+    assert max(gaps) > 5 and len(licons) < 40

@@ -1,12 +1,12 @@
 # KLOMP
 
-KLOMP is a Python library of SKY130 layout primitives for radar front-end blocks. Devices are drawn by Magic's sky130 generators in batch, and klayout.db places, wires and labels them. Every cell has an xschem schematic, netlisted by xschem, so LVS compares the placer's output with an independently drawn circuit. The first block is a current-steering impulse generator for the 0-960 MHz UWB imaging band; its unit current cell `ipg_cell`, and `ipg_tile`, two by two of those cells mirrored as the DAC array will place them, are the first cells that go all the way to sign-off.
+KLOMP is a Python library of SKY130 layout primitives for radar front-end blocks. Devices are drawn by Magic's sky130 generators in batch, and klayout.db places, wires and labels them. Every cell has an xschem schematic, netlisted by xschem, so LVS compares the placer's output with an independently drawn circuit. The first block is a current-steering impulse generator for the 0-960 MHz UWB imaging band; its unit current cell `ipg_cell`, `ipg_tile`, two by two of those cells mirrored as the DAC array will place them, and `ipg_bias`, the gate-line bias of the DAC and the delay row, are the first cells that go all the way to sign-off.
 
 ## Set-up
 
 Both commands run from a fresh clone, with the tools below on PATH and `PDK_ROOT` pointing at the folder that holds `sky130A`.
 
-    make signoff      # builds ipg_cell and ipg_tile (devices, layouts, netlists) and runs their sign-off
+    make signoff      # builds ipg_cell, ipg_tile and ipg_bias (devices, layouts, netlists) and runs their sign-off
     make test         # the test suite
 
 `make` creates a virtual environment in `build/venv` with the Python packages the project imports (klayout, sympy, numpy, scipy, matplotlib, and pytest for the tests).
@@ -43,8 +43,9 @@ Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNO
     klomp device --dev nfet_01v8 --w 0.91 --l 0.4 --fingers 11 -o build/n.gds
     klomp cell ipg_cell -o build/gds/ipg_cell.gds
     klomp cell ipg_tile -o build/gds/ipg_tile.gds
+    klomp cell ipg_bias -o build/gds/ipg_bias.gds
 
-`klomp size ipg` derives the pulse from the fifth derivative of a Gaussian and writes the plan as JSON (`make plan` does the same). The plan is replaced as a whole or not at all. The derivation and the figures measured on the pulse are described in `doc/pulse.rst`.
+`klomp size ipg` derives the pulse from the fifth derivative of a Gaussian and writes the plan as JSON (`make plan` does the same). The plan is replaced as a whole or not at all. The derivation and the figures measured on the pulse are described in `doc/pulse.rst`, and the bias cell with its bench figures in `doc/ipg_bias.rst`.
 
 `klomp cell` also writes the cell's report (size, area and pins) as JSON beside the GDS (`build/gds/ipg_cell.json` here) and prints it. A run that fails leaves neither file.
 
