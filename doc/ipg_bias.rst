@@ -109,7 +109,7 @@ A cell turning on kicks charge onto its gate line, and the line holds that kick 
      - 17
      - 8.49
 
-The finger counts come from a one-finger AC run at each line's own bias over the six CI corners, which gives at least 491.9 fF a finger with the gate on VDD and 451.2 fF with the gate on the line (``tests/test_ipg_bias.py`` keeps the counts against these values). The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn oxide value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling now keeps every diffusion contact and one row of li-to-met1 contacts every 2 um, and reads 17.6 pF.
+The finger counts come from a one-finger AC run at each line's own bias over the six CI corners (``studies/decap_cv``), which gives at least 495.6 fF a finger with the gate on VDD and 451.8 fF with the gate on the line, and ``tests/test_ipg_bias.py`` keeps the counts against these values. The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn oxide value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling now keeps every diffusion contact and one row of li-to-met1 contacts every 2 um, and reads 17.6 pF.
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 

@@ -9,8 +9,8 @@ from klomp.layout.draw import Canvas
 
 # line: cells switched at once, worst kick per cell in fC (switching bench, six CI corners)
 KICKS = {"VBP_BIG": (14, 4.28), "VBP_SMALL": (6, 4.28), "VBN_BIG": (14, 6.0), "VBN_SMALL": (6, 6.0)}
-# least capacitance per 20 um / 3 um finger over the six CI corners, at each line's bias (fF)
-FINGER_FF = {"VBP": 491.9, "VBN": 451.2}
+# least capacitance of a 20 um / 3 um finger over the six CI corners at each line's bias, 100 MHz (studies/decap_cv)
+FINGER_FF = {"VBP": 495.6, "VBN": 451.8}
 
 
 @pytest.fixture(scope="module")

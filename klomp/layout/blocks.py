@@ -14,7 +14,7 @@ import klayout.db as db
 
 from ..kit import KlompError
 from .device import device_metal
-from .draw import box, snap
+from .draw import box
 from .layers import gds_layer
 from .rules import CUTS, NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, TAP_LICON_ENCLOSURE, WIRES
 
@@ -309,6 +309,7 @@ class Column:
     blocks: list = field(default_factory=list)
     left: float = 0.0
     wide: tuple = SUPPLIES   # nets given wide trunks in this column's channel
+    right: float = 0.0       # right edge of the channel, once routed
 
 
 def trunk_width(net, wide=SUPPLIES):
@@ -421,7 +422,3 @@ def outline(columns):
     left = min(column.left for column in columns) - 0.5
     right = max(column.right for column in columns)
     return box(left, bottom, right, top)
-
-
-def snap_up(value):
-    return snap(value + 0.0025)
