@@ -174,7 +174,7 @@ The landed cell was read once more for what its figures rest on. Each finding be
 The bias revision
 -----------------
 
-The bias was redesigned after the bias mismatch study, and the revised plan was read for faults before ``ipg_bias`` was drawn. The runs named below are ``signoff run signoff/ipg.toml`` at commit COMMIT, whose bias rows are tabled in ``doc/ipg_bias.rst``.
+The bias was redesigned after the bias mismatch study, and the revised plan was read for faults before ``ipg_bias`` was drawn. The runs named below are ``signoff run signoff/ipg.toml`` inside ``.ci/run`` on a clean clone at commit 01dfb15, whose bias rows are tabled in ``doc/ipg_bias.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -199,5 +199,5 @@ The bias was redesigned after the bias mismatch study, and the revised plan was 
    * - B4
      - The CI time table left out the unit and bias benches.
      - The bias bench is one operating point and two AC runs, and the ramp bench the only transient, each at the six corners. ``doc/ipg.rst`` gives the time of ``.ci/run`` before and after the bias cell.
-     - Covered for the bias cell: CI_AFTER. The unit bench's move onto the real bias comes next.
+     - Covered for the bias cell: ``.ci/run`` took 567 s on a clean clone at commit 01dfb15, against 426 s at commit 2874046. The unit bench's move onto the real bias comes next.
 

@@ -57,5 +57,5 @@ The plan gives the bias 360 uA (two 160 uA diodes, the reference and one PMOS mi
 
 The plan puts the block at about 15,000 um2, with 7,000 um2 drawn for 40 pF of gate-line decoupling. ``ipg_bias`` alone is 19,806 um2, of which 5,640 um2 is decoupling gate (94 fingers of 20 um by 3 um, 47 pF of oxide on the four lines). The rest is the wells, taps and gate straps of the decoupling rows, the routing channels and the mirrors. That leaves about 10,000 um2 of the 30,000 um2 area row for the DAC, the delay row, the decoder, the output divider and the rings, against about 8,000 um2 planned for them, so the block's floorplan must not add much to this cell's.
 
-Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to CI_AFTER.
+Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to 567 s (commit 01dfb15), of which pytest took 384 s and the sign-off run about 3 minutes.
 

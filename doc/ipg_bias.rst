@@ -113,14 +113,16 @@ The finger counts come from a one-finger AC run at each line's own bias over the
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 
-The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. It now gives about 23,000, and the bench sets starting values for the inner nodes, so the operating point takes seconds where it needs no gmin stepping.
+The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. It now gives 23,062 (commit 01dfb15), and the bench sets starting values for the inner nodes, so the operating point takes seconds where it needs no gmin stepping.
 
 Bench and figures
 -----------------
 
+The figures in the table below come from the run it names. The figures above about earlier layouts and the schematic choices come from scratch runs made while the cell was designed, which are not kept in the repository.
+
 ``benches/bias.sp`` runs the extracted cell at each CI corner with extracted unit cells on the lines. It finds the gate voltage at which a cell carries 220 uA with OUT at 0.4 VDD, reads the cells' current on each line, each feed's Vds against the Vdsat of a one-finger replica at the same terminal voltages, the NMOS diode's sink drain against a cell's, the bias current, the loop gain from the closed-loop response to a current into vref (T = A/(1 - A) with A = v(nz)/v(vref)), and the line capacitances. ``benches/bias_ramp.sp`` ramps the supply and IBIAS up in 1 us and gives the time after the ramp until every line and VSTARVE stays within 1 mV of its final value.
 
-.. list-table:: ``signoff run signoff/ipg.toml``, commit COMMIT
+.. list-table:: ``signoff run signoff/ipg.toml`` (in ``.ci/run`` on a clean clone), commit 01dfb15
    :header-rows: 1
 
    * - row

@@ -13,4 +13,4 @@
 | sf_cold_low | 0.3775 | 568.2 | 0.8842 | 458.6 |
 | fs_hot_low | 0.7554 | 495.6 | 0.9635 | 451.9 |
 
-Run at commit COMMIT. The least values, 495.6 fF and 451.8 fF, set the finger counts: 26 and 11 on VBP_BIG and VBP_SMALL, 40 and 17 on VBN_BIG and VBN_SMALL, each holding 14 or 6 cells' worst kick (4.28 fC on VBP, 6.0 fC on VBN) to under 5 mV. The gate on VDD keeps the VBP finger in strong inversion, at 0.99 to 1.14 times the oxide capacitance of its 60 um2 (499.5 fF), while a finger with its gate on a VBN line sits at 0.90 to 0.92 times it.
+Run at commit d1164ae, with the line levels of the bias bench at commit 01dfb15. The least values, 495.6 fF and 451.8 fF, set the finger counts: 26 and 11 on VBP_BIG and VBP_SMALL, 40 and 17 on VBN_BIG and VBN_SMALL, each holding 14 or 6 cells' worst kick (4.28 fC on VBP, 6.0 fC on VBN) to under 5 mV. The gate on VDD keeps the VBP finger in strong inversion, at 0.99 to 1.14 times the oxide capacitance of its 60 um2 (499.5 fF), while a finger with its gate on a VBN line sits at 0.90 to 0.92 times it.
