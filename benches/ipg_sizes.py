@@ -3,10 +3,10 @@
 
 from pathlib import Path
 
-from klomp.cells.ipg_cell import spice_params
+from klomp.cells import bench_sizes
 
 target = Path(__file__).with_name("ipg_sizes.spice")
 temporary = target.with_name("." + target.name)
-temporary.write_text(spice_params())
+temporary.write_text(bench_sizes())
 temporary.replace(target)
 print(target)

@@ -103,10 +103,8 @@ class Variant:
         return self.device in RESISTORS
 
     def parameters(self):
-        if self.is_resistor():
-            pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nx", str(self.fingers)), ("guard", "0")]
-        else:
-            pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), ("nf", str(self.fingers)), ("guard", "0")]
+        count = "nx" if self.is_resistor() else "nf"
+        pairs = [("w", f"{self.w:g}"), ("l", f"{self.l:g}"), (count, str(self.fingers)), ("guard", "0")]
         pairs += [(key, str(value)) for key, value in self.options]
         return pairs
 

@@ -55,17 +55,26 @@ def magic_generators(kit=DEFAULT_KIT):
     return _kit_file(kit, f"magic/{kit}.tcl", "Magic device generator script")
 
 
-def oxide_capacitance(device, kit=DEFAULT_KIT):
-    """Gate oxide capacitance of a kit transistor in fF/um2, from its model cards' toxe and epsrox."""
+def model_cards(device, kit=DEFAULT_KIT):
+    """Text of every binned model card behind a kit transistor's subcircuit."""
     text = _kit_file(kit, "combined/continuous/models_fet.spice", "transistor models").read_text()
     body = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text, re.M | re.S)
     model = body and re.search(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body.group(0), re.M)
     if not model:
         raise KlompError(f"kit '{kit}' has no model for {device}")
+    cards = [card.group(0) for card in
+             re.finditer(rf"^\.model\s+{model.group(1)}\.\d+\s.*?(?=^\.model|\Z)", text, re.M | re.S)]
+    if not cards:
+        raise KlompError(f"kit '{kit}' has no model cards of {model.group(1)}")
+    return cards
+
+
+def oxide_capacitance(device, kit=DEFAULT_KIT):
+    """Gate oxide capacitance of a kit transistor in fF/um2, from its model cards' toxe and epsrox."""
     values = set()
-    for card in re.finditer(rf"^\.model\s+{model.group(1)}\.\d+\s.*?(?=^\.model|\Z)", text, re.M | re.S):
-        thickness = re.search(r"\btoxe\s*=\s*([-+0-9.eE]+)", card.group(0))
-        permittivity = re.search(r"\bepsrox\s*=\s*([-+0-9.eE]+)", card.group(0))
+    for card in model_cards(device, kit):
+        thickness = re.search(r"\btoxe\s*=\s*([-+0-9.eE]+)", card)
+        permittivity = re.search(r"\bepsrox\s*=\s*([-+0-9.eE]+)", card)
         if not thickness:
             raise KlompError(f"a model card of {device} has no toxe")
         values.add((float(thickness.group(1)), float(permittivity.group(1)) if permittivity else 3.9))

@@ -4,7 +4,7 @@ import pytest
 
 from benchrun import hold
 from klomp.devices import SIZE_TABLE
-from klomp.kit import kit_dir
+from klomp.kit import model_cards
 
 # A size on the edge between two model bins lands in either, depending on how
 # the value was rounded on its way to ngspice (a literal l=0.18 and l={0.18}
@@ -14,18 +14,12 @@ EDGE = 0.5e-9
 
 
 def model_bins(device):
-    text = (kit_dir() / "libs.tech/combined/continuous/models_fet.spice").read_text()
-    body = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text, re.M | re.S)
-    assert body, f"no subcircuit for {device} in the kit's models"
-    model = re.search(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", body.group(0), re.M)
-    assert model, f"no model name inside {device}"
     bins = []
-    for block in re.finditer(rf"^\.model\s+{model.group(1)}\.\d+\s.*?(?=^\.model|\Z)", text, re.M | re.S):
+    for card in model_cards(device):
         values = {key.lower(): float(value) for key, value in
-                  re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-+0-9.eE]+)", block.group(0), re.I)}
-        assert set(values) == {"lmin", "lmax", "wmin", "wmax"}, block.group(0)[:200]
+                  re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-+0-9.eE]+)", card, re.I)}
+        assert set(values) == {"lmin", "lmax", "wmin", "wmax"}, card[:200]
         bins.append(values)
-    assert bins, f"no bins of {model.group(1)}"
     return bins
 
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from benchrun import ROOT, SIZES, assert_void, figures_in, run_bench
-from klomp.cells.ipg_cell import spice_params
+from klomp.cells import bench_sizes
 
 STANDIN = ROOT / "tests/cases/unit_standin.sp"
 
@@ -73,7 +73,7 @@ def test_figure_lines_parse_or_raise():
 
 
 def test_size_deck_is_current():
-    assert SIZES.read_text() == spice_params()
+    assert SIZES.read_text() == bench_sizes()
 
 
 def kit_device_sizes(deck):

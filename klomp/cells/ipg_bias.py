@@ -59,22 +59,13 @@ def spice_params(kit=DEFAULT_KIT):
 
 
 def _common_source(drains, source, gate):
-    """Stripes and gates of a mirror row: a dummy at each end, two fingers on every drain stripe."""
+    """Stripes and gates of a common-source row: a dummy at each end, two fingers on every drain stripe."""
     stripes = [source, source]
     for drain in drains:
         stripes += [drain, source]
     stripes.append(source)
     gates = [source] + [gate] * (2 * len(drains)) + [source]
     return stripes, gates
-
-
-def _stack(drain, source, fingers=DIODE_FINGERS):
-    """Stripes of `fingers` parallel fingers with source stripes outside and a dummy at each end."""
-    stripes = [source, source]
-    for _ in range(fingers // 2):
-        stripes += [drain, source]
-    stripes.append(source)
-    return stripes
 
 
 def _variant(size, fingers, options=()):
@@ -86,42 +77,33 @@ def layout_plan():
     """(name, variant, stripe nets, gate nets, PMOS, gate sides) of every transistor block, bottom up."""
     plan = []
 
+    def row(name, size, drains, source, gate, pmos=False, sides=None):
+        stripes, gates = _common_source(drains, source, gate)
+        plan.append((name, _variant(size, len(gates)), stripes, gates, pmos, sides))
+
     # NMOS mirror with the loop tail's finger at its end
     stripes, gates = _common_source(NMOS_DRAINS, "VSS", "IBIAS")
     stripes = stripes[:-1] + ["tail", "tail"]
     gates = gates[:-1] + ["IBIAS", "tail"]
     plan.append(("nmirror", _variant(devices.FEED_N, len(gates)), stripes, gates, False, None))
 
-    stripes = _stack("VSTARVE", "VSS", 4)
-    plan.append(("starve", _variant(devices.STARVE, len(stripes) - 1), stripes,
-                 ["VSS"] + ["VSTARVE"] * 4 + ["VSS"], False, None))
+    row("starve", devices.STARVE, ("VSTARVE",) * 2, "VSS", "VSTARVE")
 
-    stripes, gates = ["tail", "tail"], ["tail"]
-    for drain in PAIR_DRAINS:
-        stripes += [drain, "tail"]
-        gate = "nz" if drain == "o1" else "vref"
-        gates += [gate, gate]
-    stripes.append("tail")
-    gates.append("tail")
+    # loop pair, gates on nz over the o1 drains and on vref over the vbnd drains
+    stripes, gates = _common_source(PAIR_DRAINS, "tail", None)
+    for index, drain in enumerate(PAIR_DRAINS):
+        gates[2 * index + 1:2 * index + 3] = ["nz" if drain == "o1" else "vref"] * 2
     plan.append(("pair", _variant(devices.LOOP_PAIR, len(gates)), stripes, gates, False,
                  {"top": "nz", "bottom": "vref"}))
 
-    # NMOS diode
-    end = DIODE_FINGERS + 2
-    plan.append(("nsink", _variant(devices.IPG_SINK, end), _stack("ny", "VSS"),
-                 ["VSS"] + ["vbnd"] * DIODE_FINGERS + ["VSS"], False, None))
-    plan.append(("nswitch", _variant(devices.IPG_NSWITCH, end), _stack("nz", "ny"),
-                 ["ny"] + ["VDD"] * DIODE_FINGERS + ["ny"], False, None))
-
-    # PMOS half, loop load first
-    stripes = ["VDD", "VDD", "o1", "VDD", "vbnd", "VDD", "VDD"]
-    plan.append(("load", _variant(devices.LOOP_LOAD, 6), stripes, ["VDD", "o1", "o1", "o1", "o1", "VDD"], True, None))
-    plan.append(("pswitch", _variant(devices.IPG_PSWITCH, end), _stack("vbpd", "px"),
-                 ["px"] + ["VSS"] * DIODE_FINGERS + ["px"], True, None))
-    plan.append(("psource", _variant(devices.IPG_SOURCE, end), _stack("px", "VDD"),
-                 ["VDD"] + ["vbpd"] * DIODE_FINGERS + ["VDD"], True, None))
-    stripes, gates = _common_source(PMOS_DRAINS, "VDD", "pm")
-    plan.append(("pmirror", _variant(devices.FEED_P, len(gates)), stripes, gates, True, None))
+    # NMOS diode, then the PMOS half with the loop load first
+    pairs = DIODE_FINGERS // 2
+    row("nsink", devices.IPG_SINK, ("ny",) * pairs, "VSS", "vbnd")
+    row("nswitch", devices.IPG_NSWITCH, ("nz",) * pairs, "ny", "VDD")
+    row("load", devices.LOOP_LOAD, ("o1", "vbnd"), "VDD", "o1", pmos=True)
+    row("pswitch", devices.IPG_PSWITCH, ("vbpd",) * pairs, "px", "VSS", pmos=True)
+    row("psource", devices.IPG_SOURCE, ("px",) * pairs, "VDD", "vbpd", pmos=True)
+    row("pmirror", devices.FEED_P, PMOS_DRAINS, "VDD", "pm", pmos=True)
     return plan
 
 

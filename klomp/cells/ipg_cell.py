@@ -41,13 +41,7 @@ BENCH_SIZES = (
 
 def spice_params():
     """The .param deck of BENCH_SIZES that the benches include."""
-    from . import ipg_bias
-
-    lines = ["* finger sizes of ipg_cell, its bench bias and the bias cell's drawn line capacitance,",
-             "* written by benches/ipg_sizes.py; do not edit"]
-    for name, size in BENCH_SIZES:
-        lines.append(f".param {name}_w={size.w:g} {name}_l={size.l:g}")
-    return "\n".join(lines) + "\n" + ipg_bias.spice_params()
+    return "".join(f".param {name}_w={size.w:g} {name}_l={size.l:g}\n" for name, size in BENCH_SIZES)
 
 
 VIA = CUTS["via"]
