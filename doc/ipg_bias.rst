@@ -118,7 +118,7 @@ The decoupling carries no DC current, so its fingers drop the li-to-met1 contact
 Bench and figures
 -----------------
 
-The figures in the table below come from the run it names. The figures above about earlier layouts and the schematic choices come from scratch runs made while the cell was designed, which are not kept in the repository.
+The figures on this page come from the run named in the table below, with three kinds of exception: the figures about earlier layouts, those behind the schematic choices (the cascode's gate voltage, the pairs' tail headroom) and the sink's 0.15% per 10 mV of drain come from scratch runs made while the cell was designed, which are not kept in the repository, and the finger capacitances come from ``studies/decap_cv``.
 
 ``benches/bias.sp`` runs the extracted cell at each CI corner with extracted unit cells on the lines. It finds the gate voltage at which a cell carries 220 uA with OUT at 0.4 VDD, reads the cells' current on each line, each feed's Vds against the Vdsat of a one-finger replica at the same terminal voltages, the NMOS diode's sink drain against a cell's, the bias current, the loop gain from the closed-loop response to a current into vref (T = A/(1 - A) with A = v(nz)/v(vref)), and the line capacitances. ``benches/bias_ramp.sp`` ramps the supply and IBIAS up in 1 us and gives the time after the ramp until every line and VSTARVE stays within 1 mV of its final value.
 
