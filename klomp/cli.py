@@ -84,6 +84,9 @@ def _size(args):
     groups = content["groups"]
     print(f"{out}: slot {content['slot_ns']:g} ns, groups {groups['big']} big and {groups['small']} small, "
           f"unit {content['unit_current_ua']:g} uA")
+    margin = content["sidelobe_margin_db"]
+    print(f"sidelobe margin under -10 dB: {margin['nominal']:.2f} dB at the slot, "
+          f"{margin['trim_short']:.2f} and {margin['trim_long']:.2f} dB at the trim ends")
 
 
 def main(argv=None):

@@ -208,7 +208,9 @@ def draw(variants, kit=DEFAULT_KIT, cache=None):
     paths = {variant: (folder / f"{variant.name()}.gds").resolve() for variant in variants}
     missing = [variant for variant in variants if not paths[variant].is_file()]
     if missing:
-        with tempfile.TemporaryDirectory(prefix="klomp-magic-") as work:
+        # Stage in a hidden folder inside the cache, so the rename into place
+        # never crosses a file system. Magic runs in it, so it must be absolute.
+        with tempfile.TemporaryDirectory(prefix=".klomp-magic-", dir=folder.resolve()) as work:
             script = Path(work) / "draw.tcl"
             body = "".join(_tcl(variant, Path(work) / f"{variant.name()}.gds") for variant in missing)
             script.write_text(body + QUIT_TCL)

@@ -22,7 +22,7 @@ LIMIT_DBM = -41.3
 RESOLUTION_HZ = 1e6
 EDGE_DB = 10.0
 SIGNIFICANT = 0.1
-ORDER = ("bw10_mhz", "f_lo_mhz", "f_hi_mhz", "vpp_mv", "ringing_db", "lobe_err_pct",
+ORDER = ("bw10_mhz", "f_lo_mhz", "f_hi_mhz", "sidelobe_margin_db", "vpp_mv", "ringing_db", "lobe_err_pct",
          "lobe_peak_err_pct", "bias_kick_mv", "idd_avg_ma", "psd_margin_db")
 
 Plan = namedtuple("Plan", "slot ratios")
@@ -167,28 +167,59 @@ def envelope(power, period, bins=PERIODS):
     return np.arange(1, lines + 1) / period, cells
 
 
-def band_edges(freq, env, drop_db=EDGE_DB):
-    """Lower and upper -drop_db edges around the envelope's peak; None for an empty envelope."""
-    peak = int(np.argmax(env))
-    if not env[peak] > 0:
+def band_lines(power, drop_db=EDGE_DB):
+    """Index of the peak and of the lowest and the highest line at or above drop_db under it; None without power."""
+    power = np.asarray(power, dtype=float)
+    peak = int(np.argmax(power))
+    if not power[peak] > 0:
         return None
-    # empty cells are floored 300 dB down so the walk never meets -inf
-    level = 10 * np.log10(np.maximum(env, env[peak] * 1e-30) / env[peak])
+    over = np.flatnonzero(power >= power[peak] * 10 ** (-drop_db / 10))
+    return peak, int(over[0]), int(over[-1])
+
+
+def band_edges(freq, env, drop_db=EDGE_DB):
+    """Lower and upper -drop_db edges, bounded by the outermost lines at or above that level; None without power.
+
+    Each edge is interpolated in dB against the line outside it, and a band whose first
+    line stands at or above the level reaches DC (0).
+    """
+    found = band_lines(env, drop_db)
+    if found is None:
+        return None
+    peak, low, high = found
+    if high == len(env) - 1:
+        raise MeasureError(f"the envelope does not fall {drop_db:g} dB under its peak up to {freq[-1] / 1e9:.3g} GHz")
+    level = _relative_db(env, peak)
     floor = -drop_db
-
-    below = np.flatnonzero(level[:peak] <= floor)
-    if below.size:
-        low = below[-1]
-        low_edge = _cross(freq[low], level[low], freq[low + 1], level[low + 1], floor)
-    else:
-        low_edge = 0.0
-
-    above = np.flatnonzero(level[peak + 1:] <= floor)
-    if not above.size:
-        raise MeasureError(f"the envelope does not fall {drop_db:g} dB above its peak up to {freq[-1] / 1e9:.3g} GHz")
-    high = peak + 1 + above[0]
-    high_edge = _cross(freq[high - 1], level[high - 1], freq[high], level[high], floor)
+    low_edge = 0.0 if low == 0 else _cross(freq[low - 1], level[low - 1], freq[low], level[low], floor)
+    high_edge = _cross(freq[high], level[high], freq[high + 1], level[high + 1], floor)
     return low_edge, high_edge
+
+
+def sidelobe_margin_db(power, drop_db=EDGE_DB):
+    """Peak - drop_db over the largest line beyond the main lobe, in dB; None if the main lobe ends at the last line.
+
+    The main lobe ends at its first minimum past its upper -drop_db crossing, so its own
+    falling skirt never counts as a sidelobe.
+    """
+    power = np.asarray(power, dtype=float)
+    peak = int(np.argmax(power))
+    if not power[peak] > 0:
+        return None
+    under = np.flatnonzero(power[peak + 1:] < power[peak] * 10 ** (-drop_db / 10))
+    if not under.size:
+        return None
+    crossing = peak + 1 + under[0]
+    rising = np.flatnonzero(np.diff(power[crossing:]) > 0)
+    if not rising.size:
+        return None
+    largest = float(np.max(power[crossing + rising[0]:]))
+    return -drop_db - 10 * math.log10(largest / power[peak])
+
+
+def _relative_db(power, peak):
+    # empty cells are floored 300 dB down so no level is -inf
+    return 10 * np.log10(np.maximum(power, power[peak] * 1e-30) / power[peak])
 
 
 def _cross(f1, l1, f2, l2, level):
@@ -247,7 +278,8 @@ def find_lobes(t, w, signs, slot):
 
     The pulse is its first len(signs) lobes and what follows is ringing, so a strong ring
     never reads as an extra lobe. Inner bounds are the zero crossings that open each
-    following lobe's first significant run.
+    following lobe's first significant run, and the pulse ends where its last lobe first
+    falls through 10% of its peak after that peak.
     """
     lobes = merged_lobes(t, w, slot)[:len(signs)]
     if [lobe.sign for lobe in lobes] != [int(sign) for sign in signs]:
@@ -270,12 +302,14 @@ def _rise(t, toward, first, stop):
 
 
 def _fall(t, toward, first, stop):
+    # the first fall through 10% after the peak, so a later ring of the lobe's sign stays out of the lobe
     peak = first + int(np.argmax(toward[first:stop]))
     level = SIGNIFICANT * toward[peak]
-    j = peak + int(np.flatnonzero(toward[peak:stop] >= level)[-1])
-    if j == len(t) - 1:
+    under = np.flatnonzero(toward[peak:] < level)
+    if not under.size:
         return t[-1]
-    return _cross(t[j], toward[j], t[j + 1], toward[j + 1], level)
+    j = peak + int(under[0])
+    return _cross(t[j - 1], toward[j - 1], t[j], toward[j], level)
 
 
 def lobe_levels(t, w, spans, signs):
@@ -333,12 +367,24 @@ def measure_pulse(grid, load, lines, edge, plan, inverted):
     return result
 
 
+def _tell(note, text):
+    if note:
+        note(text)
+
+
 def _signs(signs):
     return " ".join("+" if sign > 0 else "-" for sign in signs)
 
 
 def figures(record, plan, note=None):
-    """Every figure the record allows, in print order; lobe figures only if every pulse has its lobes."""
+    """Every figure the record allows, in print order.
+
+    A figure that cannot be measured honestly is withheld with a note, so its row fails:
+    the lobe figures and ringing unless every pulse has its lobes, the lobe figures also
+    without a complete POL-high pulse, bias_kick_mv when a gate line never moves,
+    idd_avg_ma unless the supply current is positive, and any figure that is not finite.
+    Only a record that cannot be read raises.
+    """
     t = record["time"]
     trig = record["trig"]
     edges = trig_edges(t, trig)
@@ -357,9 +403,9 @@ def figures(record, plan, note=None):
                            f"a pulse needs {(WINDOW + RING) * 1e9:g} ns")
     # a TRIG source that runs on past the record leaves edges whose pulse is cut off
     cut = edges + WINDOW + RING > t[-1]
-    if cut.any() and note:
-        note(f"{int(cut.sum())} TRIG edges from {edges[cut][0] * 1e9:.4g} ns on are left out, "
-             f"their pulses run past the record's end")
+    if cut.any():
+        _tell(note, f"{int(cut.sum())} TRIG edges from {edges[cut][0] * 1e9:.4g} ns on are left out, "
+                    f"their pulses run past the record's end")
     edges = edges[~cut]
 
     # pulses after the 16 periods (a POL-high pulse) count in the pulse figures, not in the spectrum
@@ -372,33 +418,63 @@ def figures(record, plan, note=None):
 
     # spectrum
     freq, power = line_power(load[lead:lead + count])
-    band = band_edges(*envelope(power, period))
+    line_freq, env = envelope(power, period)
+    try:
+        band = band_edges(line_freq, env)
+    except MeasureError as error:
+        band = None
+        _tell(note, f"band figures withheld: {error}")
+    else:
+        if band is None:
+            _tell(note, "band figures withheld: the load carries no power")
     if band is not None:
         low, high = band
         out["bw10_mhz"] = (high - low) / 1e6
         out["f_lo_mhz"] = low / 1e6
         out["f_hi_mhz"] = high / 1e6
+    sidelobe = sidelobe_margin_db(env)
+    if sidelobe is None:
+        _tell(note, "sidelobe_margin_db withheld: no line beyond the main lobe")
+    else:
+        out["sidelobe_margin_db"] = sidelobe
 
     # pulses
     pulses = [measure_pulse(grid, load, lines, edge, plan, high) for edge, high in zip(edges, pol_high)]
     lacking = [(edge, pulse["lobes"]) for edge, pulse in zip(edges, pulses) if "lobes" in pulse]
-    if lacking and note:
+    if lacking:
         edge, lobes = lacking[0]
-        note(f"{len(lacking)} of {len(edges)} pulses lack their lobes, the first at {edge * 1e9:.4g} ns has lobes {lobes}")
+        _tell(note, f"{len(lacking)} of {len(edges)} pulses lack their lobes, "
+                    f"the first at {edge * 1e9:.4g} ns has lobes {lobes}")
     out["vpp_mv"] = 1e3 * min(pulse["vpp"] for pulse in pulses)
     if not lacking:
         out["ringing_db"] = max(pulse["ringing"] for pulse in pulses)
-        out["lobe_err_pct"] = max(pulse["lobe_err"] for pulse in pulses)
-        out["lobe_peak_err_pct"] = max(pulse["lobe_peak_err"] for pulse in pulses)
-    out["bias_kick_mv"] = 1e3 * max(pulse["kick"] for pulse in pulses)
+        if pol_high.any():
+            out["lobe_err_pct"] = max(pulse["lobe_err"] for pulse in pulses)
+            out["lobe_peak_err_pct"] = max(pulse["lobe_peak_err"] for pulse in pulses)
+        else:
+            # the POL-high pulse is the only guard on the polarity muxes
+            where = "cut off by the record's end" if cut.any() else "missing"
+            _tell(note, f"lobe figures withheld: the POL-high pulse is {where}")
+    still = [name for name in GATE_LINES if not np.ptp(record[name]) > 0]
+    if still:
+        _tell(note, f"bias_kick_mv withheld: {' '.join(still)} constant over the record, an ideal line")
+    else:
+        out["bias_kick_mv"] = 1e3 * max(pulse["kick"] for pulse in pulses)
 
     # supply and PSD limit
-    out["idd_avg_ma"] = 1e3 * float(np.mean(resample(t, record["idd"], grid[lead:lead + count])))
+    supply = 1e3 * float(np.mean(resample(t, record["idd"], grid[lead:lead + count])))
+    if supply > 0:
+        out["idd_avg_ma"] = supply
+    else:
+        _tell(note, f"idd_avg_ma withheld: the average supply current is {supply:.4g} mA, not positive "
+                    f"(ngspice gives a source's current with the opposite sign)")
     margin = psd_margin_db(freq, power)
-    if margin is not None:
+    if margin is None:
+        _tell(note, "psd_margin_db withheld: the load carries no power")
+    else:
         out["psd_margin_db"] = margin
 
-    for name, value in out.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite ({value})")
+    for name in list(out):
+        if not math.isfinite(out[name]):
+            _tell(note, f"{name} withheld: not finite ({out.pop(name)})")
     return {name: float(out[name]) for name in ORDER if name in out}

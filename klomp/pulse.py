@@ -8,7 +8,7 @@ import numpy as np
 import sympy
 from scipy.optimize import brentq
 
-from . import devices
+from . import devices, measure
 from .files import replace_whole
 from .kit import KlompError
 
@@ -18,7 +18,10 @@ MAX_COUNT = 64
 TAU = 80e-12              # output time constant
 BAND = (0.0, 960e6)       # both -10 dB edges inside
 MIN_BANDWIDTH = 300e6
-SLOT_STEP = 0.1e-9        # slot widths are planned on this grid
+SLOT_STEP = 0.05e-9       # slot widths are planned on this grid
+SPREAD = 0.09             # delay row's slot spread over the corners
+TRIM = (0.82, 1.28)       # starving current over the VCTRL range, of nominal
+STAGES = 5                # delay row, one slot a stage
 
 FINGER_CURRENT = 20e-6
 DIODE_FINGERS = 8
@@ -110,53 +113,97 @@ def staircase_power(freq, slot, levels, tau=TAU):
 
 
 def staircase_band(slot, levels, tau=TAU):
-    """Peak and -10 dB edges of the staircase spectrum in Hz; f_lo is 0 where the band reaches DC."""
+    """Peak, -10 dB edges and sidelobe margin of the staircase spectrum (Hz, dB).
+
+    The edges are those of the outermost points at or above the -10 dB level, as the band
+    rows read a measured spectrum, each solved on the closed form; f_lo is 0 where the band
+    reaches DC.
+    """
     top = 8.0 / slot
     freq = np.linspace(top / 20000, top, 20000)
     power = staircase_power(freq, slot, levels, tau)
-    index = int(np.argmax(power))
+    index, low, high = measure.band_lines(power)
     if index == 0 or index == len(freq) - 1:
         raise KlompError("the staircase spectrum peaks at the end of the search range")
+    if high == len(freq) - 1:
+        raise KlompError("the staircase spectrum does not fall 10 dB under its peak in the search range")
     peak = float(freq[index])
 
     def below(f):
         return 10 * np.log10(staircase_power(f, slot, levels, tau) / power[index]) + 10
 
-    under = np.nonzero(below(freq[:index]) < 0)[0]
-    f_lo = brentq(below, freq[under[-1]], peak) if len(under) else 0.0
-    over = np.nonzero(below(freq[index:]) < 0)[0]
-    if not len(over):
-        raise KlompError("the staircase spectrum does not fall 10 dB above its peak")
-    f_hi = brentq(below, peak, freq[index + over[0]])
-    return {"peak": peak, "f_lo": float(f_lo), "f_hi": float(f_hi), "bandwidth": float(f_hi - f_lo)}
+    f_lo = brentq(below, freq[low - 1], freq[low]) if low else 0.0
+    f_hi = brentq(below, freq[high], freq[high + 1])
+    return {"peak": peak, "f_lo": float(f_lo), "f_hi": float(f_hi), "bandwidth": float(f_hi - f_lo),
+            "sidelobe_margin_db": measure.sidelobe_margin_db(power)}
 
 
 def band_fits(band):
     return band["bandwidth"] >= MIN_BANDWIDTH and BAND[0] <= band["f_lo"] and band["f_hi"] <= BAND[1]
 
 
-def slot_window(levels, tau=TAU):
-    """Shortest and longest slot for which the band fits (the high edge sets one end, the width the other)."""
-    def high_edge(slot):
-        return staircase_band(slot, levels, tau)["f_hi"] - BAND[1]
+def slot_window(levels, tau=TAU, shortest=0.2e-9, longest=5e-9, points=97):
+    """Shortest and longest slot for which the band fits.
 
-    def width(slot):
-        return staircase_band(slot, levels, tau)["bandwidth"] - MIN_BANDWIDTH
+    A sidelobe that rises over the -10 dB level moves the high edge in a jump, so the window
+    is found on a grid of slots and each end is bisected on the band rows themselves.
+    """
+    def fits(slot):
+        return band_fits(staircase_band(slot, levels, tau))
 
-    shortest = brentq(high_edge, 0.2e-9, 5e-9, xtol=1e-15)
-    longest = brentq(width, 0.2e-9, 5e-9, xtol=1e-15)
-    if longest <= shortest:
+    grid = np.geomspace(shortest, longest, points)
+    good = np.array([fits(slot) for slot in grid])
+    if not good.any():
         raise KlompError("no slot width gives a band that fits")
-    return shortest, longest
+    first, last = np.flatnonzero(good)[[0, -1]]
+    if not good[first:last + 1].all():
+        raise KlompError("the band fits over more than one range of slot widths")
+    if first == 0 or last == len(grid) - 1:
+        raise KlompError("the slot window reaches the end of the search range")
+    return _flip(fits, grid[first - 1], grid[first]), _flip(fits, grid[last + 1], grid[last])
+
+
+def _flip(fits, outside, inside, tolerance=1e-15):
+    while abs(inside - outside) > tolerance:
+        middle = (inside + outside) / 2
+        if fits(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+def slot_range(slot, spread=SPREAD, trim=TRIM):
+    """Shortest and longest slot over the corners and the trim, for a nominal slot."""
+    return slot * (1 - spread) / trim[1], slot * (1 + spread) / trim[0]
 
 
 def choose_slot(window):
-    """Geometric centre of the window on the slot grid, since the delay spread and the trim are ratios."""
-    centre = math.sqrt(window[0] * window[1])
+    """Nominal slot on the slot grid whose corner and trim range is centred in the window.
+
+    The spread and the trim act as ratios, so the range is centred geometrically.
+    """
+    short, long = slot_range(1.0)
+    centre = math.sqrt(window[0] * window[1] / (short * long))
     slot = round(centre / SLOT_STEP) * SLOT_STEP
-    if not window[0] < slot < window[1]:
-        raise KlompError(f"slot {slot * 1e9:.2f} ns falls outside the window")
+    reach = slot_range(slot)
+    if not (window[0] < reach[0] and reach[1] < window[1]):
+        raise KlompError(f"slot {slot * 1e9:.3g} ns reaches {reach[0] * 1e9:.3f} to {reach[1] * 1e9:.3f} ns "
+                         f"over the corners and the trim, outside the window "
+                         f"{window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns")
     return centre, slot
+
+
+def sidelobe_margins(slot, levels, tau=TAU):
+    """Sidelobe margin under the -10 dB level at the nominal slot, the trim ends and the ends of the range."""
+    slots = {
+        "nominal": slot,
+        "trim_short": slot / TRIM[1],
+        "trim_long": slot / TRIM[0],
+        "range_short": slot_range(slot)[0],
+        "range_long": slot_range(slot)[1],
+    }
+    return {name: staircase_band(value, levels, tau)["sidelobe_margin_db"] for name, value in slots.items()}
 
 
 def shape_index(slot, lobes):
@@ -205,7 +252,9 @@ def plan(order=ORDER):
 
     window = slot_window(levels)
     centre, slot = choose_slot(window)
+    reach = slot_range(slot)
     band = staircase_band(slot, levels)
+    margins = sidelobe_margins(slot, levels)
     sigma = shape_index(slot, lobes)
     unit_current = ipg_cell.FINGERS * FINGER_CURRENT
     zeros = shape(order)["zeros"]
@@ -223,10 +272,16 @@ def plan(order=ORDER):
         "lobes": lobes,
         "groups": counts,
         "slot_ns": round(slot * 1e9, 4),
-        "slot_window_ns": [round(edge * 1e9, 4) for edge in window],
+        "slot_window_ns": [round(float(edge) * 1e9, 4) for edge in window],
         "slot_centre_ns": round(centre * 1e9, 4),
+        "slot_range_ns": [round(end * 1e9, 4) for end in reach],
+        "slot_spare_pct": [round(100 * float(reach[0] / window[0] - 1), 2),
+                           round(100 * float(window[1] / reach[1] - 1), 2)],
+        "slot_spread": SPREAD,
+        "trim_current": list(TRIM),
         "tau_ps": TAU * 1e12,
-        "band_mhz": {key: round(value / 1e6, 2) for key, value in band.items()},
+        "band_mhz": {key: round(band[key] / 1e6, 2) for key in ("peak", "f_lo", "f_hi", "bandwidth")},
+        "sidelobe_margin_db": {name: round(float(value), 3) for name, value in margins.items()},
         "unit_current_ua": round(unit_current * 1e6, 3),
         "finger_current_ua": FINGER_CURRENT * 1e6,
         "lobe_current_ma": {group: round(count * unit_current * 1e3, 4) for group, count in counts.items()},
@@ -238,6 +293,7 @@ def plan(order=ORDER):
             "decoupling_min_pf": {line: round(value * 1e12, 3) for line, value in decoupling(counts).items()},
         },
         "output": {"divider_ohm": DIVIDER, "level_of_vdd": OUT_LEVEL},
+        "delay_row": {"stages": STAGES, "stage_delay_ns": round(slot * 1e9, 4)},
     }
 
 

@@ -57,7 +57,8 @@ def test_plain_margin_two_ways(fresh):
 
     # one line every 10 MHz, each 2 |S / T_prf|^2 / 50
     freq = np.arange(1, 500) * 10 * MHZ
-    single = 2 * pulse.staircase_power(freq, 1e-9, (-0.066, 0.154, -0.154, 0.066), 80e-12) / 100e-9 ** 2 / 50
+    slot = search.nominal().slot
+    single = 2 * pulse.staircase_power(freq, slot, (-0.066, 0.154, -0.154, 0.066), 80e-12) / 100e-9 ** 2 / 50
     margin = -41.3 - 10 * np.log10(single.max() / 1e-3)
     assert margin == pytest.approx(-6.5, abs=0.6)
     assert fresh["plain_margin_db"] == pytest.approx(margin, abs=2e-3)

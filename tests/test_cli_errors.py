@@ -27,7 +27,7 @@ def test_bad_call(tmp_path, arguments, named):
 
     run = klomp([*arguments, "-o", str(out)], tmp_path)
 
-    assert run.returncode != 0
+    assert run.returncode == 2
     lines = run.stderr.splitlines()
     assert len(lines) == 1, run.stderr
     assert named in lines[0]
@@ -39,7 +39,7 @@ def test_missing_output_folder(tmp_path):
 
     run = klomp([*GOOD, "-o", str(out)], tmp_path)
 
-    assert run.returncode != 0
+    assert run.returncode == 2
     lines = run.stderr.splitlines()
     assert len(lines) == 1, run.stderr
     assert "missing" in lines[0]
@@ -52,7 +52,7 @@ def test_output_is_a_folder(tmp_path):
 
     run = klomp([*GOOD, "-o", str(out)], tmp_path)
 
-    assert run.returncode != 0
+    assert run.returncode == 2
     lines = run.stderr.splitlines()
     assert len(lines) == 1, run.stderr
     assert "out" in lines[0]

@@ -1,5 +1,9 @@
+import errno
+import os
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -111,6 +115,31 @@ def test_variant_refuses_size_off_table():
 def small_variant():
     nmos = next(size for size in SIZE_TABLE if size.device == "nfet_01v8" and size.w < 2)
     return Variant(nmos.device, nmos.w, nmos.l, 1)
+
+
+def test_draw_stages_inside_the_cache(tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(elsewhere))
+
+    # renames from outside the cache fail as they would across file systems
+    os_replace = os.replace
+
+    def one_disk_replace(source, target):
+        if not Path(source).resolve().is_relative_to(cache.resolve()):
+            raise OSError(errno.EXDEV, "Invalid cross-device link", str(source))
+        os_replace(source, target)
+
+    monkeypatch.setattr(devices.os, "replace", one_disk_replace)
+
+    variant = small_variant()
+    path = draw([variant], cache=cache)[variant]
+
+    # only the device is left behind
+    assert path.is_file()
+    assert [entry.name for entry in path.parent.iterdir()] == [path.name]
+    assert list(elsewhere.iterdir()) == []
 
 
 def edited_copy(find, folder):

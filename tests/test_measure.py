@@ -83,14 +83,24 @@ def gaussian_fifth(sigma, peak, centre=4e-9):
 
 
 def train(shapes=None, polarity=None, count=16, period=PERIOD, first=FIRST, before=None, after=2e-9,
-          idd=0.5e-3, seed=7, fine=32e-9, trig_edges=None):
-    """Record of count pulses on a non-uniform grid with breakpoints, as ngspice writes it."""
+          idd=0.5e-3, seed=7, fine=32e-9, trig_edges=None, pol_high=True):
+    """Record of count pulses on a non-uniform grid with breakpoints, as ngspice writes it.
+
+    Unless trig_edges are given or pol_high is False, one more pulse follows the 16 periods
+    under POL high, a copy of the last one inverted, as the bench appends it, and the
+    record runs on to after its windows.
+    """
     shapes = shapes if shapes is not None else staircase()
     shapes = shapes if isinstance(shapes, list) else [shapes] * count
     polarity = polarity if polarity is not None else [1] * count
     edges = np.asarray(trig_edges) if trig_edges is not None else first + period * np.arange(count)
     start = edges[0] - (before if before is not None else first)
     stop = edges[0] + 16 * period + after
+    if pol_high and trig_edges is None:
+        edges = np.append(edges, first + count * period)
+        shapes = shapes + [shapes[-1]]
+        polarity = list(polarity) + [-1]
+        stop = edges[-1] + measure.WINDOW + measure.RING + after
     rng = np.random.default_rng(seed)
 
     pieces, cursor = [], start
@@ -130,8 +140,9 @@ def train(shapes=None, polarity=None, count=16, period=PERIOD, first=FIRST, befo
         load += sign * shape.wave(probe - edge)
     record = {"time": time, "load": load, "trig": _corners(probe, trig_corners), "pol": _corners(probe, pol_corners),
               "idd": idd(probe) if callable(idd) else np.full_like(time, idd)}
+    # a 1 uV ripple, so no line is exactly constant as an ideal source would be
     for name, level in LINES.items():
-        record[name] = np.full_like(time, level)
+        record[name] = level + 1e-6 * np.sin(2 * np.pi * 1e6 * time)
     return record
 
 
@@ -170,6 +181,19 @@ def staircase_spectrum(f, levels=RATIOS, slot=SLOT, tau=TAU):
     index = np.arange(len(levels))
     phase = np.exp(-2j * np.pi * np.outer(index + 0.5, f) * slot)
     return slot * np.sinc(f * slot) * (np.asarray(levels) @ phase) / (1 + 2j * np.pi * f * tau)
+
+
+def ring_spectrum(f, amplitude, start, freq, decay):
+    """Fourier transform of damped_sine(amplitude, start, freq, decay)."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    return -amplitude * np.exp(-1j * w * start) * (2 * np.pi * freq) / ((1 / decay + 1j * w) ** 2 + (2 * np.pi * freq) ** 2)
+
+
+def line_levels(spectrum, count=3000):
+    """Frequencies and dB of the peak of each 10 MHz line of a train of identical pulses."""
+    lines = np.arange(1, count) / PERIOD
+    power = np.abs(spectrum(lines)) ** 2
+    return lines, 10 * np.log10(power / power.max())
 
 
 def closed_edges(spectrum, top=20e9):
@@ -315,12 +339,103 @@ def test_band_edge_walk_either_side_of_10_db(drop, low):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_band_walks_from_the_larger_peak(order):
+def test_band_spans_every_line_over_the_level(order):
+    # the outermost lines at or above -10 dB bound the band, whichever peak is the larger
     level = np.array([-40, -20, -3, -20, -40, -40, -20, 0, -20, -40])[::order]
     freq = np.arange(1, 11) * 10e6
     low, high = measure.band_edges(freq, 10 ** (level / 10))
-    peak = freq[np.argmax(level)]
-    assert low == pytest.approx(peak - 5e6) and high == pytest.approx(peak + 5e6)
+    cross = lambda f1, l1, l2: f1 + (-10 - l1) / (l2 - l1) * 10e6
+    assert low == pytest.approx(cross(20e6, -20, level[2]))
+    assert high == pytest.approx(cross(80e6, level[7], -20))
+
+
+@pytest.mark.parametrize("far, moves", [(-9.9, True), (-10.1, False)])
+def test_lone_line_just_either_side_of_the_level(far, moves):
+    level = np.array([-20, -5, 0, -5, -20, -30, -30, far, -30, -40])
+    freq = np.arange(1, 11) * 10e6
+    _, high = measure.band_edges(freq, 10 ** (level / 10))
+    if moves:
+        assert high == pytest.approx(80e6 + (-10 - far) / (-30 - far) * 10e6)
+    else:
+        assert high == pytest.approx(40e6 + 5 / 15 * 10e6)
+
+
+# a ring far above the band, the case of the band-edge rows
+
+RING_START = 4 * SLOT + 0.75e-9
+
+
+def ringing_staircase(sense=1):
+    """The staircase with an 80 ps pole and a 1.48 GHz ring at 6.5% of vpp, 0.75 ns after its last slot."""
+    return add(staircase(), damped_sine(sense * 0.065 * 2 * AMP, DELAY + RING_START, 1.48e9, 3e-9))
+
+
+def ringing_spectrum(sense=1):
+    return lambda f: (staircase_spectrum(f, AMP * RATIOS)
+                      + ring_spectrum(f, sense * 0.065 * 2 * AMP, RING_START, 1.48e9, 3e-9))
+
+
+def test_ring_far_above_the_band_moves_the_high_edge_out():
+    lines, level = line_levels(ringing_spectrum())
+    ring = (lines >= 1460e6) & (lines <= 1510e6)
+    assert level[ring].min() > -10 and level[ring].max() == pytest.approx(-8.84, abs=0.05)
+    outermost = lines[np.flatnonzero(level >= -10)[-1]]
+    assert outermost == pytest.approx(1510e6)
+
+    found = measure.figures(train(ringing_staircase()), PLAN)
+    assert outermost <= found["f_hi_mhz"] * 1e6 <= outermost + LINE
+    assert found["f_hi_mhz"] > limits()["band_high_edge"]["max"]
+    assert found["sidelobe_margin_db"] == pytest.approx(-10 - level[lines > 1e9].max(), abs=0.1)
+
+
+def test_ring_of_the_other_sense_leaves_the_band():
+    # started the other way, the ring cancels the staircase's sidelobe instead
+    lines, level = line_levels(ringing_spectrum(-1))
+    found = measure.figures(train(ringing_staircase(-1)), PLAN)
+    outermost = lines[np.flatnonzero(level >= -10)[-1]]
+    assert outermost <= found["f_hi_mhz"] * 1e6 <= outermost + LINE
+    assert found["f_hi_mhz"] < 700
+
+
+@pytest.mark.parametrize("tau", [80e-12, 40e-12])
+def test_sidelobe_margin_against_closed_form(tau):
+    lines, level = line_levels(lambda f: staircase_spectrum(f, tau=tau))
+    # the largest line past the first minimum beyond the main lobe's upper -10 dB crossing
+    crossing = np.argmax(level) + np.flatnonzero(level[np.argmax(level):] < -10)[0]
+    null = crossing + np.flatnonzero(np.diff(level[crossing:]) > 0)[0]
+    expected = -10 - level[null:].max()
+    found = measure.figures(train(staircase(tau=tau)), PLAN)
+    assert found["sidelobe_margin_db"] == pytest.approx(expected, abs=0.1)
+    assert found["sidelobe_margin_db"] == pytest.approx({80e-12: 1.6, 40e-12: 0.6}[tau], abs=0.15)
+
+
+@pytest.mark.parametrize("margin", [0.95, 1.05])
+def test_sidelobe_row_either_side(margin):
+    freq = np.arange(1, 21) * 10e6
+    level = np.array([-20, -6, 0, -6, -12, -25, -10 - margin, -14, -30, -10 - margin - 3] + [-40] * 10)
+    found = measure.sidelobe_margin_db(10 ** (level / 10))
+    assert found == pytest.approx(margin)
+    row = tomllib.loads((ROOT / "signoff/ipg.toml").read_text())["spec"]
+    bar = {entry["name"]: entry for entry in row}["sidelobe_margin"]["min"]
+    assert (found >= bar) == (margin > 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_sidelobe_in_either_order(order):
+    sidelobes = [-13, -11][::order]
+    level = np.array([-30, -5, 0, -5, -12, -30, sidelobes[0], -30, sidelobes[1], -30, -40])
+    assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(1.0)
+
+
+def test_main_lobe_skirt_is_no_sidelobe():
+    # the line just past the crossing sits at -10.2 dB but belongs to the main lobe
+    level = np.array([-30, -5, 0, -5, -10.2, -18, -30, -14, -20, -40])
+    assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(4.0)
+
+
+def test_no_sidelobe_is_no_figure():
+    assert measure.sidelobe_margin_db(10 ** (np.array([-20, 0, -5, -12, -20, -30]) / 10)) is None
+    assert measure.sidelobe_margin_db(np.zeros(5)) is None
 
 
 def test_band_that_never_falls_above_the_peak_is_a_fault():
@@ -393,6 +508,25 @@ def test_ringing_in_band(level):
     found = measure.figures(train(ringing_case(level, 500e6)), PLAN)
     assert found["ringing_db"] == pytest.approx(level, abs=0.5)
     assert found["lobe_err_pct"] < 1
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_ring_of_the_last_lobe_sign_is_ringing(sense):
+    # 10 mV at 300 MHz, 0.5 ns after the last slot; sense 1 starts with the fourth lobe's sign
+    amplitude = -sense * 10e-3
+    ring = damped_sine(amplitude, DELAY + 4 * SLOT + 0.5e-9, 300e6, 3e-9)
+    local = np.linspace(0, 9.5e-9, 400001)
+    expected = 20 * math.log10(np.ptp(damped_sine(amplitude, 0.0, 300e6, 3e-9).wave(local)) / (2 * AMP))
+    found = measure.figures(train(add(sharp(tau=0), ring)), PLAN)
+    assert found["lobe_err_pct"] < 0.1
+    assert found["ringing_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_end_of_the_last_lobe_before_a_ring_of_its_sign():
+    # the pulse ends at the fourth lobe's first fall through 10% of its peak, not after the ring
+    ring = damped_sine(-10e-3, DELAY + 4 * SLOT + 0.5e-9, 300e6, 3e-9)
+    spans = lobes_of(add(sharp(tau=0), ring).wave)
+    assert spans[-1][1] == pytest.approx(DELAY + 4 * SLOT, abs=10e-12)
 
 
 @pytest.mark.parametrize("gains", [(1.1, 1.02), (1.02, 1.1)])
@@ -567,6 +701,17 @@ def test_supply_row_either_side(idd_ma):
     assert (found["idd_avg_ma"] > limits()["supply_current"]["max"]) == (idd_ma > 1)
 
 
+@pytest.mark.parametrize("idd_ma", [-0.5, 0.0])
+def test_supply_current_not_positive_is_withheld(idd_ma):
+    # ngspice's i(vdd) is negative, and a record written with it must not pass the 1 mA row
+    notes = []
+    found = measure.figures(train(idd=idd_ma * 1e-3), PLAN, note=notes.append)
+    assert "idd_avg_ma" not in found
+    assert "vpp_mv" in found and "lobe_err_pct" in found
+    assert notes == [f"idd_avg_ma withheld: the average supply current is {idd_ma:.4g} mA, not positive "
+                     "(ngspice gives a source's current with the opposite sign)"]
+
+
 def test_supply_current_averages_over_the_record():
     # 0.3 mA standing plus 1 mA for 20 ns in each period averages 0.5 mA
     idd = lambda t: 0.3e-3 + 1e-3 * (((t - FIRST) % PERIOD) < 20e-9)
@@ -579,6 +724,19 @@ def test_bias_kick_row_either_side(kick_mv):
     found = measure.figures(bump(train(), "vbn_big", 5, kick_mv * 1e-3), PLAN)
     assert found["bias_kick_mv"] == pytest.approx(kick_mv, abs=0.02)
     assert (found["bias_kick_mv"] > limits()["bias_kick"]["max"]) == (kick_mv > 5)
+
+
+@pytest.mark.parametrize("still", [list(LINES), ["vbn_small"]])
+def test_constant_gate_line_withholds_the_kick(still):
+    # an ideal source in place of a real line never moves, and its kick of 0 mV must not pass
+    record = train()
+    for name in still:
+        record[name] = np.full_like(record["time"], LINES[name])
+    notes = []
+    found = measure.figures(record, PLAN, note=notes.append)
+    assert "bias_kick_mv" not in found
+    assert {"vpp_mv", "lobe_err_pct", "idd_avg_ma"} <= set(found)
+    assert notes == [f"bias_kick_mv withheld: {' '.join(still)} constant over the record, an ideal line"]
 
 
 @pytest.mark.parametrize("target", [295e6, 305e6])
@@ -661,7 +819,7 @@ def test_lead_in_before_the_first_edge(before, fault):
 
 @pytest.mark.parametrize("after, fault", [(0.1e-9, False), (-0.1e-9, True)])
 def test_record_of_16_periods(after, fault):
-    record = train(after=after)
+    record = train(after=after, pol_high=False)
     if fault:
         with pytest.raises(MeasureError, match="periods after the first TRIG edge"):
             measure.figures(record, PLAN)
@@ -669,16 +827,24 @@ def test_record_of_16_periods(after, fault):
         assert "vpp_mv" in measure.figures(record, PLAN)
 
 
-def test_short_period_is_a_fault():
-    record = train(period=25e-9, fine=20e-9)
-    with pytest.raises(MeasureError, match="no room"):
-        measure.figures(record, PLAN)
+@pytest.mark.parametrize("period, fault", [(29.9e-9, True), (30.1e-9, False)])
+def test_short_period_either_side(period, fault):
+    # a pulse's windows take 30 ns after its TRIG edge
+    record = train(period=period, fine=20e-9)
+    if fault:
+        with pytest.raises(MeasureError, match="no room"):
+            measure.figures(record, PLAN)
+    else:
+        assert "vpp_mv" in measure.figures(record, PLAN)
 
 
-def test_clean_pulse_end_gives_no_infinite_ringing():
+def test_clean_pulse_end_withholds_the_ringing():
     # a sharp staircase on a flat baseline rings not at all, and -inf must never print
-    with pytest.raises(MeasureError, match="ringing_db is not finite"):
-        measure.figures(train(sharp(tau=0)), PLAN)
+    notes = []
+    found = measure.figures(train(sharp(tau=0)), PLAN, note=notes.append)
+    assert "ringing_db" not in found
+    assert "lobe_err_pct" in found
+    assert any("ringing_db withheld" in text for text in notes)
 
 
 def test_figures_come_in_print_order():
@@ -775,20 +941,48 @@ def test_pulse_after_the_record_with_pol_stuck_low():
     assert found["vpp_mv"] == pytest.approx(2e3 * AMP, rel=0.01)
 
 
-def test_edge_cut_off_by_the_record_end_is_noted():
+@pytest.mark.parametrize("after, whole", [(25e-9, False), (30.5e-9, True)])
+def test_pol_high_pulse_cut_off_by_the_record_end(after, whole):
+    # 17 TRIG edges, the record ending 25 ns after the last one cuts the POL-high pulse's windows
     notes = []
-    found = measure.figures(appended(sharp(), after=2e-9), PLAN, note=notes.append)
-    assert found == measure.figures(train(sharp()), PLAN)
-    assert len(notes) == 1 and "left out" in notes[0]
+    found = measure.figures(appended(sharp(), after=after), PLAN, note=notes.append)
+    plain = measure.figures(train(sharp()), PLAN)
+    assert ("lobe_err_pct" in found) == whole
+    assert ("lobe_peak_err_pct" in found) == whole
+    for name in ("bw10_mhz", "vpp_mv", "ringing_db", "bias_kick_mv", "idd_avg_ma", "psd_margin_db"):
+        assert found[name] == pytest.approx(plain[name], rel=1e-6), name
+    if whole:
+        assert notes == []
+    else:
+        assert any("left out" in text for text in notes)
+        assert any("POL-high pulse is cut off" in text for text in notes)
+
+
+def test_missing_pol_high_pulse_withholds_the_lobe_figures():
+    notes = []
+    found = measure.figures(train(sharp(), pol_high=False), PLAN, note=notes.append)
+    assert not {"lobe_err_pct", "lobe_peak_err_pct"} & set(found)
+    assert {"vpp_mv", "ringing_db", "bw10_mhz"} <= set(found)
+    assert notes == ["lobe figures withheld: the POL-high pulse is missing"]
 
 
 def test_pol_read_after_the_trig_edge():
     # POL rising together with TRIG is read as high, since it is sampled 1 ns after the edge
     polarity = [1] * 16
     polarity[3] = -1
-    record = train(sharp(), polarity=polarity)
+    record = train(sharp(), polarity=polarity, pol_high=False)
     edge = FIRST + 3 * PERIOD
     record["pol"] = np.where((record["time"] >= edge) & (record["time"] < edge + 40e-9), 1.8, 0.0)
     assert "lobe_err_pct" in measure.figures(record, PLAN)
     record["pol"] = np.zeros_like(record["time"])
     assert "lobe_err_pct" not in measure.figures(record, PLAN)
+
+
+def test_flat_load_withholds_the_spectrum_figures():
+    record = train(sharp(np.zeros(4)))
+    notes = []
+    found = measure.figures(record, PLAN, note=notes.append)
+    assert not {"bw10_mhz", "f_lo_mhz", "f_hi_mhz", "sidelobe_margin_db", "psd_margin_db"} & set(found)
+    assert found["vpp_mv"] == 0
+    assert "band figures withheld: the load carries no power" in notes
+    assert "psd_margin_db withheld: the load carries no power" in notes

@@ -132,6 +132,40 @@ def test_staircase_power_against_sampled_fft():
     assert np.abs(spectrum[chosen]) ** 2 == pytest.approx(closed, rel=0.02, abs=1e-4 * closed.max())
 
 
+def sampled_spectrum(slot, tau, step=1e-12, count=400_000):
+    time = np.arange(count) * step
+    stairs = np.zeros(count)
+    for index, level in enumerate(LEVELS):
+        stairs[(time >= index * slot) & (time < (index + 1) * slot)] = level
+    if tau:
+        decay = math.exp(-step / tau)
+        stairs = lfilter([1 - decay], [1, -decay], stairs)
+    return np.fft.rfftfreq(count, step), np.abs(np.fft.rfft(stairs) * step) ** 2
+
+
+@pytest.mark.parametrize("tau, expected", [(0.0, -0.06), (80e-12, 1.6)])
+def test_sidelobe_margin_against_sampled_fft(tau, expected):
+    # second method: the largest sidelobe of a 1 ps staircase's FFT beyond the first null past 1/T
+    freq, power = sampled_spectrum(1e-9, tau)
+    chosen = (freq > 1.1e9) & (freq < 8e9)
+    peak = power[(freq > 100e6) & (freq < 1e9)].max()
+    theirs = -10 - 10 * np.log10(power[chosen].max() / peak)
+    ours = pulse.staircase_band(1e-9, LEVELS, tau)["sidelobe_margin_db"]
+    assert ours == pytest.approx(theirs, abs=0.03)
+    assert ours == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("tau", [0.0, 80e-12])
+def test_band_edges_against_sampled_fft(tau):
+    # outermost points at or above -10 dB of a 1 ps staircase's FFT
+    freq, power = sampled_spectrum(1e-9, tau)
+    over = freq[(power >= power.max() / 10) & (freq < 5e9)]
+    band = pulse.staircase_band(1e-9, LEVELS, tau)
+    assert band["f_lo"] == pytest.approx(over[0], abs=5e6)
+    assert band["f_hi"] == pytest.approx(over[-1], abs=5e6)
+    assert (band["f_hi"] > 1.4e9) == (tau == 0)
+
+
 def test_band_reaching_dc():
     # a DC part keeps the low side within 10 dB of the peak down to DC
     assert pulse.staircase_band(1e-9, [0.3, 1, -1, 0.3])["f_lo"] == 0.0
@@ -179,13 +213,50 @@ def test_limits_are_the_specification():
     assert rows["band_high_edge"]["max"] * 1e6 == pulse.BAND[1]
 
 
-def test_slot_choice():
-    centre, slot = pulse.choose_slot((0.7054e-9, 1.4821e-9))
-    assert centre == pytest.approx(math.sqrt(0.7054e-9 * 1.4821e-9))
-    assert slot == pytest.approx(1.0e-9)
-    assert pulse.choose_slot((0.6e-9, 1.0e-9))[1] == pytest.approx(0.8e-9)
+def test_slot_range_over_corners_and_trim():
+    # +/-9% over the corners, 1/1.28 to 1/0.82 over the trim
+    short, long = pulse.slot_range(1.05e-9)
+    assert short == pytest.approx(1.05e-9 * 0.91 / 1.28)
+    assert long == pytest.approx(1.05e-9 * 1.09 / 0.82)
+
+
+def test_one_ns_leaves_the_short_end_at_the_edge():
+    shortest, longest = pulse.slot_window(LEVELS)
+    short, _ = pulse.slot_range(1.0e-9)
+    assert short < 0.715e-9
+    assert short / shortest - 1 < 0.01
+    assert pulse.staircase_band(short, LEVELS)["f_hi"] > 950e6
+
+
+def test_chosen_slot_keeps_both_ends_inside():
+    window = pulse.slot_window(LEVELS)
+    centre, slot = pulse.choose_slot(window)
+    short, long = pulse.slot_range(slot)
+    assert slot == pytest.approx(1.05e-9)
+    assert short / window[0] - 1 > 0.04
+    assert window[1] / long - 1 > 0.04
+    # the range is centred geometrically: short/shortest equals longest/long at the centre
+    low, high = pulse.slot_range(centre)
+    assert low / window[0] == pytest.approx(window[1] / high)
+    for end in (short, long):
+        assert pulse.band_fits(pulse.staircase_band(end, LEVELS))
+
+
+def test_slot_choice_refused_when_the_range_does_not_fit():
+    # the range spans a factor of 1.87, so a window of 1.8 cannot hold it
     with pytest.raises(KlompError, match="outside the window"):
-        pulse.choose_slot((1.01e-9, 1.04e-9))
+        pulse.choose_slot((1.0e-9, 1.8e-9))
+    assert pulse.choose_slot((0.6e-9, 1.2e-9))[1] == pytest.approx(0.85e-9)
+
+
+def test_window_with_ideal_steps_is_set_by_the_sidelobe():
+    # with ideal steps the first sidelobe near 1.48/T stands over -10 dB, so the high edge is
+    # the sidelobe's and 960 MHz is reached at T near 1.5 GHz ns / 0.96 GHz
+    shortest, _ = pulse.slot_window(LEVELS, tau=0)
+    band = pulse.staircase_band(shortest, LEVELS, tau=0)
+    assert band["f_hi"] == pytest.approx(960e6, abs=0.1e6)
+    assert band["f_hi"] * shortest == pytest.approx(1.503, abs=0.01)
+    assert band["sidelobe_margin_db"] < 0
 
 
 def test_shape_index():
@@ -204,11 +275,18 @@ def test_plan():
     assert content["groups"] == {"big": 14, "small": 6}
     assert [round(row["planned_ratio"], 4) for row in content["lobes"]] == [0.4361, 1.0, 1.0, 0.4361]
     assert "count" not in str(content["lobes"])
-    assert content["slot_ns"] == 1.0
-    assert content["slot_window_ns"][0] < content["slot_ns"] < content["slot_window_ns"][1]
+    assert content["slot_ns"] == 1.05
+    assert content["slot_window_ns"][0] < content["slot_range_ns"][0]
+    assert content["slot_range_ns"][1] < content["slot_window_ns"][1]
+    assert min(content["slot_spare_pct"]) > 4
+    assert content["shape"]["sigma_ns"] == pytest.approx(0.7956 * 1.05, abs=1e-4)
+    assert content["delay_row"] == {"stages": 5, "stage_delay_ns": 1.05}
     assert content["unit_current_ua"] == 220.0
     assert content["lobe_current_ma"] == {"big": 3.08, "small": 1.32}
-    assert content["band_mhz"]["f_hi"] == pytest.approx(679.6, abs=0.5)
+    assert content["band_mhz"]["f_hi"] == pytest.approx(679.6 / 1.05, abs=1.5)
+    margins = content["sidelobe_margin_db"]
+    assert set(margins) == {"nominal", "trim_short", "trim_long", "range_short", "range_long"}
+    assert margins["trim_long"] < margins["nominal"] < margins["trim_short"]
 
 
 def test_plan_sizes_come_from_the_size_table():
@@ -234,5 +312,5 @@ def test_figure_code_reads_the_plan(tmp_path):
     path = tmp_path / "plan.json"
     pulse.write_plan(path)
     plan = measure.read_plan(path)
-    assert plan.slot == pytest.approx(1e-9)
+    assert plan.slot == pytest.approx(1.05e-9)
     assert plan.ratios == pytest.approx([-0.436121, 1, -1, 0.436121])

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -11,7 +12,8 @@ from klomp.measure import Plan
 from test_measure import (AMP, LINE, PERIOD, PLAN, RATIOS, SLOT, closed_edges, staircase, staircase_spectrum, train,
                           write_plan, write_record)
 
-NOT_LOBES = ["bw10_mhz", "f_lo_mhz", "f_hi_mhz", "vpp_mv", "bias_kick_mv", "idd_avg_ma", "psd_margin_db"]
+NOT_LOBES = ["bw10_mhz", "f_lo_mhz", "f_hi_mhz", "sidelobe_margin_db", "vpp_mv", "bias_kick_mv", "idd_avg_ma",
+             "psd_margin_db"]
 LOBES = {"ringing_db", "lobe_err_pct", "lobe_peak_err_pct"}
 HEADER = " time load trig pol idd vbp_big vbp_small vbn_big vbn_small\n"
 
@@ -76,6 +78,30 @@ def test_long_first_slot_reaches_dc(tmp_path):
     assert found["bw10_mhz"] == found["f_hi_mhz"] > 0
 
 
+def test_open_delay_row_prints_swing_and_band(tmp_path):
+    # slot 0 held until TRIG falls, later slots never fire, so the big lines stay still
+    record = train(staircase([-AMP * 0.4361], slot=5e-9), fine=10e-9)
+    for name in ("vbp_big", "vbn_big"):
+        record[name] = np.full_like(record["time"], record[name][0])
+    result = record_run(tmp_path, record)
+    found = printed(result)
+    assert {"vpp_mv", "bw10_mhz", "f_lo_mhz", "f_hi_mhz", "idd_avg_ma"} <= set(found)
+    assert not LOBES & set(found)
+    assert "bias_kick_mv" not in found
+    assert "vbp_big vbn_big constant" in result.stderr
+
+
+@pytest.mark.parametrize("column, value, figure", [("idd", -0.5e-3, "idd_avg_ma"), ("vbp_small", 1.1, "bias_kick_mv")])
+def test_withheld_figure_leaves_a_note(tmp_path, column, value, figure):
+    record = train()
+    record[column] = np.full_like(record["time"], value)
+    result = record_run(tmp_path, record)
+    found = printed(result)
+    assert figure not in found
+    assert set(found) == set(measure.ORDER) - {figure}
+    assert f"note: {figure} withheld" in result.stderr
+
+
 # input faults
 
 def fault_case(name, tmp_path):
@@ -98,7 +124,7 @@ def fault_case(name, tmp_path):
     if name == "15 TRIG edges":
         write_record(data, train(trig_edges=20e-9 + PERIOD * np.arange(15)))
     if name == "record short":
-        write_record(data, train(after=-1e-9))
+        write_record(data, train(after=-1e-9, pol_high=False))
     if name == "TRIG period uneven":
         edges = 20e-9 + PERIOD * np.arange(16)
         edges[8:] += 0.02 * PERIOD
@@ -177,3 +203,15 @@ def test_ngspice_record_end_to_end(tmp_path):
     assert found["vpp_mv"] == pytest.approx(1e3 * np.ptp(wave), rel=0.02)
     assert found["idd_avg_ma"] == pytest.approx(1.8 / 2.4e3 * 1e3, rel=0.01)
     assert found["lobe_err_pct"] < 1
+
+    # VBN_BIG takes 84 fC in 1 ns through 1 kohm and 16.8 pF, the largest of the four kicks
+    tau = 1e3 * 16.8e-12
+    assert found["bias_kick_mv"] == pytest.approx(84e-6 * 1e3 * -math.expm1(-1e-9 / tau) * 1e3, rel=0.01)
+
+    # the largest line past the main lobe's first minimum, from the closed form
+    lines = np.arange(1, 3000) / PERIOD
+    level = 10 * np.log10(np.abs(deck_spectrum(lines)) ** 2)
+    level -= level.max()
+    crossing = np.argmax(level) + np.flatnonzero(level[np.argmax(level):] < -10)[0]
+    null = crossing + np.flatnonzero(np.diff(level[crossing:]) > 0)[0]
+    assert found["sidelobe_margin_db"] == pytest.approx(-10 - level[null:].max(), abs=0.1)

@@ -61,7 +61,7 @@ def test_existing_plan_replaced_whole(tmp_path):
     target.write_text("old plan\n")
 
     assert cli.main(["size", "ipg", "-o", str(target)]) == 0
-    assert json.loads(target.read_text())["slot_ns"] == 1.0
+    assert json.loads(target.read_text())["slot_ns"] == 1.05
     assert sorted(path.name for path in tmp_path.iterdir()) == ["plan.json"]
 
 

@@ -1,23 +1,23 @@
 # Polarity pattern of the pulse train
 
-The impulse generator fires one pulse per TRIG edge at 10 MHz, and a plain train puts all of its power into lines 10 MHz apart. At the nominal levels of the plan the strongest of these lines is about 6.5 dB over the limit of -41.3 dBm/MHz. When POL is set for every pulse from a fixed 16-pulse pattern that repeats every 1.6 us, each 10 MHz line is split into 16 lines 625 kHz apart. This study finds the pattern that gives the lowest worst 1 MHz window, and it brings the train under the limit with 2.5 dB to spare.
+The impulse generator fires one pulse per TRIG edge at 10 MHz, and a plain train puts all of its power into lines 10 MHz apart. At the nominal levels of the plan the strongest of these lines is about 6.9 dB over the limit of -41.3 dBm/MHz. When POL is set for every pulse from a fixed 16-pulse pattern that repeats every 1.6 us, each 10 MHz line is split into 16 lines 625 kHz apart. This study finds the pattern that gives the lowest worst 1 MHz window, and it brings the train under the limit with 2.1 dB to spare.
 
 ## Method
 
-The pulse is the staircase of the plan. It has four 1.0 ns slots at -66, 154, -154 and 66 mV into 50 ohm (each lobe is its group's cell count times 220 uA) and passes through the 80 ps output pole. With pulse spectrum S(f) and pulse signs p_k (POL bit 1 inverts the pulse), a 16-pulse record has lines at f_m = m / 1.6 us with the coefficient
+The pulse is the staircase of the plan. It has four 1.05 ns slots at -66, 154, -154 and 66 mV into 50 ohm (each lobe is its group's cell count times 220 uA) and passes through the 80 ps output pole. With pulse spectrum S(f) and pulse signs p_k (POL bit 1 inverts the pulse), a 16-pulse record has lines at f_m = m / 1.6 us with the coefficient
 
 c_m = S(f_m) D_m / 1.6 us, where D_m = sum over k of p_k exp(-j 2 pi m k / 16).
 
 D_m depends only on m mod 16, and its squared magnitude averages 16 over the 16 residues. A line's one-sided power into 50 ohm is 2 |c_m|^2 / 50. We assume a 0 dBi antenna that radiates all of the power delivered to 50 ohm. The power in a window [f, f + 1 MHz) is the sum of the lines inside it, and the worst window over all f is compared with the limit. With lines 625 kHz apart a window holds one or two of them. The tests compare the line powers with an FFT of a sampled record (pole included) and find them within 0.001 dB at the peak line.
 
-All 65,536 patterns are searched in numpy, which takes about 6 s. Only lines whose |S|^2 is above 1% of its peak take part (1881 lines, from 176 MHz to 2.58 GHz). This cannot change the result. Every pattern has a line of about 16 |S_peak|^2 within 5 MHz of the spectral peak, and a window of dropped lines holds at most 2 x 0.01 x 256 = 5.1 |S_peak|^2. The tests also run the plain train and the chosen pattern over every line up to 5 GHz and get the same worst window. Patterns that differ only by a cyclic shift, a negation or a reversal have the same line powers. The script therefore keeps the lowest code (bit k is pulse k) among all patterns within 1e-9 of the least worst window, and counts those patterns.
+All 65,536 patterns are searched in numpy, which takes about 6 s. Only lines whose |S|^2 is above 1% of its peak take part (1813 lines, from 168 MHz to 2.46 GHz). This cannot change the result. Every pattern has a line of about 16 |S_peak|^2 within 5 MHz of the spectral peak, and a window of dropped lines holds at most 2 x 0.01 x 256 = 5.1 |S_peak|^2. The tests also run the plain train and the chosen pattern over every line up to 5 GHz and get the same worst window. Patterns that differ only by a cyclic shift, a negation or a reversal have the same line powers. The script therefore keeps the lowest code (bit k is pulse k) among all patterns within 1e-9 of the least worst window, and counts those patterns.
 
 ## Results
 
 | train | worst window (dBm in 1 MHz) | margin (dB) |
 |---|---|---|
-| plain, every pulse alike | -34.81 | -6.49 |
-| pattern 1101011100100000 | -43.84 | +2.54 |
+| plain, every pulse alike | -34.37 | -6.93 |
+| pattern 1101011100100000 | -43.39 | +2.09 |
 
 | quantity | value |
 |---|---|
