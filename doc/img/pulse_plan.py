@@ -56,6 +56,10 @@ def main(argv):
     spectrum_axis.set_ylim(-40, 2)
     spectrum_axis.set_xlabel("frequency (MHz)")
     spectrum_axis.set_ylabel("PSD (dB of peak)")
+    margin = plan["sidelobe_margin_db"]["nominal"]
+    spectrum_axis.axhline(-10 - margin, color="C3", linestyle=":", linewidth=0.8)
+    spectrum_axis.text(1000, -14 - margin, f"sidelobe {margin:.2f} dB\nunder -10 dB", fontsize=8, color="C3",
+                       verticalalignment="top")
     spectrum_axis.set_title(f"T = {plan['slot_ns']:g} ns: {band['f_lo']:.0f} to {band['f_hi']:.0f} MHz", fontsize=10)
     spectrum_axis.grid(alpha=0.3)
 
@@ -68,6 +72,8 @@ def main(argv):
     window_axis.axhline(300, color="C2", linestyle=":")
     low, high = plan["slot_window_ns"]
     window_axis.axvspan(low, high, color="C2", alpha=0.1)
+    short, long = plan["slot_range_ns"]
+    window_axis.axvspan(short, long, color="C0", alpha=0.1, label="corners and trim")
     window_axis.axvline(plan["slot_ns"], color="k", linestyle="--")
     window_axis.set_xlabel("slot width T (ns)")
     window_axis.set_ylabel("MHz")
