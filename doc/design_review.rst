@@ -201,3 +201,71 @@ The bias was redesigned after the bias mismatch study, and the revised plan was 
      - The bias bench is one operating point and two AC runs, and the ramp bench the only transient, each at the six corners. ``doc/ipg.rst`` gives the time of ``.ci/run`` before and after the bias cell.
      - Covered for the bias cell: ``.ci/run`` took 567 s on a clean clone at commit 01dfb15, against 426 s at commit 2874046. The unit bench's move onto the real bias comes next.
 
+
+Third review
+------------
+
+The landed bias cell was simulated at the crossings of the full form outside CI, the figure code was fed synthetic records with closed-form answers, and the revised plan was read once more. The corner ff_hot_high (ff, 85 C, 1.98 V) joined the CI form. The figures of the ff_hot_high misses below come from ``.ci/run`` on a clean clone at commit 34d4d8d, whose ``signoff run signoff/ipg.toml`` gives the same values as a run at commit c228d18, before any change of this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - D1
+     - The PMOS diode's switch drain sits at VBP, about 0.3 V closer to VDD than a cell's drain when hot at high supply, so the PMOS lines read high.
+     - A second LVT level loop on the PMOS diode and cascoded feeds, judged by the bias rows at ff_hot_high.
+     - Not covered yet. ``bias_p_line`` reads 17.18% and ``bias_pn`` 12.68% at ff_hot_high, both listed in ``signoff/pending`` until the bias repairs.
+   * - D2
+     - The loop tail keeps only 48.7 mV at fs, -40 C, 1.62 V with IBIAS 10% high.
+     - A wider loop pair and the bias bench at 0.9, 1.0 and 1.1 times IBIAS.
+     - Not covered yet. Waits for the bias repairs.
+   * - D3
+     - The decoupling was sized at the CI corners only, and VBP_SMALL reads 5.15 pF at fs, 85 C, 1.98 V against 5.2 pF.
+     - Decoupling sized at the worst point of the PVT grid with 5% margin.
+     - Not covered yet. At ff_hot_high the capacitance rows hold (12.53, 5.34, 17.48 and 7.70 pF), but the unit cell kicks 4.53 fC onto VBP there, which 12.53 pF holds to 5.06 mV (``miss:unit_kick_p``).
+   * - D4
+     - Band edges stopped at the -10 dB crossing nearest the peak, so a ring or sidelobe over -10 dB far above the band passed the band-edge row.
+     - ``measure.band_lines`` is the one reading of the band for the figure code and the sizing code: the lowest and highest line at or above the peak minus 10 dB. ``tests/test_measure.py``: ``test_ring_far_above_the_band_moves_the_high_edge_out`` (the 16-pulse staircase with a 1.48 GHz ring at 6.5% of vpp, f_hi 1512 MHz against the closed form, row fails), its other sense, and a lone line at -9.9 and -10.1 dB. ``tests/test_pulse.py``: the band of an ideal staircase against a 1 ps FFT (high edge near 1.5 GHz), and the window with ideal steps set by the sidelobe. The sidelobe margin is printed by the plan and the figure script (``sidelobe_margin_db``), held against closed forms at two poles, and judged by the stretch row ``sidelobe_margin``.
+     - Covered in the figure and sizing code. The ``sidelobe_margin`` row waits for the pulse bench (``unbuilt:ipg:sidelobe_margin``).
+   * - D5
+     - The fourth lobe ran on to the last point of its sign run over 10%, so a ring of its sign joined the lobe.
+     - ``measure._fall`` ends the pulse at the fourth lobe's first fall through 10% after its peak. ``test_ring_of_the_last_lobe_sign_is_ringing`` (a 10 mV, 300 MHz damped sine 0.5 ns after the last slot, in both senses) reads the plateau's lobe error and the sine's ringing within 0.1 dB, where the old code read 69%, and ``test_end_of_the_last_lobe_before_a_ring_of_its_sign`` checks the end itself.
+     - Covered.
+   * - D6
+     - A POL-high pulse cut off by the record's end was dropped with a note, a negative supply current passed the 1 mA row, and ideal gate lines passed the kick row.
+     - Each figure is withheld with a note (E1). ``tests/test_measure.py``: ``test_pol_high_pulse_cut_off_by_the_record_end`` (17 edges, record ending 25 ns and 30.5 ns after the last), ``test_missing_pol_high_pulse_withholds_the_lobe_figures``, ``test_supply_current_not_positive_is_withheld`` (-0.5 and 0 mA), ``test_constant_gate_line_withholds_the_kick`` (all four lines, and one). The supply row keeps its cases at 0.99 and 1.01 mA, and the short-period fault has cases at 29.9 and 30.1 ns. ``tests/test_pulse_figures.py``: the ngspice train now has real RC gate lines and a 17th pulse under POL high, and its kick is held against the RC step (4.85 mV within 1%).
+     - Covered.
+   * - D7
+     - ``ipg_bias`` is 19,806 um2, 48% of it devices.
+     - A dense floorplan with nets over the devices, and a row ``bias_area`` of at most 12,000 um2.
+     - Not covered yet. Waits for the dense bias layout.
+   * - D8
+     - Devices were staged in the system temporary folder and renamed into ``build/devices``, which fails across file systems.
+     - ``devices.draw`` stages in a hidden folder inside the cache folder. ``tests/test_devices.py``: ``test_draw_stages_inside_the_cache`` moves the system temporary folder elsewhere and makes every rename from outside the cache fail as a rename across file systems does. It failed before the change.
+     - Covered.
+   * - E1
+     - Aborting on a still gate line or a cut POL-high pulse would void the open-delay-row fault, whose big lines never move.
+     - ``measure.figures`` raises only on a record it cannot read, and withholds every other figure with a note. ``tests/test_pulse_figures.py``: ``test_open_delay_row_prints_swing_and_band`` (slot 0 held, big lines constant) exits 0 with swing and band and no lobe, ringing or kick figure, and ``test_withheld_figure_leaves_a_note``. A pulse that ends exactly flat now withholds ``ringing_db`` instead of stopping the script.
+     - Covered in the figure code. The delay-row fault entries wait for the delay row and the pulse bench.
+   * - E2
+     - Off cells lift OUT about 47 mV at ff, 85 C, 1.98 V, while both loops hold their diodes at a quiet replica.
+     - VREF from OUT's standby level, and the bias bench with VREF lifted by 50 mV.
+     - Not covered yet. Waits for the bias repairs.
+   * - E3
+     - Cascoded loop tails would push the loop pair out of its input range at ss and sf, -40 C, 1.62 V.
+     - Loop tails from plain copies.
+     - Holds in the landed bias, whose tails are plain copies (``bias_loop_input`` at least 62.2 mV, at ss_cold_low). To be kept in the bias repairs.
+   * - E4
+     - At T = 1.0 ns the fast corner's short trim end is 0.711 ns, where f_hi is 953 MHz against 960.
+     - ``klomp size ipg`` centres the range of T over the corners and the trim (0.711 to 1.329 times nominal) in the window, which gives T = 1.05 ns (``doc/pulse.rst``). ``tests/test_pulse.py``: ``test_one_ns_leaves_the_short_end_at_the_edge`` and ``test_chosen_slot_keeps_both_ends_inside`` (5.8% and 6.2% to spare against the 4% the test asks).
+     - Covered in the plan. The trim bench at both ends waits for the delay row.
+   * - E5
+     - MIM stacked in the bias is not moved by the process corners, adds little, and blocks routing over the decoupling.
+     - MOS-only decoupling.
+     - Holds in the landed bias, which has no MIM. To be kept in the dense bias layout.
+
+The unit bench at ff_hot_high also misses ``unit_pn`` (4.32% against 4%). Its NMOS diode still carries the fitted level resistor of C1, and the row is listed until the unit bench moves onto the extracted ``ipg_bias``. The stretch rows ``unit_kick_p`` (4.53 fC) and ``unit_kick_n`` (6.20 fC) miss there too and are listed.

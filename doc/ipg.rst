@@ -31,7 +31,7 @@ Ports
      - supply
      - 1.8 V +/-10%
 
-The minimum TRIG high time comes from the delay row. Each starved stage needs its input held for about two slots to reach mid-rail, so a TRIG pulse of 1.5 ns at T = 1 ns lets t1 rise only briefly and t2 not at all, and OUT gives two lobes instead of four. At the slow trim end (T = 1.33 ns) about 3 ns is needed, and 5 ns leaves margin. These times are worked out on paper and have not been simulated, because the delay row is not built yet.
+The minimum TRIG high time comes from the delay row. Each starved stage needs its input held for about two slots to reach mid-rail, so a TRIG pulse of 1.5 ns at the plan's T = 1.05 ns lets t1 rise only briefly and t2 not at all, and OUT gives two lobes instead of four. At the slow corner's long trim end (T = 1.40 ns) about 3 ns is needed, and 5 ns leaves margin. These times are worked out on paper and have not been simulated, because the delay row is not built yet.
 
 Rules for the parts still to be built
 -------------------------------------
@@ -39,7 +39,7 @@ Rules for the parts still to be built
 These come from a second reading of the plan. Each one stands on the pending list until the part that keeps it exists.
 
 Pulse bench
-   The pulse bench runs TRIG high for exactly the 5 ns minimum. It appends one pulse with POL high after the 16-pulse FFT record and includes it in the swing, ringing and lobe figures. Lobes are compared with signed planned ratios for each POL level (-, +, -, + for POL low and +, -, +, - for POL high), and the fitted common gain must be positive. Without this, a block whose small-group POL muxes are stuck passes every binding row, because with POL low the lobes are right and only the stretch bpm bench ever drives POL high, and a swapped POL sense hides in the sign of the fitted gain. The figure code already measures pulses whose TRIG edges come after the 16 periods, reads POL 1 ns after each edge, and finds a pulse's lobes only where their signs are those of the plan for that POL level, so a pulse of the wrong sense loses its lobe figures.
+   The pulse bench runs TRIG high for exactly the 5 ns minimum. It appends one pulse with POL high after the 16-pulse FFT record and includes it in the swing, ringing and lobe figures. Lobes are compared with signed planned ratios for each POL level (-, +, -, + for POL low and +, -, +, - for POL high), and the fitted common gain must be positive. Without this, a block whose small-group POL muxes are stuck passes every binding row, because with POL low the lobes are right and only the stretch bpm bench ever drives POL high, and a swapped POL sense hides in the sign of the fitted gain. The figure code already measures pulses whose TRIG edges come after the 16 periods, reads POL 1 ns after each edge, and finds a pulse's lobes only where their signs are those of the plan for that POL level, so a pulse of the wrong sense loses its lobe figures. It also withholds the lobe figures when no complete pulse was measured with POL high, so a bench that drops the POL-high pulse, or ends its record within 30 ns of that pulse's TRIG edge, fails the lobe rows.
 
 Gate-line mismatch
    A gate line's diode sets the current of its lobes as a whole, so its mismatch is not averaged over the lobe's cells. ``ipg_bias`` has one diode per polarity of eight unit fingers at 160 uA, shared by the big and the small line of that polarity, as the bias mismatch study recommends. The lobe error of these diodes and their feeds over mismatch samples is judged with the unit cells on the real bias, and stands on the pending list until then.

@@ -240,6 +240,8 @@ The figures on this page come from the run named in the table below, with three 
 
 The PMOS cells read high at ff_cold_high, 232.6 uA on VBP_BIG against 220 uA, and that point misses its row. It stands on the pending list. The NMOS feed into the PMOS diode runs with its drain at VBP (0.90 V there) while its master runs at its own Vgs (0.65 V), which gives about 2.7% by channel-length modulation of the 2 um fingers, and the PMOS diode's replica level and its wiring add the rest. Cascoded feeds would remove the first part, but a cascode on the NMOS copy into the PMOS master leaves no headroom at sf_cold_low, where that node sits at 0.29 V. The PMOS and NMOS lines move together, so the P/N difference that the lobe budget cares about stays within 3.4%.
 
+The CI form has since gained the corner ff_hot_high (ff, 85 C, 1.98 V), where the cell misses badly. ``.ci/run`` on a clean clone at commit 34d4d8d gives ``bias_p_line`` 17.18% and ``bias_pn`` 12.68% there, with ``bias_n_line`` 3.99% and the line capacitances 12.53, 5.34, 17.48 and 7.70 pF. The PMOS diode's switch drain is tied to VBP, which sits about 0.3 V closer to VDD than a cell's drain at OUT at that corner, and the lines then no longer move together. Both misses are listed until the PMOS diode gets its own level loop and the feeds are cascoded. The other rows hold at ff_hot_high.
+
 The loop's input margin is its tail's headroom, the Vds of the tail less the Vdsat of its replica: how far the pair's inputs at 0.4 VDD can fall before the tail leaves saturation. It is least at ss_cold_low (62 mV). The sink-level row is the NMOS diode's sink drain against a cell's. Most of it is the loop's offset (nz against vref, 3 to 11 mV), and a 10 mV error moves the sink current by about 0.15%.
 
 Two hand checks keep the figures honest (``tests/test_bias_bench.py``, on the schematic netlist at tt). The supply current, 397.6 uA, is held against the sum of the branches, 397.0 uA (20 uA reference, 20 uA into the PMOS master, 160 uA into each diode, 20 uA starving, 10 uA tail and 1.8 V over five 51.4 kohm resistors). Each line's capacitance is held within 5% of its finger count times one finger at the line's bias, and that per-area value within a factor that catches 2 of the oxide capacitance of 3.9 e0 / 4.148 nm.

@@ -203,7 +203,11 @@ def sidelobe_margins(slot, levels, tau=TAU):
         "range_short": slot_range(slot)[0],
         "range_long": slot_range(slot)[1],
     }
-    return {name: staircase_band(value, levels, tau)["sidelobe_margin_db"] for name, value in slots.items()}
+    margins = {name: staircase_band(value, levels, tau)["sidelobe_margin_db"] for name, value in slots.items()}
+    missing = [name for name, margin in margins.items() if margin is None]
+    if missing:
+        raise KlompError(f"the staircase spectrum has no sidelobe at the {', '.join(missing)} slot")
+    return margins
 
 
 def shape_index(slot, lobes):

@@ -249,6 +249,13 @@ def test_slot_choice_refused_when_the_range_does_not_fit():
     assert pulse.choose_slot((0.6e-9, 1.2e-9))[1] == pytest.approx(0.85e-9)
 
 
+def test_window_beyond_the_search_range_is_refused():
+    with pytest.raises(KlompError, match="end of the search range"):
+        pulse.slot_window(LEVELS, shortest=0.8e-9)
+    with pytest.raises(KlompError, match="no slot width"):
+        pulse.slot_window(LEVELS, shortest=2e-9, longest=4e-9)
+
+
 def test_window_with_ideal_steps_is_set_by_the_sidelobe():
     # with ideal steps the first sidelobe near 1.48/T stands over -10 dB, so the high edge is
     # the sidelobe's and 960 MHz is reached at T near 1.5 GHz ns / 0.96 GHz

@@ -45,7 +45,7 @@ Sign-off is `signoff run signoff/ipg.toml`. Only a run whose last line is `SIGNO
     klomp cell ipg_tile -o build/gds/ipg_tile.gds
     klomp cell ipg_bias -o build/gds/ipg_bias.gds
 
-`klomp size ipg` derives the pulse from the fifth derivative of a Gaussian and writes the plan as JSON (`make plan` does the same). The plan is replaced as a whole or not at all. The derivation and the figures measured on the pulse are described in `doc/pulse.rst`, and the bias cell with its bench figures in `doc/ipg_bias.rst`.
+`klomp size ipg` derives the pulse from the fifth derivative of a Gaussian, writes the plan as JSON (`make plan` does the same) and prints the sidelobe margin at the slot width and at both trim ends. The plan is replaced as a whole or not at all. The derivation and the figures measured on the pulse are described in `doc/pulse.rst`, and the bias cell with its bench figures in `doc/ipg_bias.rst`.
 
 `klomp cell` also writes the cell's report (size, area and pins) as JSON beside the GDS (`build/gds/ipg_cell.json` here) and prints it. A run that fails leaves neither file.
 

@@ -46,4 +46,4 @@ From the repository root:
 build/venv/bin/python studies/bpm_pattern/search.py
 ```
 
-This rewrites `pattern.json` (which names the script in its `written_by` key) and `spectrum.png`, and prints the pattern, the reduction and both margins. The tables and the plot above come from this command at commit 9cc3bb2. With `--check` the script searches again, leaves the files alone and exits non-zero if `pattern.json` differs from the fresh result by more than its rounding.
+This rewrites `pattern.json` (which names the script in its `written_by` key) and `spectrum.png`, and prints the pattern, the reduction and both margins. The tables and the plot above come from this command at commit 34d4d8d, with the plan's slot of 1.05 ns. With `--check` the script searches again, leaves the files alone and exits non-zero if `pattern.json` differs from the fresh result by more than its rounding.
