@@ -196,6 +196,15 @@ def line_levels(spectrum, count=3000):
     return lines, 10 * np.log10(power / power.max())
 
 
+def closed_sidelobe_margin(spectrum):
+    """Peak - 10 dB over the largest closed-form line past the first minimum beyond the upper -10 dB crossing."""
+    _, level = line_levels(spectrum)
+    peak = np.argmax(level)
+    crossing = peak + np.flatnonzero(level[peak:] < -10)[0]
+    null = crossing + np.flatnonzero(np.diff(level[crossing:]) > 0)[0]
+    return -10 - level[null:].max()
+
+
 def closed_edges(spectrum, top=20e9):
     """Peak and -10 dB edges of a continuous power density, solved by brentq."""
     density = lambda x: spectrum(np.atleast_1d(np.asarray(x, dtype=float)))
@@ -399,11 +408,7 @@ def test_ring_of_the_other_sense_leaves_the_band():
 
 @pytest.mark.parametrize("tau", [80e-12, 40e-12])
 def test_sidelobe_margin_against_closed_form(tau):
-    lines, level = line_levels(lambda f: staircase_spectrum(f, tau=tau))
-    # the largest line past the first minimum beyond the main lobe's upper -10 dB crossing
-    crossing = np.argmax(level) + np.flatnonzero(level[np.argmax(level):] < -10)[0]
-    null = crossing + np.flatnonzero(np.diff(level[crossing:]) > 0)[0]
-    expected = -10 - level[null:].max()
+    expected = closed_sidelobe_margin(lambda f: staircase_spectrum(f, tau=tau))
     found = measure.figures(train(staircase(tau=tau)), PLAN)
     assert found["sidelobe_margin_db"] == pytest.approx(expected, abs=0.1)
     assert found["sidelobe_margin_db"] == pytest.approx({80e-12: 1.6, 40e-12: 0.6}[tau], abs=0.15)

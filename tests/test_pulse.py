@@ -114,25 +114,8 @@ def test_band_against_the_slot_table(slot_ns):
     assert band["f_hi"] / 1e6 == pytest.approx(680 / slot_ns, rel=0.03)
 
 
-def test_staircase_power_against_sampled_fft():
-    # second method: FFT of the staircase sampled at 1 ps through the same pole
-    slot, tau, step = 1e-9, 80e-12, 1e-12
-    count = 200_000
-    time = np.arange(count) * step
-    stairs = np.zeros(count)
-    for index, level in enumerate(LEVELS):
-        stairs[(time >= index * slot) & (time < (index + 1) * slot)] = level
-    decay = math.exp(-step / tau)
-    filtered = lfilter([1 - decay], [1, -decay], stairs)
-    spectrum = np.fft.rfft(filtered) * step
-    freq = np.fft.rfftfreq(count, step)
-    chosen = (freq > 50e6) & (freq < 2e9)
-
-    closed = pulse.staircase_power(freq[chosen], slot, LEVELS, tau)
-    assert np.abs(spectrum[chosen]) ** 2 == pytest.approx(closed, rel=0.02, abs=1e-4 * closed.max())
-
-
 def sampled_spectrum(slot, tau, step=1e-12, count=400_000):
+    """Frequencies and |S(f)|^2 of the staircase sampled every step through the pole (none for tau 0)."""
     time = np.arange(count) * step
     stairs = np.zeros(count)
     for index, level in enumerate(LEVELS):
@@ -143,9 +126,19 @@ def sampled_spectrum(slot, tau, step=1e-12, count=400_000):
     return np.fft.rfftfreq(count, step), np.abs(np.fft.rfft(stairs) * step) ** 2
 
 
+def test_staircase_power_against_sampled_fft():
+    # second method: FFT of the staircase sampled at 1 ps through the same pole
+    slot, tau = 1e-9, 80e-12
+    freq, power = sampled_spectrum(slot, tau, count=200_000)
+    chosen = (freq > 50e6) & (freq < 2e9)
+
+    closed = pulse.staircase_power(freq[chosen], slot, LEVELS, tau)
+    assert power[chosen] == pytest.approx(closed, rel=0.02, abs=1e-4 * closed.max())
+
+
 @pytest.mark.parametrize("tau, expected", [(0.0, -0.06), (80e-12, 1.6)])
 def test_sidelobe_margin_against_sampled_fft(tau, expected):
-    # second method: the largest sidelobe of a 1 ps staircase's FFT beyond the first null past 1/T
+    # second method: the largest point of a 1 ps staircase's FFT above 1.1 GHz, past the main lobe's null
     freq, power = sampled_spectrum(1e-9, tau)
     chosen = (freq > 1.1e9) & (freq < 8e9)
     peak = power[(freq > 100e6) & (freq < 1e9)].max()

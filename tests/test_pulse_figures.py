@@ -9,8 +9,8 @@ import pytest
 from benchrun import ROOT, figures_in
 from klomp import measure
 from klomp.measure import Plan
-from test_measure import (AMP, LINE, PERIOD, PLAN, RATIOS, SLOT, closed_edges, staircase, staircase_spectrum, train,
-                          write_plan, write_record)
+from test_measure import (AMP, LINE, PERIOD, PLAN, RATIOS, SLOT, closed_edges, closed_sidelobe_margin, staircase,
+                          staircase_spectrum, train, write_plan, write_record)
 
 NOT_LOBES = ["bw10_mhz", "f_lo_mhz", "f_hi_mhz", "sidelobe_margin_db", "vpp_mv", "bias_kick_mv", "idd_avg_ma",
              "psd_margin_db"]
@@ -208,10 +208,4 @@ def test_ngspice_record_end_to_end(tmp_path):
     tau = 1e3 * 16.8e-12
     assert found["bias_kick_mv"] == pytest.approx(84e-6 * 1e3 * -math.expm1(-1e-9 / tau) * 1e3, rel=0.01)
 
-    # the largest line past the main lobe's first minimum, from the closed form
-    lines = np.arange(1, 3000) / PERIOD
-    level = 10 * np.log10(np.abs(deck_spectrum(lines)) ** 2)
-    level -= level.max()
-    crossing = np.argmax(level) + np.flatnonzero(level[np.argmax(level):] < -10)[0]
-    null = crossing + np.flatnonzero(np.diff(level[crossing:]) > 0)[0]
-    assert found["sidelobe_margin_db"] == pytest.approx(-10 - level[null:].max(), abs=0.1)
+    assert found["sidelobe_margin_db"] == pytest.approx(closed_sidelobe_margin(deck_spectrum), abs=0.1)
