@@ -233,7 +233,7 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
      - Covered in the figure and sizing code. The ``sidelobe_margin`` row waits for the pulse bench (``unbuilt:ipg:sidelobe_margin``).
    * - D5
      - The fourth lobe ran on to the last point of its sign run over 10%, so a ring of its sign joined the lobe.
-     - ``measure._fall`` ends the pulse at the fourth lobe's first fall through 10% after its peak. ``test_ring_of_the_last_lobe_sign_is_ringing`` (a 10 mV, 300 MHz damped sine 0.5 ns after the last slot, in both senses) reads the plateau's lobe error and the sine's ringing within 0.1 dB, where the old code read 69%, and ``test_end_of_the_last_lobe_before_a_ring_of_its_sign`` checks the end itself.
+     - ``measure._fall`` ends the pulse at the fourth lobe's first fall through 10% after its peak. ``test_ring_of_the_last_lobe_sign_is_ringing`` (a 10 mV, 300 MHz damped sine 0.5 ns after the last slot, in both senses) reads the plateau's lobe error and the sine's ringing within 0.1 dB. The same case read 69% of lobe error with the old ``_fall`` (``measure.figures`` on a scratch copy of commit 34d4d8d with that function restored, not kept), and ``test_end_of_the_last_lobe_before_a_ring_of_its_sign`` checks the end itself.
      - Covered.
    * - D6
      - A POL-high pulse cut off by the record's end was dropped with a note, a negative supply current passed the 1 mA row, and ideal gate lines passed the kick row.
