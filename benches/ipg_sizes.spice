@@ -5,8 +5,9 @@
 .param nsw_w=0.91 nsw_l=0.15
 .param sink_w=0.91 sink_l=0.4
 .param feedn_w=20 feedn_l=2
-.param feedp_w=16 feedp_l=2
-.param cpb_drawn_pf=12.99
-.param cps_drawn_pf=5.494
-.param cnb_drawn_pf=19.98
-.param cns_drawn_pf=8.491
+.param cascn_w=20 cascn_l=0.5
+.param feedp_w=24 feedp_l=2
+.param cpb_drawn_pf=14.98
+.param cps_drawn_pf=6.493
+.param cnb_drawn_pf=20.48
+.param cns_drawn_pf=8.991

@@ -1,54 +1,62 @@
+import importlib.util
 import shlex
 
 import pytest
 
 from test_schematic import XSCHEM, run_netlist, spice_lines
 
-PORTS = ["VDD", "VSS", "IBIAS", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE"]
+PORTS = ["VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE"]
 
 # name: (pins, kit device, W, L, mult); the poly resistors have a fixed width
 DEVICES = {
-    # mirrors
-    "XMN0": (["IBIAS", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
-    "XMNFP": (["vbpd", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 16),
-    "XMNPM": (["pm", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
-    "XMNT": (["tail", "IBIAS", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
-    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 2),
-    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 16),
-    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 16, 2, 2),
+    # self-biased NMOS master and its cascoded copies
+    "XRB": (["nmg", "IBIAS", "VSS"], "res_high_po_0p35", None, 9.5, 1),
+    "XMNC0": (["nmg", "IBIAS", "nc0", "VSS"], "nfet_01v8", 20, 0.5, 2),
+    "XMN0": (["nc0", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
+    "XMNCF": (["pz", "IBIAS", "ncf", "VSS"], "nfet_01v8", 20, 0.5, 16),
+    "XMNFP": (["ncf", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 16),
+    "XMNCP": (["pm", "IBIAS", "ncp", "VSS"], "nfet_01v8", 20, 0.5, 2),
+    "XMNPM": (["ncp", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
 
-    # diodes
+    # loop tails, plain copies
+    "XMNT": (["tailn", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
+    "XMNTP": (["tailp", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
+
+    # PMOS master and copies
+    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 2),
+    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 16),
+    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 2),
+
+    # diodes, each drain held at VREF
     "XMDPS": (["px", "vbpd", "VDD", "VDD"], "pfet_01v8", 2.02, 0.18, 8),
-    "XMDPW": (["vbpd", "VSS", "px", "VDD"], "pfet_01v8", 1.82, 0.15, 8),
+    "XMDPW": (["pz", "VSS", "px", "VDD"], "pfet_01v8", 1.82, 0.15, 8),
     "XMDNW": (["nz", "VDD", "ny", "VSS"], "nfet_01v8_lvt", 0.91, 0.15, 8),
     "XMDNS": (["ny", "vbnd", "VSS", "VSS"], "nfet_01v8", 0.91, 0.4, 8),
 
-    # level loop
-    "XM1": (["o1", "nz", "tail", "VSS"], "nfet_01v8_lvt", 6, 0.45, 16),
-    "XM2": (["vbnd", "vref", "tail", "VSS"], "nfet_01v8_lvt", 6, 0.45, 16),
+    # level loops
+    "XM1": (["o1", "nz", "tailn", "VSS"], "nfet_01v8_lvt", 6, 0.45, 32),
+    "XM2": (["vbnd", "VREF", "tailn", "VSS"], "nfet_01v8_lvt", 6, 0.45, 32),
     "XM3": (["o1", "o1", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
     "XM4": (["vbnd", "o1", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
-
-    # divider
-    "XR1": (["VDD", "d1", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
-    "XR2": (["d1", "d2", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
-    "XR3": (["d2", "vref", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
-    "XR4": (["vref", "d4", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
-    "XR5": (["d4", "VSS", "VSS"], "res_xhigh_po_0p35", None, 7, 1),
+    "XM5": (["o2", "pz", "tailp", "VSS"], "nfet_01v8_lvt", 6, 0.45, 32),
+    "XM6": (["vbpd", "VREF", "tailp", "VSS"], "nfet_01v8_lvt", 6, 0.45, 32),
+    "XM7": (["o2", "o2", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
+    "XM8": (["vbpd", "o2", "VDD", "VDD"], "pfet_01v8", 4, 0.75, 2),
 
     # lines
     "XMST": (["VSTARVE", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 2, 1.5, 4),
-    "XRPB": (["vbpd", "VBP_BIG", "VSS"], "res_high_po_0p35", None, 4, 1),
-    "XRPS": (["vbpd", "VBP_SMALL", "VSS"], "res_high_po_0p35", None, 4, 1),
-    "XRNB": (["vbnd", "VBN_BIG", "VSS"], "res_high_po_0p35", None, 4, 1),
-    "XRNS": (["vbnd", "VBN_SMALL", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRPB": (["VBP_BIG", "vbpd", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRPS": (["VBP_SMALL", "vbpd", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRNB": (["VBN_BIG", "vbnd", "VSS"], "res_high_po_0p35", None, 4, 1),
+    "XRNS": (["VBN_SMALL", "vbnd", "VSS"], "res_high_po_0p35", None, 4, 1),
 
     # decoupling
-    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 26),
-    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 11),
-    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 40),
-    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 17),
+    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 30),
+    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 13),
+    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 41),
+    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 18),
     "XCZ": (["nz", "VDD", "nz", "VSS"], "nfet_01v8", 20, 3, 5),
+    "XCZP": (["pz", "VDD", "pz", "VSS"], "nfet_01v8", 20, 3, 5),
     "XCST": (["VSS", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 20, 3, 3),
 }
 
@@ -98,3 +106,10 @@ def test_own_subcircuits_carry_no_m(netlist):
     for name, (_, model, params) in instances(netlist).items():
         if model in own:
             assert "m" not in params, name
+
+
+def test_drawing_script_gives_the_committed_schematic():
+    spec = importlib.util.spec_from_file_location("draw_ipg_bias", XSCHEM / "draw_ipg_bias.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    assert script.schematic() == (XSCHEM / "ipg_bias.sch").read_text()

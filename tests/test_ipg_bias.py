@@ -7,10 +7,13 @@ from klomp.kit import KlompError
 from klomp.layout import blocks
 from klomp.layout.draw import Canvas
 
-# line: cells switched at once, worst kick per cell in fC (switching bench, six CI corners)
-KICKS = {"VBP_BIG": (14, 4.28), "VBP_SMALL": (6, 4.28), "VBN_BIG": (14, 6.0), "VBN_SMALL": (6, 6.0)}
-# least capacitance of a 20 um / 3 um finger over the six CI corners at each line's bias, 100 MHz (studies/decap_cv)
-FINGER_FF = {"VBP": 495.6, "VBN": 451.8}
+# line: cells switched at once, worst kick per cell in fC (switching bench, seven CI corners, at ff_hot_high)
+KICKS = {"VBP_BIG": (14, 4.53), "VBP_SMALL": (6, 4.53), "VBN_BIG": (14, 6.20), "VBN_SMALL": (6, 6.20)}
+# capacitance rows of the bias cell in pF
+ROWS_PF = {"VBP_BIG": 12.0, "VBP_SMALL": 5.2, "VBN_BIG": 16.8, "VBN_SMALL": 7.2}
+# least capacitance of a 20 um / 3 um finger over the PVT grid at each line's bias, 100 MHz (studies/decap_cv)
+FINGER_FF = {"VBP": 447.2, "VBN": 448.4}
+MARGIN = 1.05
 
 
 @pytest.fixture(scope="module")
@@ -47,8 +50,9 @@ def test_gates_drawn_match_the_schematic(cell):
     poly = db.Region(top.begin_shapes_rec(layout.find_layer(66, 20)))
     diff = db.Region(top.begin_shapes_rec(layout.find_layer(65, 20)))
     gates = (poly & diff).merged()
-    # diode fingers and dummies, mirrors with theirs, loop, starving diode, decoupling
-    expected = 4 * 10 + 23 + 22 + 34 + 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
+    # diodes, NMOS mirror with its tails, cascodes, PMOS mirror, two pairs, two loads, starving
+    # diode, each with its dummies, then the decoupling
+    expected = 4 * 10 + 24 + (4 + 18 + 4) + 22 + 2 * 66 + 2 * 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
     assert gates.count() == expected
 
 
@@ -69,24 +73,33 @@ def test_mirror_ratios():
         active = [index for index in range(len(gates)) if not gates[index] == stripes[index] == stripes[index + 1]]
         return sum(drain in (stripes[index], stripes[index + 1]) for index in active)
 
-    # NMOS: master 2, PMOS diode feed 16, PMOS master 2, tail 1; PMOS: master 2, NMOS diode 16, starving 2
-    assert [fingers("nmirror", net) for net in ("IBIAS", "vbpd", "pm", "tail")] == [2, 16, 2, 1]
+    # NMOS: master 2, PMOS diode feed 16, PMOS master 2, a tail 1 each; PMOS: master 2, NMOS diode 16, starving 2
+    assert [fingers("nmirror", net) for net in ("nc0", "ncf", "ncp", "tailn", "tailp")] == [2, 16, 2, 1, 1]
+    assert [fingers(f"cascode {source}", drain) for source, drain in (("nc0", "nmg"), ("ncf", "pz"), ("ncp", "pm"))] \
+        == [2, 16, 2]
     assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [2, 16, 2]
+
+    # every cascode finger sits over its own copy's drain
+    for source, _ in ipg_bias.CASCODES:
+        assert fingers(f"cascode {source}", source) == fingers("nmirror", source)
 
 
 def test_drawn_capacitance_against_hand_numbers():
     drawn = ipg_bias.drawn_capacitance_pf()
-    # 26 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
-    assert drawn["VBP_BIG"] == pytest.approx(26 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
-    assert drawn["VBN_BIG"] == pytest.approx(40 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    # 30 and 41 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
+    assert drawn["VBP_BIG"] == pytest.approx(30 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    assert drawn["VBN_BIG"] == pytest.approx(41 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
 
 
 @pytest.mark.parametrize("line", sorted(KICKS))
-def test_decoupling_holds_the_kick_to_5_mv(line):
+def test_decoupling_holds_the_kick_to_5_mv_with_margin(line):
     cells, kick = KICKS[line]
     fingers = ipg_bias.decoupling_fingers()[line]
     least = fingers * FINGER_FF[line[:3]] / 1000
-    assert cells * kick / least <= 5.0
+    assert least >= MARGIN * max(ROWS_PF[line], cells * kick / 5.0)
+
+    # one finger fewer would not hold
+    assert (fingers - 1) * FINGER_FF[line[:3]] / 1000 < MARGIN * max(ROWS_PF[line], cells * kick / 5.0)
 
 
 def test_big_and_small_lines_decoupled_alike_per_cell():

@@ -5,24 +5,30 @@ from ..kit import DEFAULT_KIT, oxide_capacitance
 from ..layout import blocks
 from ..layout.draw import Canvas, box
 
-PORTS = ("VDD", "VSS", "IBIAS", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE")
+PORTS = ("VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE")
 
 # drain stripes of the two mirrors, two fingers each, centre outwards alike
-NMOS_DRAINS = ("vbpd",) * 4 + ("IBIAS", "pm") + ("vbpd",) * 4
+NMOS_DRAINS = ("ncf",) * 4 + ("nc0", "ncp") + ("ncf",) * 4
 PMOS_DRAINS = ("nz",) * 4 + ("pm", "VSTARVE") + ("nz",) * 4
 
-# the loop pair's drain stripes: o1 under gates on nz, vbnd under gates on vref
-PAIR_DRAINS = ("o1", "vbnd", "vbnd", "o1") * 4
+# the cascodes over the NMOS mirror: (source, drain stripes), two fingers a stripe
+CASCODES = (("nc0", ("nmg",)), ("ncf", ("pz",) * 8), ("ncp", ("pm",)))
+
+# drain stripes of a loop pair, o under the gates on its sensed node, the output under those on VREF
+PAIR_PATTERN = ("o", "out", "out", "o") * 8
+LOOPS = {"n": {"sense": "nz", "o": "o1", "out": "vbnd", "tail": "tailn"},
+         "p": {"sense": "pz", "o": "o2", "out": "vbpd", "tail": "tailp"}}
 
 DIODE_FINGERS = 8
 
 # decoupling of the 20 um / 3 um unit: (net, gate on the net or on VDD, fingers of each row)
 DECOUPLING = (
-    ("VBP_BIG", "VDD", (13, 13)),
-    ("VBP_SMALL", "VDD", (11,)),
-    ("VBN_BIG", "line", (14, 13, 13)),
-    ("VBN_SMALL", "line", (9, 8)),
+    ("VBP_BIG", "VDD", (15, 15)),
+    ("VBP_SMALL", "VDD", (13,)),
+    ("VBN_BIG", "line", (14, 14, 13)),
+    ("VBN_SMALL", "line", (9, 9)),
     ("nz", "VDD", (5,)),
+    ("pz", "VDD", (5,)),
     ("VSTARVE", "line", (3,)),
 )
 
@@ -32,10 +38,10 @@ LINES = ("VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL")
 LINE_STRAP = 1.0
 
 # nets that carry a diode's 160 uA between the columns
-FEEDS = ("vbpd", "nz")
+FEEDS = ("pz", "nz")
 
 LINE_RESISTORS = (("vbpd", "VBP_BIG"), ("vbpd", "VBP_SMALL"), ("vbnd", "VBN_BIG"), ("vbnd", "VBN_SMALL"))
-DIVIDER = (("VDD", "d1"), ("d1", "d2"), ("d2", "vref"), ("vref", "d4"), ("d4", "VSS"))
+MASTER_RESISTOR = (("IBIAS", "nmg"),)
 
 
 def decoupling_fingers():
@@ -81,27 +87,32 @@ def layout_plan():
         stripes, gates = _common_source(drains, source, gate)
         plan.append((name, _variant(size, len(gates)), stripes, gates, pmos, sides))
 
-    # NMOS mirror with the loop tail's finger at its end
-    stripes, gates = _common_source(NMOS_DRAINS, "VSS", "IBIAS")
-    stripes = stripes[:-1] + ["tail", "tail"]
-    gates = gates[:-1] + ["IBIAS", "tail"]
+    # NMOS mirror with a loop tail's finger at each end
+    stripes, gates = _common_source(NMOS_DRAINS, "VSS", "nmg")
+    stripes = ["tailn", "tailn"] + stripes[1:-1] + ["tailp", "tailp"]
+    gates = ["tailn", "nmg"] + gates[1:-1] + ["nmg", "tailp"]
     plan.append(("nmirror", _variant(devices.FEED_N, len(gates)), stripes, gates, False, None))
+    for source, drains in CASCODES:
+        row(f"cascode {source}", devices.CASCODE_N, drains, source, "IBIAS")
 
     row("starve", devices.STARVE, ("VSTARVE",) * 2, "VSS", "VSTARVE")
 
-    # loop pair, gates on nz over the o1 drains and on vref over the vbnd drains
-    stripes, gates = _common_source(PAIR_DRAINS, "tail", None)
-    for index, drain in enumerate(PAIR_DRAINS):
-        gates[2 * index + 1:2 * index + 3] = ["nz" if drain == "o1" else "vref"] * 2
-    plan.append(("pair", _variant(devices.LOOP_PAIR, len(gates)), stripes, gates, False,
-                 {"top": "nz", "bottom": "vref"}))
+    # loop pairs, gates on the sensed node over the o drains and on VREF over the output drains
+    for side, nets in LOOPS.items():
+        drains = tuple(nets[kind] for kind in PAIR_PATTERN)
+        stripes, gates = _common_source(drains, nets["tail"], None)
+        for index, kind in enumerate(PAIR_PATTERN):
+            gates[2 * index + 1:2 * index + 3] = [nets["sense"] if kind == "o" else "VREF"] * 2
+        plan.append((f"pair {side}", _variant(devices.LOOP_PAIR, len(gates)), stripes, gates, False,
+                     {"top": nets["sense"], "bottom": "VREF"}))
 
-    # NMOS diode, then the PMOS half with the loop load first
+    # NMOS diode, then the PMOS half with the loop loads first
     pairs = DIODE_FINGERS // 2
     row("nsink", devices.IPG_SINK, ("ny",) * pairs, "VSS", "vbnd")
     row("nswitch", devices.IPG_NSWITCH, ("nz",) * pairs, "ny", "VDD")
-    row("load", devices.LOOP_LOAD, ("o1", "vbnd"), "VDD", "o1", pmos=True)
-    row("pswitch", devices.IPG_PSWITCH, ("vbpd",) * pairs, "px", "VSS", pmos=True)
+    for side, nets in LOOPS.items():
+        row(f"load {side}", devices.LOOP_LOAD, (nets["o"], nets["out"]), "VDD", nets["o"], pmos=True)
+    row("pswitch", devices.IPG_PSWITCH, ("pz",) * pairs, "px", "VSS", pmos=True)
     row("psource", devices.IPG_SOURCE, ("px",) * pairs, "VDD", "vbpd", pmos=True)
     row("pmirror", devices.FEED_P, PMOS_DRAINS, "VDD", "pm", pmos=True)
     return plan
@@ -125,7 +136,7 @@ def variants():
     """Every device the cell places."""
     found = [item[1] for item in layout_plan()]
     found += [row[1] for rows in decoupling_plan().values() for row in rows]
-    found += [_variant(devices.LINE_RESISTOR, 1), _variant(devices.DIVIDER_RESISTOR, 1)]
+    found += [_variant(devices.LINE_RESISTOR, 1), _variant(devices.MASTER_RESISTOR, 1)]
     return list(dict.fromkeys(found))
 
 
@@ -146,20 +157,23 @@ def build(out, kit=DEFAULT_KIT):
     def rows(*nets):
         return [fet(*row, sparse=True, gate_height=LINE_STRAP) for net in nets for row in decaps[net]]
 
-    # The mirrors get a column of their own, so that the diodes' 160 uA runs
-    # only a few um of met2 to their channel.
+    # The mirrors get a column of their own, and the diodes the narrow column
+    # beside it, so that a diode's 160 uA and its supply current run only a
+    # few um of met2 to their channel. The loops sit beyond the diodes, so
+    # that no DC flows between a diode and the point where its loop senses it.
     active = {name: fet(name, variant, stripes, gates, pmos, sides)
               for name, variant, stripes, gates, pmos, sides in plan}
-    mirrors = ("nmirror", "pmirror")
-    # The line resistors sit in the diodes' column, so that the diodes' 160 uA
-    # to and from the mirrors never runs between a diode and its lines.
+    mirrors = ("nmirror",) + tuple(f"cascode {source}" for source, _ in CASCODES)
+    diodes = ("nsink", "nswitch", "pswitch", "psource")
     groups = [
-        [active["nmirror"], resistors("divider", devices.DIVIDER_RESISTOR, DIVIDER), active["pmirror"]],
+        [active[name] for name in mirrors]
+        + [resistors("master resistor", devices.MASTER_RESISTOR, MASTER_RESISTOR), active["pmirror"]],
+        [active[name] for name in diodes],
         [resistors("line resistors", devices.LINE_RESISTOR, LINE_RESISTORS)] + rows("VSTARVE")
-        + [build for name, build in active.items() if name not in mirrors],
+        + [build for name, build in active.items() if name not in mirrors + diodes + ("pmirror",)],
         rows("VBP_BIG", "VBP_SMALL"),
         rows("VBN_BIG"),
-        rows("VBN_SMALL", "nz"),
+        rows("VBN_SMALL", "nz", "pz"),
     ]
 
     # columns left to right, each followed by its channel
@@ -167,7 +181,7 @@ def build(out, kit=DEFAULT_KIT):
     x = 0.0
     # wide trunks where DC flows, and on the lines in the decoupling's channels
     for index, group in enumerate(groups):
-        column = blocks.stack(canvas, group, x, 0.0, wide=blocks.SUPPLIES + FEEDS if index < 2 else LINES)
+        column = blocks.stack(canvas, group, x, 0.0, wide=blocks.SUPPLIES + FEEDS if index < 3 else LINES)
         columns.append(column)
         nets = {port.net for block in column.blocks for port in block.ports}
         x = max(block.bbox.right for block in column.blocks) + 0.6 + 1.0

@@ -35,6 +35,7 @@ BENCH_SIZES = (
     ("nsw", devices.IPG_NSWITCH),
     ("sink", devices.IPG_SINK),
     ("feedn", devices.FEED_N),
+    ("cascn", devices.CASCODE_N),
     ("feedp", devices.FEED_P),
 )
 

@@ -1,64 +1,264 @@
-"""Capacitance of one decoupling finger of ipg_bias at each gate line's own bias, at the six CI corners.
+"""Capacitance of one decoupling finger of ipg_bias at each gate line's own level, over the PVT grid."""
 
-The line levels are the bias bench's figures on the extracted cell (vbp_big_v and
-vbn_big_v of `signoff run signoff/ipg.toml` at commit 01dfb15). Prints the table
-and the least value of each kind, which tests/test_ipg_bias.py keeps the finger
-counts against.
-"""
-
+import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
+from itertools import product
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import numpy as np
 
-from klomp.devices import DECAP  # noqa: E402
-from klomp.kit import spice_lib  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-# name, process, temperature, supply, VBP line, VBN line
-CORNERS = (
-    ("tt", "tt", 27, 1.8, 0.7643, 0.9234),
-    ("ss_cold_low", "ss", -40, 1.62, 0.4130, 0.9613),
-    ("ss_hot_low", "ss", 85, 1.62, 0.6210, 0.9546),
-    ("ff_cold_high", "ff", -40, 1.98, 0.9018, 0.9009),
-    ("sf_cold_low", "sf", -40, 1.62, 0.3775, 0.8842),
-    ("fs_hot_low", "fs", 85, 1.62, 0.7554, 0.9635),
+from klomp.devices import DECAP, PROCESS_CORNERS  # noqa: E402
+from klomp.kit import oxide_capacitance, spice_lib  # noqa: E402
+
+TEMPERATURES = (-40, 27, 85)
+SUPPLIES = (1.62, 1.8, 1.98)
+GRID = tuple(product(PROCESS_CORNERS, TEMPERATURES, SUPPLIES))
+
+CI_CORNERS = {
+    "tt": ("tt", 27, 1.8),
+    "ss_cold_low": ("ss", -40, 1.62),
+    "ss_hot_low": ("ss", 85, 1.62),
+    "ff_cold_high": ("ff", -40, 1.98),
+    "sf_cold_low": ("sf", -40, 1.62),
+    "fs_hot_low": ("fs", 85, 1.62),
+    "ff_hot_high": ("ff", 85, 1.98),
+}
+
+# previous table, at the bias bench's line levels of commit 01dfb15: VBP (V), fF, VBN (V), fF
+PREVIOUS = {
+    "tt": (0.7643, 535.3, 0.9234, 454.6),
+    "ss_cold_low": (0.4130, 565.9, 0.9613, 460.5),
+    "ss_hot_low": (0.6210, 536.3, 0.9546, 451.8),
+    "ff_cold_high": (0.9018, 535.9, 0.9009, 459.3),
+    "sf_cold_low": (0.3775, 568.2, 0.8842, 458.6),
+    "fs_hot_low": (0.7554, 495.6, 0.9635, 451.9),
+}
+
+# line, kind of finger, cells, capacitance row (pF)
+LINES = (
+    ("VBP_BIG", "vbp", 14, 12.0),
+    ("VBP_SMALL", "vbp", 6, 5.2),
+    ("VBN_BIG", "vbn", 14, 16.8),
+    ("VBN_SMALL", "vbn", 6, 7.2),
 )
 
+# worst kick of the extracted cell over the CI corners (fC), both at ff_hot_high
+KICK_FC = {"vbp": 4.53, "vbn": 6.20}
+RIPPLE_MV = 5.0
+MARGIN = 1.05
 
-def finger_ff(corner):
-    """(gate on VDD with the channel on VBP, gate on VBN with the channel on VSS) in fF."""
-    _, process, temp, vdd, vbp, vbn = corner
+UNIT_CURRENT = 220e-6
+STEP = 1e-3
+WORKERS = 3
+
+
+def ngspice(deck, work, name):
+    path = Path(work) / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                         timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}:\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
+    return run.stdout
+
+
+def header(point, cell, title):
+    # At the default reltol of 1e-3 the first steps of a gate sweep settle
+    # about 1 uA off, which fails the monotonic check, so every run uses 1e-5.
+    process, temp, vdd = point
+    return (f"* {title}\n.lib {spice_lib()} {process}\n.temp {temp}\n.include {cell}\n"
+            f".option reltol=1e-5\nvdd vdd 0 {vdd}\n")
+
+
+def crossing(gate, current, falling, where):
+    """Gate voltage at which a current that changes monotonically with the gate passes 220 uA."""
+    slope = np.diff(current) * (-1 if falling else 1)
+    if np.any(slope < -1e-9):
+        worst = int(np.argmin(slope))
+        raise RuntimeError(f"{where}: current is not monotonic near {gate[worst]:.3f} V")
+    above = current >= UNIT_CURRENT
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if len(changes) != 1:
+        raise RuntimeError(f"{where}: current runs from {current[0] * 1e6:.1f} to {current[-1] * 1e6:.1f} uA "
+                           f"and crosses 220 uA {len(changes)} times")
+    index = int(changes[0]) + 1
+    low, high = current[index - 1], current[index]
+    return gate[index - 1] + (UNIT_CURRENT - low) / (high - low) * (gate[index] - gate[index - 1])
+
+
+def line_levels(point, cell, work):
+    """VBP and VBN at which the unit cell's PMOS path carries, and its NMOS path sinks, 220 uA at 0.4 VDD."""
+    vdd = point[2]
+    deck = header(point, cell, "unit cell gate sweep") + (
+        f"vg g 0 0\nvop op 0 {0.4 * vdd:.6f}\nvon on 0 {0.4 * vdd:.6f}\n"
+        "xp vdd 0 op g 0 0 0 ipg_cell\n"
+        "xn vdd 0 on vdd g vdd vdd ipg_cell\n"
+        f".control\ndc vg 0 {vdd} {STEP}\nlet ip = i(vop)\nlet in = -i(von)\n"
+        "wrdata sweep.txt ip in\nquit\n.endc\n.end\n")
+    ngspice(deck, work, "sweep")
+
+    # wrdata repeats the sweep column before every vector
+    data = Path(work) / "sweep.txt"
+    if not data.is_file():
+        raise RuntimeError(f"{label(point)}: the gate sweep wrote no data")
+    table = np.loadtxt(data, ndmin=2)
+    points = round(vdd / STEP) + 1
+    if table.shape != (points, 4):
+        raise RuntimeError(f"{label(point)}: the gate sweep returned {table.shape[0]} of {points} points")
+    gate, pmos, nmos = table[:, 0], table[:, 1], table[:, 3]
+    return (crossing(gate, pmos, True, f"{label(point)} PMOS path"),
+            crossing(gate, nmos, False, f"{label(point)} NMOS path"))
+
+
+def finger_ff(point, cell, work, vbp, vbn, check=True):
+    """Finger capacitance at 100 MHz in fF, gate on VDD over a VBP channel and gate on VBN over VSS.
+
+    The unit cell runs beside the fingers at the same levels, and with check
+    set its currents must come back at 220 uA.
+    """
+    vdd = point[2]
     size = f"w={DECAP.w:g} l={DECAP.l:g} nf=1"
-    deck = (f"* one decoupling finger\n.lib {spice_lib()} {process}\n.temp {temp}\n"
-            f"vdd vdd 0 {vdd}\nvp p 0 {vbp} ac 1\nvn n 0 {vbn} ac 1\n"
-            f"xp p vdd p 0 sky130_fd_pr__{DECAP.device} {size}\n"
-            f"xn 0 n 0 0 sky130_fd_pr__{DECAP.device} {size}\n"
-            ".control\nac lin 1 100meg 100meg\n"
-            "let c_vbp_ff = imag(-i(vp)) / (2 * pi * 1e8) * 1e15\n"
-            "let c_vbn_ff = imag(-i(vn)) / (2 * pi * 1e8) * 1e15\n"
-            "print c_vbp_ff c_vbn_ff\nquit\n.endc\n.end\n")
+    deck = header(point, cell, "one decoupling finger at its line's level") + (
+        f"vp p 0 {vbp:.6f} ac 1\nvn n 0 {vbn:.6f} ac 1\n"
+        f"xfp p vdd p 0 sky130_fd_pr__{DECAP.device} {size}\n"
+        f"xfn 0 n 0 0 sky130_fd_pr__{DECAP.device} {size}\n"
+        f"vgp gp 0 {vbp:.6f}\nvgn gn 0 {vbn:.6f}\n"
+        f"vop op 0 {0.4 * vdd:.6f}\nvon on 0 {0.4 * vdd:.6f}\n"
+        "xp vdd 0 op gp 0 0 0 ipg_cell\n"
+        "xn vdd 0 on vdd gn vdd vdd ipg_cell\n"
+        ".control\nop\nlet ip_ua = i(vop) * 1e6\nlet in_ua = -i(von) * 1e6\nprint ip_ua in_ua\n"
+        "ac lin 1 100meg 100meg\n"
+        "let c_vbp_ff = imag(-i(vp)) / (2 * pi * 1e8) * 1e15\n"
+        "let c_vbn_ff = imag(-i(vn)) / (2 * pi * 1e8) * 1e15\n"
+        "print c_vbp_ff c_vbn_ff\nquit\n.endc\n.end\n")
+    output = ngspice(deck, work, "finger")
+
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in ("ip_ua", "in_ua", "c_vbp_ff", "c_vbn_ff"):
+            values[words[0]] = float(words[2])
+    if len(values) != 4:
+        raise RuntimeError(f"{label(point)}: the finger run printed {sorted(values)} only:\n{output[-1500:]}")
+    for name in ("ip_ua", "in_ua"):
+        if check and abs(values[name] / (UNIT_CURRENT * 1e6) - 1) > 1e-4:
+            raise RuntimeError(f"{label(point)}: the unit cell carries {values[name]:.2f} uA ({name}) "
+                               f"at the levels found, not 220 uA")
+    return values["c_vbp_ff"], values["c_vbn_ff"]
+
+
+def label(point):
+    process, temp, vdd = point
+    return f"{process} {temp} C {vdd:g} V"
+
+
+def simulate(point, cell):
     with tempfile.TemporaryDirectory(prefix="klomp-decap-") as work:
-        (Path(work) / "deck.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
-                             timeout=120, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    values = dict(re.findall(r"^(c_vb[pn]_ff)\s*=\s*(\S+)", run.stdout, re.M))
-    if run.returncode != 0 or len(values) != 2:
-        raise RuntimeError(f"ngspice failed at {corner[0]}:\n{run.stdout[-1500:]}{run.stderr[-1500:]}")
-    return float(values["c_vbp_ff"]), float(values["c_vbn_ff"])
+        vbp, vbn = line_levels(point, cell, work)
+        vbp_ff, vbn_ff = finger_ff(point, cell, work, vbp, vbn)
+    return {"vbp": vbp, "vbp_ff": vbp_ff, "vbn": vbn, "vbn_ff": vbn_ff}
+
+
+def previous_levels(name, cell):
+    """Finger capacitance at a CI corner's previous line levels, to compare with the previous table."""
+    vbp, _, vbn, _ = PREVIOUS[name]
+    with tempfile.TemporaryDirectory(prefix="klomp-decap-") as work:
+        return finger_ff(CI_CORNERS[name], cell, work, vbp, vbn, check=False)
+
+
+def plot(results, least, path):
+    try:
+        import matplotlib
+    except ImportError:
+        print("matplotlib is not installed, so no plot")
+        return
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    columns = list(product(TEMPERATURES, SUPPLIES))
+    figure, axes = plt.subplots(2, 1, figsize=(8, 5.6), constrained_layout=True)
+    titles = {"vbp_ff": "gate on VDD, channel on VBP (fF)", "vbn_ff": "gate on VBN, channel on VSS (fF)"}
+    for axis, kind in zip(axes, ("vbp_ff", "vbn_ff")):
+        grid = np.array([[results[(process, temp, vdd)][kind] for temp, vdd in columns]
+                         for process in PROCESS_CORNERS])
+        image = axis.imshow(grid, cmap="viridis", aspect="auto")
+        for row, column in np.ndindex(grid.shape):
+            axis.text(column, row, f"{grid[row, column]:.0f}", ha="center", va="center", fontsize=7,
+                      color="white" if grid[row, column] < grid.mean() else "black")
+        process, temp, vdd = least[kind]
+        row, column = PROCESS_CORNERS.index(process), columns.index((temp, vdd))
+        axis.add_patch(plt.Rectangle((column - 0.5, row - 0.5), 1, 1, fill=False, edgecolor="red", linewidth=2))
+        axis.set_xticks(range(len(columns)), [f"{temp} C\n{vdd:g} V" for temp, vdd in columns], fontsize=7)
+        axis.set_yticks(range(len(PROCESS_CORNERS)), PROCESS_CORNERS)
+        axis.set_title(f"finger {titles[kind]}, least boxed", fontsize=9)
+        figure.colorbar(image, ax=axis)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"plot written to {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(finger_ff, CORNERS))
-    print(f"{'corner':14} {'VBP (V)':>8} {'fF':>7} {'VBN (V)':>8} {'fF':>7}")
-    for corner, (vbp_ff, vbn_ff) in zip(CORNERS, results):
-        print(f"{corner[0]:14} {corner[4]:8.4f} {vbp_ff:7.1f} {corner[5]:8.4f} {vbn_ff:7.1f}")
-    print(f"least: gate on VDD {min(r[0] for r in results):.1f} fF, gate on the line {min(r[1] for r in results):.1f} fF")
+    start = time.monotonic()
+
+    # schematic unit cell
+    with tempfile.TemporaryDirectory(prefix="klomp-decap-cell-") as folder:
+        subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), folder],
+                       check=True)
+        cell = Path(folder) / "ipg_cell.spice"
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = dict(zip(GRID, pool.map(lambda point: simulate(point, cell), GRID)))
+            rerun = dict(zip(PREVIOUS, pool.map(lambda name: previous_levels(name, cell), PREVIOUS)))
+
+    # grid table
+    oxide_ff = oxide_capacitance(DECAP.device) * DECAP.w * DECAP.l
+    print(f"{'process':8} {'temp':>5} {'VDD':>5} {'VBP (V)':>8} {'fF':>7} {'VBN (V)':>8} {'fF':>7}")
+    for point, result in results.items():
+        process, temp, vdd = point
+        print(f"{process:8} {temp:5d} {vdd:5.2f} {result['vbp']:8.4f} {result['vbp_ff']:7.1f} "
+              f"{result['vbn']:8.4f} {result['vbn_ff']:7.1f}")
+    least = {kind: min(results, key=lambda point: results[point][kind]) for kind in ("vbp_ff", "vbn_ff")}
+    print(f"least, gate on VDD: {results[least['vbp_ff']]['vbp_ff']:.1f} fF at {label(least['vbp_ff'])}")
+    print(f"least, gate on the line: {results[least['vbn_ff']]['vbn_ff']:.1f} fF at {label(least['vbn_ff'])}")
+    for kind in ("vbp_ff", "vbn_ff"):
+        ratios = [result[kind] / oxide_ff for result in results.values()]
+        print(f"{kind} over the oxide capacitance ({oxide_ff:.1f} fF): {min(ratios):.3f} to {max(ratios):.3f}")
+
+    # CI corners against the previous table, and rerun at its levels
+    print()
+    print(f"{'corner':14} {'VBP (V)':>8} {'fF':>7} {'was V':>7} {'was fF':>7} {'rerun':>7} "
+          f"{'VBN (V)':>8} {'fF':>7} {'was V':>7} {'was fF':>7} {'rerun':>7}")
+    for name, point in CI_CORNERS.items():
+        result = results[point]
+        if name in PREVIOUS:
+            old, again = PREVIOUS[name], rerun[name]
+            was = (f"{old[0]:7.4f} {old[1]:7.1f} {again[0]:7.1f}", f"{old[2]:7.4f} {old[3]:7.1f} {again[1]:7.1f}")
+        else:
+            was = (f"{'-':>7} {'-':>7} {'-':>7}",) * 2
+        print(f"{name:14} {result['vbp']:8.4f} {result['vbp_ff']:7.1f} {was[0]} "
+              f"{result['vbn']:8.4f} {result['vbn_ff']:7.1f} {was[1]}")
+
+    # finger counts
+    print()
+    print(f"{'line':10} {'cells':>5} {'row pF':>7} {'kick fC':>7} {'need pF':>8} {'least fF':>8} "
+          f"{'fingers':>7} {'gives pF':>8}")
+    for line, kind, cells, row_pf in LINES:
+        needed_pf = max(row_pf, cells * KICK_FC[kind] / RIPPLE_MV)
+        least_ff = results[least[f"{kind}_ff"]][f"{kind}_ff"]
+        fingers = math.ceil(MARGIN * needed_pf * 1e3 / least_ff)
+        print(f"{line:10} {cells:5d} {row_pf:7.1f} {KICK_FC[kind]:7.2f} {needed_pf:8.3f} {least_ff:8.1f} "
+              f"{fingers:7d} {fingers * least_ff / 1e3:8.2f}")
+
+    print()
+    plot(results, least, Path(__file__).resolve().parent / "cv_grid.png")
+    print(f"run time {time.monotonic() - start:.0f} s")
     return 0
 
 

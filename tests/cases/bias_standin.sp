@@ -1,5 +1,5 @@
-* stand-in ipg_bias: levels, line capacitance, loop and supply current set by parameters
-.subckt ipg_bias VDD VSS IBIAS VBP_BIG VBP_SMALL VBN_BIG VBN_SMALL VSTARVE
+* stand-in ipg_bias: levels, line capacitance, both level loops and supply current set by parameters
+.subckt ipg_bias VDD VSS IBIAS VREF VBP_BIG VBP_SMALL VBN_BIG VBN_SMALL VSTARVE
 
 * lines and VSTARVE scale with the supply, so that they ramp with it
 Bpb pb VSS V = {standin_vbp_big} * V(VDD, VSS) / {standin_vdd}
@@ -18,24 +18,54 @@ Cnb VBN_BIG VSS {standin_cnb}
 Cns VBN_SMALL VSS {standin_cns}
 Cst VSTARVE VSS {standin_cst}
 
-* mirror gates and feed drains
-Rib IBIAS VSS {standin_vgn / 20u}
+* master, feeds, cascodes and tails
+Rib IBIAS VSS {standin_ibias / 20u}
+Vnmg nmg VSS {standin_nmg}
+Vnc0 nc0 VSS {standin_nc0}
+Vncf ncf VSS {standin_ncf}
+Vncp ncp VSS {standin_ncp}
 Vpm VDD pm {standin_vsgp}
-Vvbpd vbpd VSS {standin_vbpd}
-Vtail tail VSS {standin_tail}
-Vny ny VSS {standin_ny}
+Vtailn tailn VSS {standin_tailn}
+Vtailp tailp VSS {standin_tailp}
 
-* Level loop: an integrator holds nz on vref plus an offset, with a second
-* pole at nz. The leak gives the integrator a DC gain.
-Rv1 VDD vref {0.6 * standin_rdiv}
-Rv2 vref VSS {0.4 * standin_rdiv}
-Bgm VSS vbnd I = {standin_gm} * (V(nz) - V(vref) - {standin_offset})
-Cint vbnd VSS {standin_cint}
-Rleak vbnd VSS {standin_rleak}
+* KLU cannot place a nodeset on a node with no conductance of its own, so
+* every node that the bench starts and a source holds has a resistor too.
+* pm's goes to VDD to keep it out of the supply current.
+Rnmg nmg VSS 1meg
+Rnc0 nc0 VSS 1meg
+Rncf ncf VSS 1meg
+Rncp ncp VSS 1meg
+Rpm pm VDD 1meg
+Rtailn tailn VSS 1meg
+Rtailp tailp VSS 1meg
+
+* Level loops: an integrator holds nz, and another pz, on VREF plus an
+* offset, with a second pole at the held node. The leak gives each
+* integrator a DC gain.
+Bngm VSS vbnd I = {standin_n_gm} * (V(nz) - V(VREF) - {standin_n_offset})
+Cnint vbnd VSS {standin_n_cint}
+Rnleak vbnd VSS {standin_n_rleak}
 Bnz nzo VSS V = {standin_nz0} - V(vbnd)
-Rp2 nzo nz 1k
-Cp2 nz VSS {standin_cp2}
+Rnp2 nzo nz 1k
+Cnp2 nz VSS {standin_n_cp2}
+Bpgm VSS vbpd I = {standin_p_gm} * (V(pz) - V(VREF) - {standin_p_offset})
+Cpint vbpd VSS {standin_p_cint}
+Rpleak vbpd VSS {standin_p_rleak}
+Bpz pzo VSS V = {standin_pz0} - V(vbpd)
+Rpp2 pzo pz 1k
+Cpp2 pz VSS {standin_p_cp2}
 
-* supply current besides the divider's
+* The bench sets a start on the loops' mirror nodes, and ngspice in HSPICE
+* mode stops at a nodeset on a node that does not exist.
+Ro1 VDD o1 1meg
+Ro2 VDD o2 1meg
+
+* diode drains a fixed step from the held nodes
+Bpx px VSS V = V(pz) + {standin_px_step}
+Bny ny VSS V = V(nz) - {standin_ny_step}
+Rpx px VSS 1meg
+Rny ny VSS 1meg
+
+* supply current besides the reference
 Bidd VDD VSS I = {standin_idd}
 .ends

@@ -1,16 +1,97 @@
 # Decoupling finger at its line's bias
 
-`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um. The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line, and the VBP lines use it with its gate on VDD and its channel on the line. `run.py` gives one finger's capacitance at 100 MHz at each line's own level over the six CI corners, the levels being the bias bench's figures on the extracted cell.
+`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um (nf=1). The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line. The VBP lines use it with its gate on VDD and its channel (drain and source) on the line, body on VSS. This study gives one finger's capacitance at 100 MHz at each line's own level over the whole PVT grid, 45 points of processes tt, ss, ff, sf and fs, -40, 27 and 85 C, and 1.62, 1.8 and 1.98 V, and sizes the four lines from the least value.
 
     build/venv/bin/python studies/decap_cv/run.py
 
-| corner | VBP (V) | finger, gate on VDD (fF) | VBN (V) | finger, gate on the line (fF) |
-|---|---|---|---|---|
-| tt | 0.7643 | 535.3 | 0.9234 | 454.6 |
-| ss_cold_low | 0.4130 | 565.9 | 0.9613 | 460.5 |
-| ss_hot_low | 0.6210 | 536.3 | 0.9546 | 451.8 |
-| ff_cold_high | 0.9018 | 535.9 | 0.9009 | 459.3 |
-| sf_cold_low | 0.3775 | 568.2 | 0.8842 | 458.6 |
-| fs_hot_low | 0.7554 | 495.6 | 0.9635 | 451.9 |
+## Line levels
 
-Run at commit d1164ae, with the line levels of the bias bench at commit 01dfb15. The least values, 495.6 fF and 451.8 fF, set the finger counts: 26 and 11 on VBP_BIG and VBP_SMALL, 40 and 17 on VBN_BIG and VBN_SMALL, each holding 14 or 6 cells' worst kick (4.28 fC on VBP, 6.0 fC on VBN) to under 5 mV. The gate on VDD keeps the VBP finger in strong inversion, at 0.99 to 1.14 times the oxide capacitance of its 60 um2 (499.5 fF), while a finger with its gate on a VBN line sits at 0.90 to 0.92 times it.
+The levels are found at every point on the schematic unit cell, netlisted from its xschem schematic at the start of the run. One gate source is swept from 0 to VDD in 1 mV steps. It drives VBP of one cell with its PMOS path on (SP and SN low) and VBN of a second cell with its NMOS path on (SP and SN high), each with OUT held at 0.4 VDD. VBP is the gate voltage at which the PMOS path carries 220 uA into OUT, and VBN the one at which the NMOS path sinks 220 uA, each interpolated linearly between the two steps that bracket it.
+
+A sweep was chosen over the servo of the bias bench because the whole curve is seen, so a second root cannot go unnoticed. The script raises if a current is not monotonic in the gate (by more than 1 nA a step), if it crosses 220 uA other than exactly once, or if the sweep returns fewer points than it should. The capacitance run then places both cells at the levels found and raises if either current is more than 0.01% off 220 uA. Every run uses reltol 1e-5. At the default of 1e-3 the first steps of the sweep settle about 1 uA off, and the monotonic check fails on them (at ss, 27 C, 1.62 V with the gate near 0 V, far from 220 uA). No point failed in the final runs.
+
+Every ngspice run has one thread (OMP_NUM_THREADS=1), and at most three run at once.
+
+## Results
+
+Finger capacitance in fF, gate on VDD over a VBP channel and gate on VBN over VSS. The plot (below) holds the same grid with the least point boxed.
+
+| process | temp (C) | VBP 1.62 V | VBP 1.8 V | VBP 1.98 V | VBN 1.62 V | VBN 1.8 V | VBN 1.98 V |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 560.9 | 550.7 | 541.8 | 459.8 | 459.7 | 459.6 |
+| tt | 27 | 545.6 | 534.1 | 523.0 | 454.4 | 454.2 | 454.1 |
+| tt | 85 | 524.0 | 509.2 | 493.9 | 450.2 | 450.1 | 449.9 |
+| ss | -40 | 565.4 | 555.0 | 546.2 | 460.6 | 460.5 | 460.4 |
+| ss | 27 | 552.4 | 541.4 | 531.3 | 455.5 | 455.3 | 455.2 |
+| ss | 85 | 535.0 | 521.9 | 509.0 | 451.6 | 451.4 | 451.2 |
+| ff | -40 | 555.7 | 545.4 | 536.1 | 459.0 | 458.9 | 458.8 |
+| ff | 27 | 536.9 | 524.0 | 510.7 | 453.3 | 453.1 | 453.0 |
+| ff | 85 | 508.6 | 490.5 | 471.1 | 448.9 | 448.7 | 448.5 |
+| sf | -40 | 568.4 | 558.1 | 549.4 | 458.7 | 458.5 | 458.4 |
+| sf | 27 | 557.0 | 546.7 | 537.5 | 453.0 | 452.9 | 452.7 |
+| sf | 85 | 542.7 | 531.2 | 520.1 | 448.8 | 448.6 | 448.4 |
+| fs | -40 | 551.1 | 540.0 | 529.5 | 460.9 | 460.8 | 460.7 |
+| fs | 27 | 526.9 | 511.5 | 495.3 | 455.6 | 455.5 | 455.4 |
+| fs | 85 | 491.7 | 470.2 | 447.2 | 451.6 | 451.4 | 451.3 |
+
+Line levels in V at the same points.
+
+| process | temp (C) | VBP 1.62 V | VBP 1.8 V | VBP 1.98 V | VBN 1.62 V | VBN 1.8 V | VBN 1.98 V |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.4626 | 0.6541 | 0.8446 | 0.9296 | 0.9278 | 0.9263 |
+| tt | 27 | 0.5807 | 0.7717 | 0.9619 | 0.9204 | 0.9183 | 0.9165 |
+| tt | 85 | 0.6840 | 0.8745 | 1.0642 | 0.9140 | 0.9116 | 0.9097 |
+| ss | -40 | 0.4178 | 0.6080 | 0.7969 | 0.9627 | 0.9607 | 0.9591 |
+| ss | 27 | 0.5294 | 0.7190 | 0.9076 | 0.9557 | 0.9533 | 0.9515 |
+| ss | 85 | 0.6275 | 0.8168 | 1.0051 | 0.9512 | 0.9485 | 0.9464 |
+| ff | -40 | 0.5130 | 0.7067 | 0.8997 | 0.8976 | 0.8959 | 0.8945 |
+| ff | 27 | 0.6382 | 0.8314 | 1.0239 | 0.8863 | 0.8844 | 0.8827 |
+| ff | 85 | 0.7468 | 0.9393 | 1.1310 | 0.8782 | 0.8761 | 0.8742 |
+| sf | -40 | 0.3752 | 0.5676 | 0.7587 | 0.8853 | 0.8837 | 0.8822 |
+| sf | 27 | 0.4955 | 0.6872 | 0.8778 | 0.8759 | 0.8739 | 0.8723 |
+| sf | 85 | 0.6007 | 0.7919 | 0.9822 | 0.8693 | 0.8671 | 0.8652 |
+| fs | -40 | 0.5472 | 0.7380 | 0.9281 | 0.9743 | 0.9723 | 0.9707 |
+| fs | 27 | 0.6633 | 0.8538 | 1.0434 | 0.9653 | 0.9630 | 0.9612 |
+| fs | 85 | 0.7646 | 0.9544 | 1.1434 | 0.9593 | 0.9566 | 0.9546 |
+
+The least finger with its gate on VDD gives 447.2 fF at fs, 85 C, 1.98 V. The least finger with its gate on the line gives 448.4 fF at sf, 85 C, 1.98 V. Against the finger's oxide capacitance of 499.5 fF (60 um2) that is 0.895 to 1.138 for the VBP finger and 0.898 to 0.923 for the VBN finger. Neither least point is a CI corner. The VBP finger loses most at high supply and temperature, where VBP rises to 1.14 V. Its gate-to-channel voltage stays between 0.84 and 0.86 V along the fs, 85 C row while the channel rises 0.38 V further above the body, and we take the loss to be the body effect on its threshold. The VBN finger moves mostly with temperature, by under 3% over the grid.
+
+![finger capacitance over the grid](cv_grid.png)
+
+## CI corners
+
+The previous table used the bias bench's line levels of the extracted bias cell (commit 01dfb15) at six CI corners. Rerun at those levels the script gives the previous figures to 0.1 fF at every corner. At the schematic cell's own levels the figures are within 0.8% of them, the largest difference being at fs_hot_low, where VBP sits 9.2 mV higher.
+
+| corner | VBP (V) | fF | previous VBP (V) | previous fF | VBN (V) | fF | previous VBN (V) | previous fF |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.7717 | 534.1 | 0.7643 | 535.3 | 0.9183 | 454.2 | 0.9234 | 454.6 |
+| ss_cold_low | 0.4178 | 565.4 | 0.4130 | 565.9 | 0.9627 | 460.6 | 0.9613 | 460.5 |
+| ss_hot_low | 0.6275 | 535.0 | 0.6210 | 536.3 | 0.9512 | 451.6 | 0.9546 | 451.8 |
+| ff_cold_high | 0.8997 | 536.1 | 0.9018 | 535.9 | 0.8945 | 458.8 | 0.9009 | 459.3 |
+| sf_cold_low | 0.3752 | 568.4 | 0.3775 | 568.2 | 0.8853 | 458.7 | 0.8842 | 458.6 |
+| fs_hot_low | 0.7646 | 491.7 | 0.7554 | 495.6 | 0.9593 | 451.6 | 0.9635 | 451.9 |
+| ff_hot_high | 1.1310 | 471.1 | | | 0.8742 | 448.5 | | |
+
+## Finger counts
+
+A line of N cells needs C >= N x kick / 5 mV. The capacitance rows of the sign-off specification (bias_vbp_big_cap and the three others) take 4.28 fC on VBP and 6.0 fC on VBN. The extracted cell kicks 4.53 fC onto VBP and 6.20 fC onto VBN at ff_hot_high ("ipg_cell, the DAC unit cell", section Switching), so each line needs the larger of its row and N times that kick over 5 mV. Each line is sized with 5% margin at the grid's least finger of its kind, fingers = ceil(1.05 x needed / least finger).
+
+| line | cells | row (pF) | N x kick / 5 mV (pF) | least finger (fF) | fingers | C at the least point (pF) | fingers in the layout today |
+|---|---|---|---|---|---|---|---|
+| VBP_BIG | 14 | 12.0 | 12.684 | 447.2 | 30 | 13.42 | 26 |
+| VBP_SMALL | 6 | 5.2 | 5.436 | 447.2 | 13 | 5.81 | 11 |
+| VBN_BIG | 14 | 16.8 | 17.360 | 448.4 | 41 | 18.39 | 40 |
+| VBN_SMALL | 6 | 7.2 | 7.440 | 448.4 | 18 | 8.07 | 17 |
+
+This study does not change the counts in the layout or its tests, which still hold 26, 11, 40 and 17 ("ipg_bias, the gate-line bias", section Decoupling).
+
+## Run and limits
+
+The script was run at commit d91d3e6 with the working tree's klomp/devices.py and ipg_cell schematic, neither of which had local changes. It was run twice with identical figures, the second time after a parameter rename and a check for a missing sweep file, taking 195 s and 167 s. The tables above are from the second run.
+
+The following was not run or not covered:
+
+- the extracted unit cell or the extracted bias cell, so the levels are the schematic cell's 220 uA levels and not the bias cell's own line levels, which differ by up to 9 mV at the CI corners
+- the line's wiring and its series resistance, which the bias bench measures on the extracted block
+- the bias bench, the switching bench (the kicks are taken from the unit cell's documentation), sign-off and the tests
+- mismatch and the kit's other process sections (ll, hh, hl, lh)
