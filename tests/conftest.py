@@ -20,10 +20,19 @@ def tools():
         pytest.fail(str(error), pytrace=False)
 
 
+def netlist(cell, folder):
+    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / f"xschem/{cell}.sch"), str(folder)],
+                   check=True, capture_output=True, text=True)
+    return folder / f"{cell}.spice"
+
+
 @pytest.fixture(scope="session")
 def ipg_cell_netlist(tmp_path_factory):
     """ipg_cell netlisted from its schematic into a folder of its own."""
-    folder = tmp_path_factory.mktemp("netlist")
-    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), str(folder)],
-                   check=True, capture_output=True, text=True)
-    return folder / "ipg_cell.spice"
+    return netlist("ipg_cell", tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.fixture(scope="session")
+def ipg_bias_netlist(tmp_path_factory):
+    """ipg_bias netlisted from its schematic into a folder of its own."""
+    return netlist("ipg_bias", tmp_path_factory.mktemp("bias_netlist"))

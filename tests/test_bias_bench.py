@@ -2,7 +2,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -507,18 +506,7 @@ def kit_run(netlist_bias, folder):
 
 
 @pytest.fixture(scope="module")
-def bias_netlist(tmp_path_factory):
-    built = ROOT / "build/netlist/ipg_bias.spice"
-    if built.exists():
-        return built
-    folder = tmp_path_factory.mktemp("bias_netlist")
-    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_bias.sch"), str(folder)],
-                   check=True, capture_output=True, text=True)
-    return folder / "ipg_bias.spice"
-
-
-@pytest.fixture(scope="module")
-def runs(ipg_cell_netlist, bias_netlist, tmp_path_factory):
+def runs(ipg_cell_netlist, ipg_bias_netlist, tmp_path_factory):
     """{key: future of (figures, run)} of every bench run in this file, and of the replicas' vdsat, all on one pool."""
     folder = tmp_path_factory.mktemp("bias")
     cells = [CELL_STANDIN, STANDIN]
@@ -529,8 +517,8 @@ def runs(ipg_cell_netlist, bias_netlist, tmp_path_factory):
     unit_cells = "\n.param standin_ip=200u standin_in=200u"
 
     # the netlists early, as the kit deck waits on one
-    jobs = {("netlist", BIAS): (BIAS, [ipg_cell_netlist, bias_netlist], "", ""),
-            ("netlist", RAMP): (RAMP, [bias_netlist], "", "")}
+    jobs = {("netlist", BIAS): (BIAS, [ipg_cell_netlist, ipg_bias_netlist], "", ""),
+            ("netlist", RAMP): (RAMP, [ipg_bias_netlist], "", "")}
     standins = {(bench, name): (cells, CASES[name]) for bench, name in RUNS}
     standins[(BIAS, "servo_open")] = ([UNIT_STANDIN, STANDIN], BASE)
     for loop in LOOPS:

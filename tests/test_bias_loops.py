@@ -1,8 +1,6 @@
-import subprocess
-
 import pytest
 
-from benchrun import ROOT, run_bench
+from test_bias_bench import ran, simulate
 
 BIAS = "benches/bias.sp"
 
@@ -49,32 +47,16 @@ def broken_netlist(netlist, side, folder):
     return path
 
 
-def simulate(bench, includes, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
-    figures, run = run_bench(bench, includes, folder)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return figures
-
-
 @pytest.fixture(scope="module")
-def bias_netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bias_netlist")
-    subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_bias.sch"), str(folder)],
-                   check=True, capture_output=True, text=True)
-    return folder / "ipg_bias.spice"
-
-
-@pytest.fixture(scope="module")
-def bench(ipg_cell_netlist, bias_netlist, tmp_path_factory):
-    return simulate(BIAS, [ipg_cell_netlist, bias_netlist], tmp_path_factory.mktemp("bench"))
+def bench(ipg_cell_netlist, ipg_bias_netlist, tmp_path_factory):
+    return ran(simulate(BIAS, [ipg_cell_netlist, ipg_bias_netlist], tmp_path_factory.mktemp("bench")))
 
 
 @pytest.mark.parametrize("side", sorted(LOOPS))
-def test_loop_gain_against_the_broken_loop(bench, bias_netlist, tmp_path, side):
+def test_loop_gain_against_the_broken_loop(bench, ipg_bias_netlist, tmp_path, side):
     deck = tmp_path / "broken.sp"
     deck.write_text(BROKEN.replace("NODE", LOOPS[side][0]))
-    broken = simulate(deck, [broken_netlist(bias_netlist, side, tmp_path)], tmp_path)
+    broken = ran(simulate(deck, [broken_netlist(ipg_bias_netlist, side, tmp_path)], tmp_path))
 
     # The bench's reading from VREF skips the pair's mirror pole, which the
     # broken loop keeps, so it reads a few degrees high (3.3 on the PMOS loop at tt).

@@ -2,6 +2,7 @@
 """The extracted bias bench at the crossings of crossings.toml, one table row a crossing."""
 
 import csv
+import math
 import subprocess
 import sys
 import time
@@ -60,21 +61,29 @@ def run(names):
 
 
 def worst(values, largest):
+    if not values or not all(math.isfinite(value) for value in values):
+        raise SystemExit(f"values not all finite: {values}")
     return max(values) if largest else min(values)
 
 
-def main():
-    started = time.time()
-    corners = crossings()
-    names = [corner["name"] for corner in corners]
-    log = run(names)
+def read_values(path):
+    """{(row, corner): [value]} from the values.csv of signoff sim."""
     found = defaultdict(list)
-    with VALUES.open() as handle:
+    with path.open() as handle:
         for record in csv.DictReader(handle):
+            if None in record.values() or None in record:
+                raise ValueError(f"{path}: a line with the wrong number of fields: {record}")
+
+            # only the extracted cell counts
+            if record["netlist"] != "layout":
+                continue
             corner = record["where"].split()[0]
             found[(record["row"], corner)].append(float(record["value"]))
-    limits = bars()
+    return found
 
+
+def tabulate(corners, found, limits, log):
+    """One table entry a crossing, with its worst value of every column, and the misses against the bars."""
     table = []
     misses = []
     for corner in corners:
@@ -91,6 +100,15 @@ def main():
                 if (kind == "max" and value > bar) or (kind == "min" and value < bar):
                     misses.append(f"{name} {row} {value:.4g} against {kind} {bar:g}")
         table.append(entry)
+    return table, misses
+
+
+def main():
+    started = time.time()
+    corners = crossings()
+    names = [corner["name"] for corner in corners]
+    log = run(names)
+    table, misses = tabulate(corners, read_values(VALUES), bars(), log)
 
     with TABLE.open("w", newline="") as handle:
         handle.write("# written by studies/bias_crossings/run.py\n")

@@ -117,19 +117,32 @@ def simulate(bench, point, includes, work):
         raise RuntimeError(f"{label(point)}: ngspice took over {TIMEOUT_S} s\n{log[-2000:]}") from None
 
     log = run.stdout + run.stderr
-    printed = {name: value for name, value in FIGURE.findall(run.stdout)}
+    figures = read_figures(point, run.returncode, run.stdout, log)
+    return figures, sorted({tidy(match[0]) for match in NOTE.finditer(log)} - {None})
+
+
+def read_figures(point, returncode, stdout, log):
+    """Every figure of FIGURES as printed by one run, which must have exited cleanly."""
+    found = FIGURE.findall(stdout)
+    printed = dict(found)
+    twice = sorted({name for name, _ in found if sum(other == name for other, _ in found) > 1} & set(FIGURES))
+    if twice:
+        raise RuntimeError(f"{label(point)}: printed more than once: {' '.join(twice)}\n{log[-2500:]}")
     missing = [name for name in FIGURES if name not in printed]
-    if run.returncode != 0 or missing:
-        raise RuntimeError(f"{label(point)}: ngspice exit {run.returncode}, {len(missing)} figures missing "
+    if returncode != 0 or missing:
+        raise RuntimeError(f"{label(point)}: ngspice exit {returncode}, {len(missing)} figures missing "
                            f"({' '.join(missing[:6])})\n{log[-2500:]}")
 
     figures = {}
     for name in FIGURES:
-        value = float(printed[name])
+        try:
+            value = float(printed[name])
+        except ValueError:
+            raise RuntimeError(f"{label(point)}: {name} = {printed[name]}\n{log[-2500:]}") from None
         if not math.isfinite(value):
             raise RuntimeError(f"{label(point)}: {name} = {printed[name]}\n{log[-2500:]}")
         figures[name] = value
-    return figures, sorted({tidy(match[0]) for match in NOTE.finditer(log)} - {None})
+    return figures
 
 
 def tidy(line):
@@ -171,6 +184,8 @@ def bars():
             continue
         for kind in ("max", "min"):
             if kind in row:
+                if kind != FIGURES[name]:
+                    raise RuntimeError(f"row {row['name']} holds {name} to a {kind}, but its worst is the {FIGURES[name]}")
                 bar = float(row[kind])
                 if name not in found or (bar < found[name] if kind == "max" else bar > found[name]):
                     found[name] = bar

@@ -80,6 +80,8 @@ def header(point, cell, title):
 
 def crossing(gate, current, falling, where):
     """Gate voltage at which a current that changes monotonically with the gate passes 220 uA."""
+    if not np.all(np.isfinite(current)):
+        raise RuntimeError(f"{where}: the swept current is not finite everywhere")
     slope = np.diff(current) * (-1 if falling else 1)
     if np.any(slope < -1e-9):
         worst = int(np.argmin(slope))
@@ -104,15 +106,21 @@ def line_levels(point, cell, work):
         f".control\ndc vg 0 {vdd} {STEP}\nlet ip = i(vop)\nlet in = -i(von)\n"
         "wrdata sweep.txt ip in\nquit\n.endc\n.end\n")
     ngspice(deck, work, "sweep")
+    return sweep_levels(Path(work) / "sweep.txt", point)
 
-    # wrdata repeats the sweep column before every vector
-    data = Path(work) / "sweep.txt"
+
+def sweep_levels(data, point):
+    """VBP and VBN at 220 uA from the wrdata file of the gate sweep."""
+    vdd = point[2]
     if not data.is_file():
         raise RuntimeError(f"{label(point)}: the gate sweep wrote no data")
+
+    # wrdata repeats the sweep column before every vector
     table = np.loadtxt(data, ndmin=2)
     points = round(vdd / STEP) + 1
     if table.shape != (points, 4):
-        raise RuntimeError(f"{label(point)}: the gate sweep returned {table.shape[0]} of {points} points")
+        raise RuntimeError(f"{label(point)}: the gate sweep returned a table of {table.shape[0]} by "
+                           f"{table.shape[1]}, not {points} by 4")
     gate, pmos, nmos = table[:, 0], table[:, 1], table[:, 3]
     return (crossing(gate, pmos, True, f"{label(point)} PMOS path"),
             crossing(gate, nmos, False, f"{label(point)} NMOS path"))
@@ -174,6 +182,19 @@ def previous_levels(name, cell):
         return finger_ff(CI_CORNERS[name], cell, work, vbp, vbn, check=False)
 
 
+def least_points(results):
+    """Grid point of the least finger capacitance, for each kind of finger."""
+    return {kind: min(results, key=lambda point: results[point][kind]) for kind in ("vbp_ff", "vbn_ff")}
+
+
+def finger_count(cells, row_pf, kick_fc, least_ff):
+    """Capacitance a line needs (pF) and the fingers that give it with the margin at the least finger."""
+    if not least_ff > 0:
+        raise ValueError(f"a finger capacitance of {least_ff} fF")
+    needed_pf = max(row_pf, cells * kick_fc / RIPPLE_MV)
+    return needed_pf, math.ceil(MARGIN * needed_pf * 1e3 / least_ff)
+
+
 def plot(results, least, path):
     try:
         import matplotlib
@@ -224,7 +245,7 @@ def main():
         process, temp, vdd = point
         print(f"{process:8} {temp:5d} {vdd:5.2f} {result['vbp']:8.4f} {result['vbp_ff']:7.1f} "
               f"{result['vbn']:8.4f} {result['vbn_ff']:7.1f}")
-    least = {kind: min(results, key=lambda point: results[point][kind]) for kind in ("vbp_ff", "vbn_ff")}
+    least = least_points(results)
     print(f"least, gate on VDD: {results[least['vbp_ff']]['vbp_ff']:.1f} fF at {label(least['vbp_ff'])}")
     print(f"least, gate on the line: {results[least['vbn_ff']]['vbn_ff']:.1f} fF at {label(least['vbn_ff'])}")
     for kind in ("vbp_ff", "vbn_ff"):
@@ -250,9 +271,8 @@ def main():
     print(f"{'line':10} {'cells':>5} {'row pF':>7} {'kick fC':>7} {'need pF':>8} {'least fF':>8} "
           f"{'fingers':>7} {'gives pF':>8}")
     for line, kind, cells, row_pf in LINES:
-        needed_pf = max(row_pf, cells * KICK_FC[kind] / RIPPLE_MV)
         least_ff = results[least[f"{kind}_ff"]][f"{kind}_ff"]
-        fingers = math.ceil(MARGIN * needed_pf * 1e3 / least_ff)
+        needed_pf, fingers = finger_count(cells, row_pf, KICK_FC[kind], least_ff)
         print(f"{line:10} {cells:5d} {row_pf:7.1f} {KICK_FC[kind]:7.2f} {needed_pf:8.3f} {least_ff:8.1f} "
               f"{fingers:7d} {fingers * least_ff / 1e3:8.2f}")
 

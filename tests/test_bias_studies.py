@@ -1,0 +1,433 @@
+import importlib.util
+import math
+import tomllib
+
+import numpy as np
+import pytest
+
+from benchrun import ROOT
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+decap = load("decap_cv", "studies/decap_cv/run.py")
+loops = load("bias_loops_study", "studies/bias_loops/run.py")
+crossings = load("bias_crossings", "studies/bias_crossings/run.py")
+
+UA = 1e-6
+POINT = ("tt", 27, 1.8)
+
+
+# decap_cv: line levels
+
+def write_sweep(path, gate, pmos, nmos):
+    np.savetxt(path, np.column_stack([gate, pmos, gate, nmos]))
+    return path
+
+
+def full_sweep():
+    gate = np.arange(round(1.8 / decap.STEP) + 1) * decap.STEP
+    pmos = 220 * UA + 300 * UA * (0.76432 - gate)
+    nmos = 220 * UA + 500 * UA * (gate - 0.92345)
+    return gate, pmos, nmos
+
+
+def test_levels_between_samples(tmp_path):
+    data = write_sweep(tmp_path / "sweep.txt", *full_sweep())
+    assert decap.sweep_levels(data, POINT) == pytest.approx((0.76432, 0.92345), abs=1e-9)
+
+
+def test_crossing_interpolates_by_hand():
+    gate = np.array([0.0, 1.0, 2.0])
+    assert decap.crossing(gate, np.array([100, 300, 400]) * UA, False, "rising") == pytest.approx(0.6)
+    assert decap.crossing(gate, np.array([400, 300, 100]) * UA, True, "falling") == pytest.approx(1.4)
+
+
+def test_crossing_on_a_sample():
+    gate = np.array([0.0, 1.0, 2.0])
+    assert decap.crossing(gate, np.array([100e-6, 220e-6, 300e-6]), False, "on") == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("current, falling, near, level", [
+    ([100, 150, 150 - 1.1e-3, 300, 400], False, 0.1, None),
+    ([100, 150, 150 - 0.9e-3, 300, 400], False, None, 0.2 + (220 - 149.9991) / (300 - 149.9991) * 0.1),
+    ([400, 300, 150, 150 + 1.1e-3, 100], True, 0.2, None),
+    ([400, 300, 150, 150 + 0.9e-3, 100], True, None, 0.1 + 80 / 150 * 0.1),
+], ids=["rising_past", "rising_inside", "falling_past", "falling_inside"])
+def test_crossing_monotonic_tolerance(current, falling, near, level):
+    gate = np.linspace(0, 0.4, 5)
+    current = np.array(current) * UA
+    if near is None:
+        assert decap.crossing(gate, current, falling, "wiggle") == pytest.approx(level)
+    else:
+        with pytest.raises(RuntimeError, match=f"not monotonic near {near:.3f} V"):
+            decap.crossing(gate, current, falling, "wiggle")
+
+
+@pytest.mark.parametrize("current, times", [
+    ([100, 150, 200, 210], 0),
+    ([300, 350, 400, 410], 0),
+    ([100, 220.0004, 219.9998, 219.999], 2),
+], ids=["below", "above", "twice"])
+def test_crossing_count_must_be_one(current, times):
+    gate = np.linspace(0, 0.3, 4)
+    with pytest.raises(RuntimeError, match=f"crosses 220 uA {times} times"):
+        decap.crossing(gate, np.array(current) * UA, False, "count")
+
+
+def test_short_sweep_fails(tmp_path):
+    gate, pmos, nmos = (column[:-1] for column in full_sweep())
+    data = write_sweep(tmp_path / "sweep.txt", gate, pmos, nmos)
+    with pytest.raises(RuntimeError, match="a table of 1800 by 4, not 1801 by 4"):
+        decap.sweep_levels(data, POINT)
+
+
+def test_sweep_without_repeated_column_fails(tmp_path):
+    gate, pmos, nmos = full_sweep()
+    data = tmp_path / "sweep.txt"
+    np.savetxt(data, np.column_stack([gate, pmos, nmos]))
+    with pytest.raises(RuntimeError, match="1801 by 3, not 1801 by 4"):
+        decap.sweep_levels(data, POINT)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="wrote no data"):
+        decap.sweep_levels(tmp_path / "sweep.txt", POINT)
+
+
+@pytest.mark.filterwarnings("ignore::UserWarning")
+@pytest.mark.parametrize("text, error", [("", RuntimeError), ("0 1 0 x\n", ValueError)], ids=["empty", "garbled"])
+def test_garbled_sweep_fails(tmp_path, text, error):
+    data = tmp_path / "sweep.txt"
+    data.write_text(text)
+    with pytest.raises(error):
+        decap.sweep_levels(data, POINT)
+
+
+# decap_cv: least finger and finger counts
+
+LOW, HIGH = ("ss", -40, 1.62), ("ff", 85, 1.98)
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)], ids=["low_first", "high_first"])
+def test_least_finger_in_both_orders(order):
+    values = {LOW: {"vbp_ff": 480.0, "vbn_ff": 470.0}, HIGH: {"vbp_ff": 540.0, "vbn_ff": 450.0}}
+    results = {point: values[point] for point in order}
+    assert decap.least_points(results) == {"vbp_ff": LOW, "vbn_ff": HIGH}
+
+
+def test_least_finger_without_input_fails():
+    with pytest.raises(ValueError):
+        decap.least_points({})
+    with pytest.raises(KeyError):
+        decap.least_points({LOW: {"vbp_ff": 480.0}})
+
+
+def test_fingers_by_hand():
+    # 14 cells at 6.20 fC need 17.36 pF, over the 16.8 pF row
+    needed_pf, fingers = decap.finger_count(14, 16.8, 6.20, 450.0)
+    assert needed_pf == pytest.approx(17.36)
+    assert fingers == 41
+
+
+@pytest.mark.parametrize("row_pf, kick_fc, needed_pf", [(20.0, 6.20, 20.0), (12.0, 6.20, 17.36)],
+                         ids=["row", "kick"])
+def test_fingers_take_greater_need(row_pf, kick_fc, needed_pf):
+    assert decap.finger_count(14, row_pf, kick_fc, 500.0)[0] == pytest.approx(needed_pf)
+
+
+@pytest.mark.parametrize("scale, fingers", [(1 + 1e-9, 40), (1 - 1e-9, 41)], ids=["at", "past"])
+def test_fingers_at_boundary(scale, fingers):
+    least_ff = 1.05 * 17360 / 40 * scale
+    assert decap.finger_count(14, 16.8, 6.20, least_ff)[1] == fingers
+
+
+@pytest.mark.parametrize("least", [0.0, -450.0, float("nan")])
+def test_fingers_without_capacitance_fail(least):
+    with pytest.raises(ValueError, match="finger capacitance"):
+        decap.finger_count(14, 16.8, 6.20, least)
+
+
+def test_crossing_next_to_a_nan_fails():
+    gate = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+    current = np.array([300, 250, math.nan, 200, 150]) * 1e-6
+    with pytest.raises(RuntimeError, match="not finite"):
+        decap.crossing(gate, current, True, "nan case")
+
+
+def test_line_rows_match_signoff():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/ipg.toml").read_text())["spec"]}
+    for line, _, _, row_pf in decap.LINES:
+        assert rows[f"bias_{line.lower()}_cap"]["min"] == row_pf
+
+
+# bias_loops: worst over the grid
+
+A, B = ("tt", 27, 1.8, 1.0, 0), ("ss", -40, 1.62, 0.9, 0.05)
+
+
+@pytest.mark.parametrize("order", [(A, B), (B, A)], ids=["a_first", "b_first"])
+def test_loops_worst_in_both_orders(order):
+    results = {A: dict.fromkeys(loops.FIGURES, 1.0), B: dict.fromkeys(loops.FIGURES, 2.0)}
+    for name, direction in loops.FIGURES.items():
+        value, point = loops.worst(results, list(order), name)
+        assert (value, point) == ((2.0, B) if direction == "max" else (1.0, A)), name
+
+
+def test_loops_directions():
+    assert loops.FIGURES["p_line_err_pct"] == "max"
+    assert loops.FIGURES["feed_margin_mv"] == "min"
+
+
+def test_loops_worst_without_input_fails():
+    with pytest.raises(ValueError):
+        loops.worst({}, [], "p_line_err_pct")
+    with pytest.raises(KeyError):
+        loops.worst({A: {}}, [A], "p_line_err_pct")
+
+
+# bias_loops: figures of one run
+
+def printed(values):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_figures_read_from_run():
+    values = {name: index + 0.5 for index, name in enumerate(loops.FIGURES)}
+    stdout = "Circuit: bias bench\n" + printed(values)
+    assert loops.read_figures(A, 0, stdout, stdout) == values
+
+
+@pytest.mark.parametrize("returncode, stdout, message", [
+    (0, "", f"{len(loops.FIGURES)} figures missing"),
+    (0, printed({name: 1.0 for name in loops.FIGURES if name != "p_loop_pm_deg"}), "1 figures missing"),
+    (0, printed({name: 1.0 for name in loops.FIGURES}).replace("p_loop_pm_deg = 1.0", "p_loop_pm_deg = 1.0 deg"),
+     "1 figures missing"),
+    (1, printed({name: 1.0 for name in loops.FIGURES}), "ngspice exit 1"),
+    (0, printed({name: 1.0 for name in loops.FIGURES}).replace("p_loop_pm_deg = 1.0", "p_loop_pm_deg = nan"),
+     "p_loop_pm_deg = nan"),
+], ids=["no_figures", "one_missing", "trailing_word", "exit", "nan"])
+def test_bad_run_fails(returncode, stdout, message):
+    with pytest.raises(RuntimeError, match=message):
+        loops.read_figures(A, returncode, stdout, stdout)
+
+
+def test_garbled_figure_fails():
+    stdout = printed({name: 1.0 for name in loops.FIGURES}).replace("p_loop_pm_deg = 1.0", "p_loop_pm_deg = 6o")
+    with pytest.raises(RuntimeError, match="p_loop_pm_deg = 6o"):
+        loops.read_figures(A, 0, stdout, stdout)
+
+
+def test_figure_printed_twice_fails():
+    stdout = printed({name: 1.0 for name in loops.FIGURES}) + "\np_line_err_pct = 3.0\n"
+    with pytest.raises(RuntimeError, match="more than once: p_line_err_pct"):
+        loops.read_figures(A, 0, stdout, stdout)
+
+
+def test_bar_of_the_wrong_kind_fails(tmp_path, monkeypatch):
+    limits = tmp_path / "ipg.toml"
+    limits.write_text('[[spec]]\nname = "odd"\nfigure = "bias.p_line_err_pct"\nmin = 1\n')
+    monkeypatch.setattr(loops, "LIMITS", limits)
+    with pytest.raises(RuntimeError, match="odd holds p_line_err_pct to a min"):
+        loops.bars()
+
+
+# bias_loops: the ibias_scale override
+
+BENCH = "* bias bench\n.param ibias_scale=1 vref_lift=0\nVdd vdd 0 {vdd}\n.end\n"
+
+
+def test_override_follows_default():
+    lines = loops.deck(BENCH, ("ss", -40, 1.62, 1.1, 0.05), ["/tmp/ipg_bias.spice"]).splitlines()
+    assert lines[0] == "* bias bench"
+    assert lines[1].startswith(".lib ") and lines[1].endswith(" ss")
+    assert lines[2] == ".temp -40"
+    assert lines[4] == ".include /tmp/ipg_bias.spice"
+    assert lines[5:8] == [loops.DEFAULT_PARAMS, ".param ibias_scale=1.1 vref_lift=0.05", "Vdd vdd 0 1.62"]
+
+
+def test_override_in_real_bench():
+    lines = loops.deck(loops.BENCH.read_text(), ("tt", 27, 1.8, 0.9, 0), []).splitlines()
+    assert lines[lines.index(loops.DEFAULT_PARAMS) + 1] == ".param ibias_scale=0.9 vref_lift=0"
+
+
+@pytest.mark.parametrize("bench", [BENCH.replace(loops.DEFAULT_PARAMS + "\n", ""),
+                                   BENCH.replace("Vdd", loops.DEFAULT_PARAMS + "\nVdd")], ids=["none", "two"])
+def test_override_needs_one_default(bench):
+    with pytest.raises(RuntimeError, match="exactly one line"):
+        loops.deck(bench, A, [])
+
+
+def scaled_results(ratio):
+    results = {}
+    for point in loops.GRID:
+        if point[3] in (1.0, 1.1):
+            results[point] = {"bias_idd_ua": 400.0 * (ratio if point[3] == 1.1 else 1.0)}
+    return results
+
+
+@pytest.mark.parametrize("ratio, fails", [
+    (1.0499, True), (1.0501, False), (1.1, False), (1.1499, False), (1.1501, True),
+], ids=["below", "low_inside", "nominal", "high_inside", "above"])
+def test_override_current_ratio(ratio, fails):
+    if fails:
+        with pytest.raises(RuntimeError, match="did not take"):
+            loops.check_override(scaled_results(ratio))
+    else:
+        loops.check_override(scaled_results(ratio))
+
+
+def test_override_check_on_one_corner():
+    results = scaled_results(1.1)
+    results[("ff", 85, 1.98, 1.1, 0.05)]["bias_idd_ua"] = 400.0
+    with pytest.raises(RuntimeError, match="did not take"):
+        loops.check_override(results)
+
+
+def test_override_check_without_point_fails():
+    results = scaled_results(1.1)
+    del results[("ff", 85, 1.98, 1.1, 0.05)]
+    with pytest.raises(KeyError):
+        loops.check_override(results)
+
+
+# bias_loops: bars
+
+def test_loops_bars_from_signoff():
+    limits = loops.bars()
+    assert limits["p_line_err_pct"] == 2
+    assert limits["pn_line_pct"] == 2
+    assert limits["feed_margin_mv"] == 50
+
+
+@pytest.mark.parametrize("first, second", [(5, 2), (2, 5)], ids=["loose_first", "tight_first"])
+def test_loops_tightest_bar_in_both_orders(tmp_path, monkeypatch, first, second):
+    rows = [("p_line_err_pct", "max", first), ("p_line_err_pct", "max", second),
+            ("feed_margin_mv", "min", first * 10), ("feed_margin_mv", "min", second * 10),
+            ("kick_n_fc", "max", 1)]
+    text = "".join(f'[[spec]]\nfigure = "bias.{name}"\n{kind} = {bar}\n' for name, kind, bar in rows)
+    monkeypatch.setattr(loops, "LIMITS", tmp_path / "limits.toml")
+    loops.LIMITS.write_text(text)
+    assert loops.bars() == {"p_line_err_pct": 2, "feed_margin_mv": 50}
+
+
+# bias_crossings: worst and bars
+
+@pytest.mark.parametrize("values", [[1.0, 3.0], [3.0, 1.0]], ids=["rising", "falling"])
+def test_crossings_worst_in_both_orders(values):
+    assert crossings.worst(values, True) == 3.0
+    assert crossings.worst(values, False) == 1.0
+
+
+def test_crossings_bars_from_signoff():
+    limits = crossings.bars()
+    assert limits["bias_p_line"] == [("max", 5.0), ("max", 2.0)]
+    assert limits["bias_p_budget"] == [("max", 5.0), ("max", 2.0)]
+    assert limits["bias_feed_headroom"] == [("min", 50.0)]
+    assert all(row in limits for row, _, _ in crossings.COLUMNS)
+
+
+# bias_crossings: table and misses
+
+CROSSING = {"name": "x_ss_m40_1v98", "process": "ss", "temp": -40, "vdd": 1.98}
+
+
+def passing(limits):
+    """A value of every column well inside its bars."""
+    found = {}
+    for row, _, largest in crossings.COLUMNS:
+        bars = [bar for _, bar in limits[row]]
+        found[(row, CROSSING["name"])] = [min(bars) / 2 if largest else max(bars) * 2]
+    return found
+
+
+def test_crossing_inside_bars():
+    limits = crossings.bars()
+    table, misses = crossings.tabulate([CROSSING], passing(limits), limits, "")
+    assert misses == []
+    assert table[0]["crossing"] == "x_ss_m40_1v98"
+    assert table[0]["res"] == "typical"
+    assert list(table[0])[5:] == [heading for _, heading, _ in crossings.COLUMNS]
+
+
+@pytest.mark.parametrize("row, value, misses", [
+    ("bias_p_line", 1.999, []),
+    ("bias_p_line", 2.0, []),
+    ("bias_p_line", 2.001, ["x_ss_m40_1v98 bias_p_line 2.001 against max 2"]),
+    ("bias_p_line", 5.001, ["x_ss_m40_1v98 bias_p_line 5.001 against max 5",
+                            "x_ss_m40_1v98 bias_p_line 5.001 against max 2"]),
+    ("bias_feed_headroom", 50.01, []),
+    ("bias_feed_headroom", 50.0, []),
+    ("bias_feed_headroom", 49.99, ["x_ss_m40_1v98 bias_feed_headroom 49.99 against min 50"]),
+], ids=["max_inside", "max_at", "max_past_tight", "max_past_both", "min_inside", "min_at", "min_past"])
+def test_crossing_misses(row, value, misses):
+    limits = crossings.bars()
+    found = passing(limits)
+    found[(row, CROSSING["name"])] = [value]
+    assert crossings.tabulate([CROSSING], found, limits, "")[1] == misses
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_crossing_takes_worst_of_its_values(order):
+    limits = crossings.bars()
+    found = passing(limits)
+    found[("bias_p_line", CROSSING["name"])] = [0.3, 2.2][::order]
+    found[("bias_feed_headroom", CROSSING["name"])] = [49.0, 90.0][::order]
+    table, misses = crossings.tabulate([CROSSING], found, limits, "")
+    assert table[0]["P line (%)"] == 2.2
+    assert table[0]["feed headroom (mV)"] == 49.0
+    assert misses == ["x_ss_m40_1v98 bias_p_line 2.2 against max 2",
+                      "x_ss_m40_1v98 bias_feed_headroom 49 against min 50"]
+
+
+@pytest.mark.parametrize("values", [None, []], ids=["absent", "empty"])
+def test_crossing_without_value_fails(values):
+    limits = crossings.bars()
+    found = passing(limits)
+    del found[("bias_nloop_phase", CROSSING["name"])]
+    if values is not None:
+        found[("bias_nloop_phase", CROSSING["name"])] = values
+    with pytest.raises(SystemExit, match="no value of bias_nloop_phase at x_ss_m40_1v98.*signoff log:\ntail"):
+        crossings.tabulate([CROSSING], found, limits, "tail")
+
+
+def test_values_grouped_by_row_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "bias_p_line,x_ss_m40_1v98 ibias_scale=0.9 vref_lift=0,0.17,%,layout\n"
+                    "bias_p_line,x_ss_m40_1v98 ibias_scale=1.1 vref_lift=0.05,0.21,%,layout\n"
+                    "bias_current,x_ff_85_1v62,400.8,uA,layout\n")
+    assert crossings.read_values(path) == {("bias_p_line", "x_ss_m40_1v98"): [0.17, 0.21],
+                                           ("bias_current", "x_ff_85_1v62"): [400.8]}
+
+
+def test_schematic_values_are_left_out(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "bias_p_line,x_ss_m40_1v98,0.17,%,layout\n"
+                    "bias_p_line,x_ss_m40_1v98,9.0,%,schematic\n")
+    assert crossings.read_values(path) == {("bias_p_line", "x_ss_m40_1v98"): [0.17]}
+
+
+@pytest.mark.parametrize("values", [[math.nan, 3.0], [3.0, math.nan], []])
+def test_crossings_worst_of_non_finite_fails(values):
+    for largest in (True, False):
+        with pytest.raises(SystemExit):
+            crossings.worst(values, largest)
+
+
+@pytest.mark.parametrize("text, error", [
+    ("row,where,value,unit,netlist\nbias_p_line,x_ss_m40_1v98,0.1 7,%,layout\n", ValueError),
+    ("row,where,value,unit,netlist\nbias_p_line,x_ss_m40_1v98\n", ValueError),
+    ("row,value,unit,netlist\nbias_p_line,0.17,%,layout\n", KeyError),
+], ids=["garbled", "short_line", "no_where"])
+def test_garbled_values_fail(tmp_path, text, error):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(error):
+        crossings.read_values(path)
