@@ -217,16 +217,16 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
      - status
    * - D1
      - The PMOS diode's switch drain sits at VBP, about 0.3 V closer to VDD than a cell's drain when hot at high supply, so the PMOS lines read high.
-     - A second LVT level loop on the PMOS diode and cascoded feeds, judged by the bias rows at ff_hot_high.
-     - Not covered yet. ``bias_p_line`` reads 17.18% and ``bias_pn`` 12.68% at ff_hot_high, both listed in ``signoff/pending`` until the bias repairs.
+     - A second LVT level loop holds the PMOS diode's drain pz at VREF, and the NMOS master and the feeds of both diodes and of the PMOS master are cascoded, with the master self-biased through a poly resistor (``doc/ipg_bias.rst``). ``signoff run signoff/ipg.toml``: the rows ``bias_p_line``, ``bias_n_line`` and ``bias_pn`` and the tighter 2% rows ``bias_p_budget``, ``bias_n_budget`` and ``bias_pn_budget`` at the seven CI corners, each at three IBIAS values and two VREF levels, and the phase and input margin rows of both loops. The crossing run of the extracted bias bench (``studies/bias_crossings``).
+     - Covered. See ``doc/ipg_bias.rst`` for the figures and the commit that made them.
    * - D2
      - The loop tail keeps only 48.7 mV at fs, -40 C, 1.62 V with IBIAS 10% high.
-     - A wider loop pair and the bias bench at 0.9, 1.0 and 1.1 times IBIAS.
-     - Not covered yet. Waits for the bias repairs.
+     - Loop pairs of 32 fingers a side instead of 16, and the bias bench takes IBIAS as a parameter. The line, P/N and loop-input rows run at 0.9, 1.0 and 1.1 times 20 uA at every CI corner. The schematic study over the grid (``studies/bias_loops``) gives at least 58.2 mV of tail headroom at that point.
+     - Covered. See ``doc/ipg_bias.rst``.
    * - D3
      - The decoupling was sized at the CI corners only, and VBP_SMALL reads 5.15 pF at fs, 85 C, 1.98 V against 5.2 pF.
-     - Decoupling sized at the worst point of the PVT grid with 5% margin.
-     - Not covered yet. At ff_hot_high the capacitance rows hold (12.53, 5.34, 17.48 and 7.70 pF), but the unit cell kicks 4.53 fC onto VBP there, which 12.53 pF holds to 5.06 mV (``miss:unit_kick_p``).
+     - Each line is sized for the larger of its row and the worst extracted kick at the CI corners (4.53 fC on VBP, 6.21 fC on VBN), with 5% margin at the least finger capacitance over the 45-point PVT grid (``studies/decap_cv``: 30, 13, 41 and 18 fingers). ``tests/test_ipg_bias.py`` holds the counts to that rule and checks that one finger fewer breaks it. The capacitance rows at the seven CI corners, and at the crossings.
+     - Covered. See ``doc/ipg_bias.rst``.
    * - D4
      - Band edges stopped at the -10 dB crossing nearest the peak, so a ring or sidelobe over -10 dB far above the band passed the band-edge row.
      - ``measure.band_lines`` is the one reading of the band for the figure code and the sizing code: the lowest and highest line at or above the peak minus 10 dB. ``tests/test_measure.py``: ``test_ring_far_above_the_band_moves_the_high_edge_out`` (the 16-pulse staircase with a 1.48 GHz ring at 6.5% of vpp, f_hi 1512 MHz against the closed form, row fails), its other sense, and a lone line at -9.9 and -10.1 dB. ``tests/test_pulse.py``: the band of an ideal staircase against a 1 ps FFT (high edge near 1.5 GHz), and the window with ideal steps set by the sidelobe. The sidelobe margin is printed by the plan and the figure script (``sidelobe_margin_db``), held against closed forms at two poles, and judged by the stretch row ``sidelobe_margin``.
@@ -253,12 +253,12 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
      - Covered in the figure code. The delay-row fault entries wait for the delay row and the pulse bench.
    * - E2
      - Off cells lift OUT about 47 mV at ff, 85 C, 1.98 V, while both loops hold their diodes at a quiet replica.
-     - VREF from OUT's standby level, and the bias bench with VREF lifted by 50 mV.
-     - Not covered yet. Waits for the bias repairs.
+     - The replica divider is gone, and both loops take their reference from the port VREF, which the block ties to OUT's standby level through a slow RC. The bias bench ties VREF and the measuring cells' OUT to one level, 0.4 VDD and 50 mV over it, and the line, P/N and loop-input rows run at both.
+     - Covered in the bias cell. The pulse bench at ff_hot_high waits for the block, whose output cell holds the RC.
    * - E3
      - Cascoded loop tails would push the loop pair out of its input range at ss and sf, -40 C, 1.62 V.
-     - Loop tails from plain copies.
-     - Holds in the landed bias, whose tails are plain copies (``bias_loop_input`` at least 62.2 mV, at ss_cold_low). To be kept in the bias repairs.
+     - Both loop tails are plain copies of the master's main device, without a cascode. The rows ``bias_nloop_input`` and ``bias_ploop_input`` at every CI corner and IBIAS value.
+     - Covered. See ``doc/ipg_bias.rst``.
    * - E4
      - At T = 1.0 ns the fast corner's short trim end is 0.711 ns, where f_hi is 953 MHz against 960.
      - ``klomp size ipg`` centres the range of T over the corners and the trim (0.711 to 1.329 times nominal) in the window, which gives T = 1.05 ns (``doc/pulse.rst``). ``tests/test_pulse.py``: ``test_one_ns_leaves_the_short_end_at_the_edge`` and ``test_chosen_slot_keeps_both_ends_inside`` (5.8% and 6.2% to spare against the 4% the test asks).

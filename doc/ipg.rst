@@ -45,7 +45,10 @@ Gate-line mismatch
    A gate line's diode sets the current of its lobes as a whole, so its mismatch is not averaged over the lobe's cells. ``ipg_bias`` has one diode per polarity of eight unit fingers at 160 uA, shared by the big and the small line of that polarity, as the bias mismatch study recommends. The lobe error of these diodes and their feeds over mismatch samples is judged with the unit cells on the real bias, and stands on the pending list until then.
 
 Unit bench on the real bias
-   The unit bench still trims its own NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the six CI corners but not at the hot, high-supply ends of the full form or at the resistor's high corner (``doc/ipg_cell.rst``). ``ipg_bias`` holds its NMOS diode's drain at the OUT bias level with a loop, and the unit bench must take its lines from the extracted ``ipg_bias`` instead of its own diodes.
+   The unit bench still trims its own NMOS diode's drain level with a fixed poly resistor, which holds the P/N row at the CI corners but not at every point of the full form's grid or at the resistor's high corner (``doc/ipg_cell.rst``). ``ipg_bias`` holds both diodes' drains at VREF with loops, and the unit bench must take its lines from the extracted ``ipg_bias`` instead of its own diodes.
+
+VREF of the bias
+   ``ipg_bias`` holds its diodes' drains at its input VREF. The output cell must tie VREF to OUT through a slow RC (about 2 us), so that VREF is OUT's standby level, leakage of the off cells included, and does not follow the pulse.
 
 Off cells on OUT
    A cell with both switches off still leaks into OUT, 193.9 nA at ff, 85 C, 1.98 V (``i_off_na`` of the unit bench, ``signoff sim signoff/ipg.toml unit`` at that point, commit f6628f8). Dummy cells must therefore stay off OUT, and the block's figures at the hot corners must include the shift of OUT's standby level.
@@ -53,9 +56,9 @@ Off cells on OUT
 Budget of the bias
 ------------------
 
-The plan gives the bias 360 uA (two 160 uA diodes, the reference and one PMOS mirror input) and the starving branch about 20 uA. ``ipg_bias`` draws 381 to 403 uA over the six CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``), because the level loop's tail adds 10 uA and its replica divider 6 to 8 uA. The block's supply estimate moves from about 0.56 mA to about 0.59 mA, still well inside the 1 mA row.
+The bias carries two 160 uA diodes, the 20 uA reference, 20 uA into the PMOS master, two 10 uA loop tails and the 20 uA starving branch, 400 uA in all, and ``ipg_bias`` draws 399.7 to 401.8 uA over the seven CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``). The replica divider of the first cell is gone, because the diodes take VREF from outside.
 
-The plan puts the block at about 15,000 um2, with 7,000 um2 drawn for 40 pF of gate-line decoupling. ``ipg_bias`` alone is 19,806 um2, of which 5,640 um2 is decoupling gate (94 fingers of 20 um by 3 um, 47 pF of oxide on the four lines). The rest is the wells, taps and gate straps of the decoupling rows, the routing channels and the mirrors. That leaves about 10,000 um2 of the 30,000 um2 area row for the DAC, the delay row, the decoder, the output divider and the rings, against about 8,000 um2 planned for them, so the block's floorplan must not add much to this cell's.
+The plan puts the bias at most at 12,000 um2, of which its devices take about 9,500 um2 and the decoupling about 7,100 um2. ``ipg_bias`` is now 43,679 um2, because the second loop, the cascodes and the larger decoupling (102 fingers of 20 um by 3 um on the four lines, 51 pF of oxide) were added to the first cell's floorplan of columns and channels. The dense floorplan, with the nets on met3 and met4 over the devices, comes next and is held by a row of its own.
 
 Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to 567 s (commit 01dfb15), of which pytest took 384 s and the sign-off run about 3 minutes.
 
