@@ -6,8 +6,9 @@
 .param sink_w=0.91 sink_l=0.4
 .param feedn_w=20 feedn_l=2
 .param cascn_w=20 cascn_l=0.5
-.param feedp_w=24 feedp_l=2
-.param cpb_drawn_pf=14.98
-.param cps_drawn_pf=6.493
-.param cnb_drawn_pf=20.48
-.param cns_drawn_pf=8.991
+.param feedp_w=20 feedp_l=2
+.param unitfeedp_w=16 unitfeedp_l=2
+.param cpb_drawn_pf=16.98
+.param cps_drawn_pf=7.492
+.param cnb_drawn_pf=21.48
+.param cns_drawn_pf=9.49

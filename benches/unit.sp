@@ -8,8 +8,8 @@ Iref vdd md 20u
 XMmaster md md vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMfeedp vbp md vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMfeedn pm md vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
-XMpmaster pm pm vdd vdd sky130_fd_pr__pfet_01v8 w={feedp_w} l={feedp_l} nf=1
-XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w={feedp_w} l={feedp_l} nf=1
+XMpmaster pm pm vdd vdd sky130_fd_pr__pfet_01v8 w={unitfeedp_w} l={unitfeedp_l} nf=1
+XMpfeed vbn pm vdd vdd sky130_fd_pr__pfet_01v8 w={unitfeedp_w} l={unitfeedp_l} nf=1
 
 * NMOS line diode: one sink finger under one switch finger. The resistor is a
 * trim that centres the P/N error over the CI corners; it takes the diode's

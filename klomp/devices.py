@@ -42,18 +42,21 @@ IPG_NSWITCH = Size("nfet_01v8_lvt", 0.91, 0.15)
 IPG_SINK = Size("nfet_01v8", 0.91, 0.40)
 FEED_N = Size("nfet_01v8", 20.0, 2.0)
 CASCODE_N = Size("nfet_01v8", 20.0, 0.5)
-FEED_P = Size("pfet_01v8", 24.0, 2.0)
+FEED_P = Size("pfet_01v8", 20.0, 2.0)
+# The unit and switching benches bias the cell from replica diodes of their own,
+# whose level trim was fitted with this PMOS mirror finger.
+UNIT_BENCH_FEED_P = Size("pfet_01v8", 16.0, 2.0)
 LOOP_PAIR = Size("nfet_01v8_lvt", 6.0, 0.45)
 LOOP_LOAD = Size("pfet_01v8", 4.0, 0.75)
 STARVE = Size("nfet_01v8", 2.0, 1.5)
 DECAP = Size("nfet_01v8", 20.0, 3.0)
 
-SIZE_TABLE = (IPG_SOURCE, IPG_PSWITCH, IPG_NSWITCH, IPG_SINK, FEED_N, CASCODE_N, FEED_P, LOOP_PAIR, LOOP_LOAD, STARVE,
-              DECAP)
+SIZE_TABLE = (IPG_SOURCE, IPG_PSWITCH, IPG_NSWITCH, IPG_SINK, FEED_N, CASCODE_N, FEED_P, UNIT_BENCH_FEED_P, LOOP_PAIR,
+              LOOP_LOAD, STARVE, DECAP)
 
 # poly resistors: kit device and drawn length in um, at the device's fixed width
 LINE_RESISTOR = Size("res_high_po_0p35", 0.35, 4.0)
-MASTER_RESISTOR = Size("res_high_po_0p35", 0.35, 9.5)
+MASTER_RESISTOR = Size("res_high_po_0p35", 0.35, 10.5)
 
 RESISTOR_TABLE = (LINE_RESISTOR, MASTER_RESISTOR)
 

@@ -385,6 +385,14 @@ def levels_case(beyond):
     return levels
 
 
+def caps_case(beyond):
+    """Every line's capacitance at the loosest of its bars, the first sizing's rows."""
+    levels = dict(BASE)
+    for line, cap in CAPS.items():
+        levels[cap] = at_bar(loosest(f"c_{line}_pf"), beyond) * 1e-12
+    return levels
+
+
 LINE_CASES = {
     "big_past_loose": lines_case("big", True, loosest),
     "small_inside_loose": lines_case("small", False, loosest),
@@ -400,6 +408,8 @@ CASES = LINE_CASES | {
     "pn_p_inside_tight": pn_case("p", False, tightest),
     "levels_past": levels_case(True),
     "levels_inside": levels_case(False),
+    "caps_past_loose": caps_case(True),
+    "caps_inside_loose": caps_case(False),
     "wrong_sense": BASE | {"sense": -1},
 }
 SCALED_CASES = [name for name, levels in CASES.items() if levels["ibias_scale"] != 1]

@@ -10,7 +10,7 @@ PORTS = ["VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_
 # name: (pins, kit device, W, L, mult); the poly resistors have a fixed width
 DEVICES = {
     # self-biased NMOS master and its cascoded copies
-    "XRB": (["nmg", "IBIAS", "VSS"], "res_high_po_0p35", None, 9.5, 1),
+    "XRB": (["nmg", "IBIAS", "VSS"], "res_high_po_0p35", None, 10.5, 1),
     "XMNC0": (["nmg", "IBIAS", "nc0", "VSS"], "nfet_01v8", 20, 0.5, 2),
     "XMN0": (["nc0", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 2),
     "XMNCF": (["pz", "IBIAS", "ncf", "VSS"], "nfet_01v8", 20, 0.5, 16),
@@ -23,9 +23,9 @@ DEVICES = {
     "XMNTP": (["tailp", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
 
     # PMOS master and copies
-    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 2),
-    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 16),
-    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 24, 2, 2),
+    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 4),
+    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 32),
+    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 4),
 
     # diodes, each drain held at VREF
     "XMDPS": (["px", "vbpd", "VDD", "VDD"], "pfet_01v8", 2.02, 0.18, 8),
@@ -51,10 +51,10 @@ DEVICES = {
     "XRNS": (["VBN_SMALL", "vbnd", "VSS"], "res_high_po_0p35", None, 4, 1),
 
     # decoupling
-    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 30),
-    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 13),
-    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 41),
-    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 18),
+    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 34),
+    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 15),
+    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 43),
+    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 19),
     "XCZ": (["nz", "VDD", "nz", "VSS"], "nfet_01v8", 20, 3, 5),
     "XCZP": (["pz", "VDD", "pz", "VSS"], "nfet_01v8", 20, 3, 5),
     "XCST": (["VSS", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 20, 3, 3),

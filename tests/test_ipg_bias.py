@@ -7,8 +7,9 @@ from klomp.kit import KlompError
 from klomp.layout import blocks
 from klomp.layout.draw import Canvas
 
-# line: cells switched at once, worst kick per cell in fC (switching bench, seven CI corners, at ff_hot_high)
-KICKS = {"VBP_BIG": (14, 4.53), "VBP_SMALL": (6, 4.53), "VBN_BIG": (14, 6.20), "VBN_SMALL": (6, 6.20)}
+# line: cells switched at once, worst kick per cell in fC (switching bench on the extracted cell over the
+# PVT grid, VBP at ss 85 C 1.98 V and VBN at fs 85 C 1.98 V)
+KICKS = {"VBP_BIG": (14, 5.05), "VBP_SMALL": (6, 5.05), "VBN_BIG": (14, 6.44), "VBN_SMALL": (6, 6.44)}
 # capacitance rows of the bias cell in pF
 ROWS_PF = {"VBP_BIG": 12.0, "VBP_SMALL": 5.2, "VBN_BIG": 16.8, "VBN_SMALL": 7.2}
 # least capacitance of a 20 um / 3 um finger over the PVT grid at each line's bias, 100 MHz (studies/decap_cv)
@@ -52,7 +53,7 @@ def test_gates_drawn_match_the_schematic(cell):
     gates = (poly & diff).merged()
     # diodes, NMOS mirror with its tails, cascodes, PMOS mirror, two pairs, two loads, starving
     # diode, each with its dummies, then the decoupling
-    expected = 4 * 10 + 24 + (4 + 18 + 4) + 22 + 2 * 66 + 2 * 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
+    expected = 4 * 10 + 24 + (4 + 18 + 4) + 42 + 2 * 66 + 2 * 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
     assert gates.count() == expected
 
 
@@ -73,11 +74,11 @@ def test_mirror_ratios():
         active = [index for index in range(len(gates)) if not gates[index] == stripes[index] == stripes[index + 1]]
         return sum(drain in (stripes[index], stripes[index + 1]) for index in active)
 
-    # NMOS: master 2, PMOS diode feed 16, PMOS master 2, a tail 1 each; PMOS: master 2, NMOS diode 16, starving 2
+    # NMOS: master 2, PMOS diode feed 16, PMOS master 2, a tail 1 each; PMOS: master 4, NMOS diode 32, starving 4
     assert [fingers("nmirror", net) for net in ("nc0", "ncf", "ncp", "tailn", "tailp")] == [2, 16, 2, 1, 1]
     assert [fingers(f"cascode {source}", drain) for source, drain in (("nc0", "nmg"), ("ncf", "pz"), ("ncp", "pm"))] \
         == [2, 16, 2]
-    assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [2, 16, 2]
+    assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [4, 32, 4]
 
     # every cascode finger sits over its own copy's drain
     for source, _ in ipg_bias.CASCODES:
@@ -86,9 +87,9 @@ def test_mirror_ratios():
 
 def test_drawn_capacitance_against_hand_numbers():
     drawn = ipg_bias.drawn_capacitance_pf()
-    # 30 and 41 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
-    assert drawn["VBP_BIG"] == pytest.approx(30 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
-    assert drawn["VBN_BIG"] == pytest.approx(41 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    # 34 and 43 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
+    assert drawn["VBP_BIG"] == pytest.approx(34 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    assert drawn["VBN_BIG"] == pytest.approx(43 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
 
 
 @pytest.mark.parametrize("line", sorted(KICKS))

@@ -18,7 +18,7 @@ sa=0 sb=0 sd=0"""
 # and a resistor (name, model, None, L, 1, plus end, minus end, body)
 GROUPS = (
     ("NMOS master, self-biased through RB, and its cascoded copies (20/2 under 20/0.5)", (
-        ("RB", "res_high_po_0p35", None, 9.5, 1, "IBIAS", "nmg", "VSS"),
+        ("RB", "res_high_po_0p35", None, 10.5, 1, "IBIAS", "nmg", "VSS"),
         ("MNC0", "nfet_01v8", 20, 0.5, 2, "nmg", "IBIAS", "nc0", "VSS"),
         ("MN0", "nfet_01v8", 20, 2, 2, "nc0", "nmg", "VSS", "VSS"),
         ("MNCF", "nfet_01v8", 20, 0.5, 16, "pz", "IBIAS", "ncf", "VSS"),
@@ -30,10 +30,10 @@ GROUPS = (
         ("MNT", "nfet_01v8", 20, 2, 1, "tailn", "nmg", "VSS", "VSS"),
         ("MNTP", "nfet_01v8", 20, 2, 1, "tailp", "nmg", "VSS", "VSS"),
     )),
-    ("PMOS master and copies (24/2)", (
-        ("MP0", "pfet_01v8", 24, 2, 2, "pm", "pm", "VDD", "VDD"),
-        ("MPFN", "pfet_01v8", 24, 2, 16, "nz", "pm", "VDD", "VDD"),
-        ("MPST", "pfet_01v8", 24, 2, 2, "VSTARVE", "pm", "VDD", "VDD"),
+    ("PMOS master and copies (20/2, 5 uA a finger)", (
+        ("MP0", "pfet_01v8", 20, 2, 4, "pm", "pm", "VDD", "VDD"),
+        ("MPFN", "pfet_01v8", 20, 2, 32, "nz", "pm", "VDD", "VDD"),
+        ("MPST", "pfet_01v8", 20, 2, 4, "VSTARVE", "pm", "VDD", "VDD"),
     )),
     ("PMOS diode, the cell's PMOS path with its drain pz held at VREF", (
         ("MDPS", "pfet_01v8", 2.02, 0.18, 8, "px", "vbpd", "VDD", "VDD"),
@@ -62,10 +62,10 @@ GROUPS = (
         ("RNS", "res_high_po_0p35", None, 4, 1, "vbnd", "VBN_SMALL", "VSS"),
     )),
     ("MOS decoupling (20/3); VBP lines and the loop nodes under a gate on VDD", (
-        ("CPB", "nfet_01v8", 20, 3, 30, "VBP_BIG", "VDD", "VBP_BIG", "VSS"),
-        ("CPS", "nfet_01v8", 20, 3, 13, "VBP_SMALL", "VDD", "VBP_SMALL", "VSS"),
-        ("CNB", "nfet_01v8", 20, 3, 41, "VSS", "VBN_BIG", "VSS", "VSS"),
-        ("CNS", "nfet_01v8", 20, 3, 18, "VSS", "VBN_SMALL", "VSS", "VSS"),
+        ("CPB", "nfet_01v8", 20, 3, 34, "VBP_BIG", "VDD", "VBP_BIG", "VSS"),
+        ("CPS", "nfet_01v8", 20, 3, 15, "VBP_SMALL", "VDD", "VBP_SMALL", "VSS"),
+        ("CNB", "nfet_01v8", 20, 3, 43, "VSS", "VBN_BIG", "VSS", "VSS"),
+        ("CNS", "nfet_01v8", 20, 3, 19, "VSS", "VBN_SMALL", "VSS", "VSS"),
         ("CZ", "nfet_01v8", 20, 3, 5, "nz", "VDD", "nz", "VSS"),
         ("CZP", "nfet_01v8", 20, 3, 5, "pz", "VDD", "pz", "VSS"),
     )),

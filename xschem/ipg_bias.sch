@@ -25,7 +25,7 @@ C {devices/opin.sym} 0 120 0 0 {name=p9 lab=VSTARVE}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l9 sig_type=std_logic lab=VSTARVE}
 T {NMOS master, self-biased through RB, and its cascoded copies (20/2 under 20/0.5)} 280 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=RB
-L=9.5
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -177,9 +177,9 @@ C {devices/lab_pin.sym} 940 10 0 1 {name=l41 sig_type=std_logic lab=tailp}
 C {devices/lab_pin.sym} 900 40 0 0 {name=l42 sig_type=std_logic lab=nmg}
 C {devices/lab_pin.sym} 940 70 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 940 40 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {PMOS master and copies (24/2)} 1320 -200 0 0 0.3 0.3 {}
+T {PMOS master and copies (20/2, 5 uA a finger)} 1320 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -100 0 0 {name=MP0
-W=24
+W=20
 L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1420 -100 0 0 {name=l46 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 1460 -130 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 -100 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 40 0 0 {name=MPFN
-W=24
+W=20
 L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,7 +206,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=16
+mult=32
 model=pfet_01v8
 spiceprefix=X
 }
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1420 40 0 0 {name=l50 sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 1460 10 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 40 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 180 0 0 {name=MPST
-W=24
+W=20
 L=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +224,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -496,7 +496,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=30
+mult=34
 model=nfet_01v8
 spiceprefix=X
 }
@@ -514,7 +514,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=13
+mult=15
 model=nfet_01v8
 spiceprefix=X
 }
@@ -532,7 +532,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=41
+mult=43
 model=nfet_01v8
 spiceprefix=X
 }
@@ -550,7 +550,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=18
+mult=19
 model=nfet_01v8
 spiceprefix=X
 }

@@ -9,7 +9,7 @@ PORTS = ("VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_
 
 # drain stripes of the two mirrors, two fingers each, centre outwards alike
 NMOS_DRAINS = ("ncf",) * 4 + ("nc0", "ncp") + ("ncf",) * 4
-PMOS_DRAINS = ("nz",) * 4 + ("pm", "VSTARVE") + ("nz",) * 4
+PMOS_DRAINS = ("nz",) * 8 + ("pm", "VSTARVE", "VSTARVE", "pm") + ("nz",) * 8
 
 # the cascodes over the NMOS mirror: (source, drain stripes), two fingers a stripe
 CASCODES = (("nc0", ("nmg",)), ("ncf", ("pz",) * 8), ("ncp", ("pm",)))
@@ -23,10 +23,10 @@ DIODE_FINGERS = 8
 
 # decoupling of the 20 um / 3 um unit: (net, gate on the net or on VDD, fingers of each row)
 DECOUPLING = (
-    ("VBP_BIG", "VDD", (15, 15)),
-    ("VBP_SMALL", "VDD", (13,)),
-    ("VBN_BIG", "line", (14, 14, 13)),
-    ("VBN_SMALL", "line", (9, 9)),
+    ("VBP_BIG", "VDD", (17, 17)),
+    ("VBP_SMALL", "VDD", (15,)),
+    ("VBN_BIG", "line", (15, 14, 14)),
+    ("VBN_SMALL", "line", (10, 9)),
     ("nz", "VDD", (5,)),
     ("pz", "VDD", (5,)),
     ("VSTARVE", "line", (3,)),

@@ -37,6 +37,7 @@ BENCH_SIZES = (
     ("feedn", devices.FEED_N),
     ("cascn", devices.CASCODE_N),
     ("feedp", devices.FEED_P),
+    ("unitfeedp", devices.UNIT_BENCH_FEED_P),
 )
 
 

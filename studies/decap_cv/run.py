@@ -50,8 +50,9 @@ LINES = (
     ("VBN_SMALL", "vbn", 6, 7.2),
 )
 
-# worst kick of the extracted cell over the CI corners (fC), both at ff_hot_high
-KICK_FC = {"vbp": 4.53, "vbn": 6.20}
+# Worst kick of the extracted cell over the PVT grid (fC), VBP at ss, 85 C, 1.98 V and
+# VBN at fs, 85 C, 1.98 V. The CI corners alone give 4.53 and 6.20 fC.
+KICK_FC = {"vbp": 5.05, "vbn": 6.44}
 RIPPLE_MV = 5.0
 MARGIN = 1.05
 

@@ -74,24 +74,24 @@ The previous table used the bias bench's line levels of the extracted bias cell 
 
 ## Finger counts
 
-A line of N cells needs C >= N x kick / 5 mV. The capacitance rows of the sign-off specification (bias_vbp_big_cap and the three others) take 4.28 fC on VBP and 6.0 fC on VBN. The extracted cell kicks 4.53 fC onto VBP and 6.20 fC onto VBN at ff_hot_high ("ipg_cell, the DAC unit cell", section Switching), so each line needs the larger of its row and N times that kick over 5 mV. Each line is sized with 5% margin at the grid's least finger of its kind, fingers = ceil(1.05 x needed / least finger).
+A line of N cells needs C >= N x kick / 5 mV. The first capacitance rows of the sign-off specification (bias_vbp_big_cap and the three others) take 4.28 fC on VBP and 6.0 fC on VBN. The switching bench on the extracted cell over the PVT grid, at the CI corners' processes, gives at most 5.05 fC on VBP (ss, 85 C, 1.98 V) and 6.44 fC on VBN (fs, 85 C, 1.98 V), against 4.53 and 6.20 fC at the CI corners alone (``signoff sim signoff/ipg.toml switch`` at the seven CI corners with ``--at temp=-40,27,85 --at vdd=1.62,1.8,1.98``, on the working tree of the bias repairs after commit 635c7c1, whose ipg_cell and switching bench are those of the commit that follows it). Each line needs the larger of its row and N times that kick over 5 mV, and is sized with 5% margin at the grid's least finger of its kind, fingers = ceil(1.05 x needed / least finger). The rows ``bias_vbp_big_hold`` and the three others hold the lines to N times the grid's kick over 5 mV.
 
-| line | cells | row (pF) | N x kick / 5 mV (pF) | least finger (fF) | fingers | C at the least point (pF) | fingers in the layout today |
-|---|---|---|---|---|---|---|---|
-| VBP_BIG | 14 | 12.0 | 12.684 | 447.2 | 30 | 13.42 | 26 |
-| VBP_SMALL | 6 | 5.2 | 5.436 | 447.2 | 13 | 5.81 | 11 |
-| VBN_BIG | 14 | 16.8 | 17.360 | 448.4 | 41 | 18.39 | 40 |
-| VBN_SMALL | 6 | 7.2 | 7.440 | 448.4 | 18 | 8.07 | 17 |
+| line | cells | row (pF) | N x kick / 5 mV (pF) | least finger (fF) | fingers | C at the least point (pF) |
+|---|---|---|---|---|---|---|
+| VBP_BIG | 14 | 12.0 | 14.14 | 447.2 | 34 | 15.20 |
+| VBP_SMALL | 6 | 5.2 | 6.06 | 447.2 | 15 | 6.71 |
+| VBN_BIG | 14 | 16.8 | 18.03 | 448.4 | 43 | 19.28 |
+| VBN_SMALL | 6 | 7.2 | 7.73 | 448.4 | 19 | 8.52 |
 
-This study does not change the counts in the layout or its tests, which still hold 26, 11, 40 and 17 ("ipg_bias, the gate-line bias", section Decoupling).
+The layout draws these counts, and ``tests/test_ipg_bias.py`` holds them to this rule.
 
 ## Run and limits
 
-The script was run at commit d91d3e6 with the working tree's klomp/devices.py and ipg_cell schematic, neither of which had local changes. It was run twice with identical figures, the second time after a parameter rename and a check for a missing sweep file, taking 195 s and 167 s. The tables above are from the second run.
+The finger figures come from a run at commit d91d3e6, whose klomp/devices.py and ipg_cell schematic had no local changes, and which took 167 s. The script was run once more after the kick changed to the grid's worst (the working tree after commit 635c7c1, whose DECAP size and ipg_cell schematic, the inputs of the study, were unchanged), and it gave the same finger figures and the counts above in 135 s.
 
 The following was not run or not covered:
 
 - the extracted unit cell or the extracted bias cell, so the levels are the schematic cell's 220 uA levels and not the bias cell's own line levels, which differ by up to 9 mV at the CI corners
 - the line's wiring and its series resistance, which the bias bench measures on the extracted block
-- the bias bench, the switching bench (the kicks are taken from the unit cell's documentation), sign-off and the tests
+- the bias bench, sign-off and the tests (the kicks come from the switching bench run named above)
 - mismatch and the kit's other process sections (ll, hh, hl, lh)
