@@ -431,3 +431,22 @@ def test_garbled_values_fail(tmp_path, text, error):
     path.write_text(text)
     with pytest.raises(error):
         crossings.read_values(path)
+
+
+MET = "row bias_current, met: 401 uA (at most 450) at x_a"
+MISSED = "row bias_feed_headroom, missed: 45.3 mV (at least 50) at x_b"
+UNMEASURED = "row bias_sink_level, not measured: no value at x_c"
+
+
+@pytest.mark.parametrize("returncode, lines, values", [(0, [MET], True), (1, [MET, MISSED], True)])
+def test_sim_that_judged_every_row_is_a_result(returncode, lines, values):
+    crossings.check_run(returncode, "\n".join(lines), "", values)
+
+
+@pytest.mark.parametrize("returncode, lines, values", [
+    (1, [MET], True), (1, [MET, UNMEASURED], True), (1, [MISSED, UNMEASURED], True), (0, [MET], False),
+    (2, [MET, MISSED], True), (0, [], True),
+], ids=["exit_1_all_met", "unmeasured", "missed_and_unmeasured", "no_values", "exit_2", "no_rows"])
+def test_sim_that_could_not_judge_fails(returncode, lines, values):
+    with pytest.raises(SystemExit):
+        crossings.check_run(returncode, "\n".join(lines), "", values)

@@ -3,6 +3,7 @@
 
 import csv
 import math
+import re
 import subprocess
 import sys
 import time
@@ -55,9 +56,18 @@ def crossings():
 def run(names):
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "bias", "--corner", ",".join(names)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not VALUES.exists():
-        raise SystemExit(f"signoff sim failed ({done.returncode}):\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+    check_run(done.returncode, done.stdout, done.stderr, VALUES.exists())
     return done.stdout
+
+
+def check_run(returncode, stdout, stderr, have_values):
+    """signoff sim exits 1 when a row misses, which is a result here; anything else it cannot judge is not."""
+    verdicts = [re.match(r"row \w+, ([a-z ]+):", line) for line in stdout.splitlines() if line.startswith("row ")]
+    judged = bool(verdicts) and all(verdict and verdict[1] in ("met", "missed") for verdict in verdicts)
+    missed = any(verdict and verdict[1] == "missed" for verdict in verdicts)
+    if have_values and judged and (returncode == 0 or (returncode == 1 and missed)):
+        return
+    raise SystemExit(f"signoff sim failed ({returncode}):\n{stdout[-3000:]}{stderr[-2000:]}")
 
 
 def worst(values, largest):
