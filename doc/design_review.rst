@@ -221,11 +221,11 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
      - Covered. See ``doc/ipg_bias.rst`` for the figures and the commit that made them.
    * - D2
      - The loop tail keeps only 48.7 mV at fs, -40 C, 1.62 V with IBIAS 10% high.
-     - Loop pairs of 32 fingers a side instead of 16, and the bias bench takes IBIAS as a parameter. The line, P/N and loop-input rows run at 0.9, 1.0 and 1.1 times 20 uA at every CI corner. The schematic study over the grid (``studies/bias_loops``) gives at least 58.2 mV of tail headroom at that point.
+     - Loop pairs of 32 fingers a side instead of 16, and the bias bench takes IBIAS as a parameter. The line, P/N and loop-input rows run at 0.9, 1.0 and 1.1 times 20 uA at every CI corner. The schematic study over the grid (``studies/bias_loops``) gives at least 58.4 mV of tail headroom at that point, and the crossing run on the extracted cell 56.3 mV.
      - Covered. See ``doc/ipg_bias.rst``.
    * - D3
      - The decoupling was sized at the CI corners only, and VBP_SMALL reads 5.15 pF at fs, 85 C, 1.98 V against 5.2 pF.
-     - Each line is sized for the larger of its row and the worst extracted kick at the CI corners (4.53 fC on VBP, 6.21 fC on VBN), with 5% margin at the least finger capacitance over the 45-point PVT grid (``studies/decap_cv``: 30, 13, 41 and 18 fingers). ``tests/test_ipg_bias.py`` holds the counts to that rule and checks that one finger fewer breaks it. The capacitance rows at the seven CI corners, and at the crossings.
+     - Each line is sized for the larger of its row and the worst kick of the extracted cell over the PVT grid (5.05 fC on VBP, 6.44 fC on VBN), with 5% margin at the least finger capacitance over the 45-point grid (``studies/decap_cv``: 34, 15, 43 and 19 fingers). ``tests/test_ipg_bias.py`` holds the counts to that rule and checks that one finger fewer breaks it. The rows ``bias_vbp_big_hold`` and the three others hold each line to its cells times that kick over 5 mV at the seven CI corners, and the crossings run the capacitance rows too.
      - Covered. See ``doc/ipg_bias.rst``.
    * - D4
      - Band edges stopped at the -10 dB crossing nearest the peak, so a ring or sidelobe over -10 dB far above the band passed the band-edge row.
@@ -269,3 +269,50 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
      - Holds in the landed bias, which has no MIM. To be kept in the dense bias layout.
 
 The unit bench at ff_hot_high also misses ``unit_pn`` (4.32% against 4%). Its NMOS diode still carries the fitted level resistor of C1, and the row is listed until the unit bench moves onto the extracted ``ipg_bias``. The stretch rows ``unit_kick_p`` (4.53 fC) and ``unit_kick_n`` (6.20 fC) miss there too and are listed.
+
+Review of the bias repairs
+--------------------------
+
+The repaired bias cell (commits 175720d and b3738a8) was read once more in a review kept apart from its design, and simulated on the schematic only, with scratch runs at resistor corners, a start-up with VREF through an RC and loops broken at their sensing gates. The findings and their fixes are below, and the figures of the fixes come from the runs named in ``doc/ipg_bias.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - F1
+     - The feed headroom fell to 39.6 mV at ss, 85 C, 1.62 V with IBIAS 10% low and the resistors low, and the cascode of the PMOS master's feed to 37.6 mV at sf, -40 C, 1.62 V with IBIAS 10% high and the resistors high. The headroom row ran at nominal IBIAS only.
+     - The PMOS mirror runs at 5 uA a finger of 20/2 (pm higher), RB is 10.5 um, ``bias_feed_headroom`` runs at the three IBIAS values and two VREF levels, and the crossings add the resistor corners at ss_hot_low and sf_cold_low.
+     - Partly covered. On the schematic the two points keep 53.9 and 52.9 mV, but the extracted cell's crossing at sf, -40 C, 1.62 V with the resistors high reads 45.3 mV with IBIAS 10% high, which stands on the pending list as ``miss:bias_feed_headroom_res_high``.
+   * - F2
+     - With VREF through an RC of about 2 us, the lines settle later than the 5 us of ``bias_settle`` (VBN_BIG 6.3 us after the ramp with 1 Mohm and 2 pF, 37 us with VREF from the bench's OUT network).
+     - The output cell, which holds the RC.
+     - Open. ``unbuilt:case:vref_start_up`` on the pending list names the figures, and the output cell needs a fast start for VREF.
+   * - F3
+     - The capacitance rows stood under the sizing the documents claimed, and the kick came from the CI corners while the capacitance came from the grid.
+     - The kick over the grid from the switching bench, the decoupling resized for it, and the rows ``bias_*_hold`` on that kick.
+     - Covered.
+   * - F4
+     - The loop gain read from VREF does not track the broken loop away from tt (up to 6.6 degrees high at fs, -40 C, 1.62 V, and 1.9 degrees low at ss, 85 C, 1.62 V).
+     - ``tests/test_bias_loops.py`` at three points, with the spread in ``doc/ipg_bias.rst``.
+     - Covered as a known error of the method, within 8 degrees. The rows still read the bench's method.
+   * - F5
+     - The NMOS loop leaves nz up to about 9 mV off VREF, against under 1 mV for pz, and a comment said both were within a millivolt.
+     - The comment is corrected. The sink-level row judges the effect on the diode.
+     - Covered by ``bias_sink_level``. No row of its own.
+   * - F6
+     - Nothing measures the loop pairs' and loads' own saturation (90 mV or more at sf, -40 C, 1.62 V).
+     - None yet.
+     - Open, low. The input-margin rows measure the tails only.
+   * - F7
+     - ``doc/ipg.rst`` claimed an area row for the bias that did not exist.
+     - ``unbuilt:row:bias_area`` on the pending list, and the text corrected.
+     - Open until the dense floorplan.
+   * - F8
+     - The crossing table's caption claimed the worst over IBIAS and VREF for every column, and two of its rows are CI corners.
+     - The caption names which columns run at those points and marks the CI corners.
+     - Covered.
+

@@ -56,9 +56,9 @@ Off cells on OUT
 Budget of the bias
 ------------------
 
-The bias carries two 160 uA diodes, the 20 uA reference, 20 uA into the PMOS master, two 10 uA loop tails and the 20 uA starving branch, 400 uA in all, and ``ipg_bias`` draws 399.7 to 401.8 uA over the seven CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``). The replica divider of the first cell is gone, because the diodes take VREF from outside.
+The bias carries two 160 uA diodes, the 20 uA reference, 20 uA into the PMOS master, two 10 uA loop tails and the 20 uA starving branch, 400 uA in all, and ``ipg_bias`` draws 399.7 to 401.9 uA over the seven CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``). The replica divider of the first cell is gone, because the diodes take VREF from outside.
 
-The plan puts the bias at most at 12,000 um2, of which its devices take about 9,500 um2 and the decoupling about 7,100 um2. ``ipg_bias`` is now 43,679 um2, because the second loop, the cascodes and the larger decoupling (102 fingers of 20 um by 3 um on the four lines, 51 pF of oxide) were added to the first cell's floorplan of columns and channels. The dense floorplan, with the nets on met3 and met4 over the devices, comes next and is held by a row of its own.
+The plan puts the bias at most at 12,000 um2, of which its devices take about 9,500 um2 and the decoupling about 7,100 um2. ``ipg_bias`` is now 50,104 um2, because the second loop, the cascodes, the wider PMOS mirror and the larger decoupling (111 fingers of 20 um by 3 um on the four lines, 55.4 pF of oxide) were added to the first cell's floorplan of columns and channels. The dense floorplan, with the nets on met3 and met4 over the devices, comes next, with an area row of its own that stands on the pending list as unbuilt until then.
 
 Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to 567 s (commit 01dfb15), of which pytest took 384 s and the sign-off run about 3 minutes.
 

@@ -322,6 +322,6 @@ The trim resistor of the bench's NMOS diode is the weak point, and two cases are
 
 Both come from a level shift that is fixed while the gap between the diode's Vgs and 0.4 VDD moves with supply, temperature and process. The fix belongs to the bias cell: a small loop that holds the NMOS diode's drain at the OUT bias level makes the diode a true replica, as the PMOS diode already is.
 
-The bench's replica feeds are fingers of the bias cell's mirrors, and the PMOS mirror finger grew from 16 um to 24 um with the bias repairs. That moved the unit figures. ``signoff run signoff/ipg.toml`` at commit 175720d (``.ci/run`` on a clean clone) gives ``unit_pn`` at most 3.81% over the seven CI corners (ff_hot_high), so that row holds, ``unit_pn_grid`` 5.29% at sf, 27 C, 1.98 V with 8 of its 63 points over 4%, and ``unit_slot_pn`` 6.69% at sf_cold_low. Both misses stay listed until the unit bench takes its lines from the extracted ``ipg_bias``, whose loops hold both diodes' drains.
+The bench's replica feeds keep the 16 um by 2 um PMOS finger with which its level trim was fitted, although the bias cell's PMOS mirror now has 20 um fingers at a quarter of that current, so these figures stand until the bench takes its lines from the extracted ``ipg_bias``.
 
 The source finger's length, 0.18 um, is the edge between two pfet_01v8 model bins, and the feed mirrors' 2 um is one for both device types. ngspice bins a literal ``l=0.18`` and a parameter of the same value on opposite sides of the edge, which moved ``unit_pn`` at ff_cold_high from 2.39% to 6.61% when the bench's source replica took its size from the size deck. The replica therefore stays literal, as the extracted fingers are, and ``tests/test_size_bins.py`` keeps the case as a listed miss until the cell is resized off the edge.

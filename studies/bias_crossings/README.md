@@ -3,39 +3,43 @@
 The CI form runs `ipg_bias` at seven corners. This study runs the extracted cell's bias bench once at the crossings of the full form's ranges that those corners leave out, and with the poly resistors at their corners against the ff and ss corners, so that a miss between the CI corners shows before the full form runs. The crossings are the configuration `crossings.toml`, which includes `signoff/ipg.toml` and adds one corner for each:
 
 - ss at -40 C and 1.98 V, ff at 85 C and 1.62 V
-- tt, ss, sf, fs and ff at 85 C, with 1.98 V and with 1.8 V
-- fs and sf at -40 C, with 1.62 V and with 1.98 V
-- ff at 85 C, 1.98 V and ss at -40 C, 1.62 V, each with the resistors low and high (the kit moves the capacitors with them)
+- tt, ss, sf, fs and ff at 85 C, with 1.98 V and with 1.8 V (ff at 85 C and 1.98 V is the CI corner ff_hot_high)
+- fs and sf at -40 C, with 1.62 V and with 1.98 V (sf at -40 C and 1.62 V is the CI corner sf_cold_low)
+- ff at 85 C, 1.98 V, ss at -40 C, 1.62 V, ss at 85 C, 1.62 V and sf at -40 C, 1.62 V, each with the resistors low and high (the kit moves the capacitors with them)
 
-`run.py` runs `signoff sim studies/bias_crossings/crossings.toml bias` at all 20 corners, each at the three IBIAS values and two VREF levels of the bias rows, and writes `crossings.csv` with the worst value of each row at each crossing. It judges every value against every bar of `signoff/ipg.toml` on the same figure, the 2% budget rows included.
+`run.py` runs `signoff sim studies/bias_crossings/crossings.toml bias` at all 24 corners, each at the three IBIAS values and two VREF levels of the bias rows, and writes `crossings.csv` with the worst value of each row at each crossing. It judges every value against every bar of `signoff/ipg.toml` on the same figure, the 2% budget rows included. The line, P/N, feed headroom and loop-input columns are the worst over the three IBIAS values and two VREF levels, and the others are taken at 20 uA and 0.4 VDD. `signoff sim` exits 1 when a row misses, which the study takes as a result, while a row it cannot judge stops the study.
 
     build/venv/bin/python studies/bias_crossings/run.py
 
-The table below comes from that command at commit 175720d, 542 s on an 8-core machine that was running other simulations too. No value misses a bar.
+The table below comes from that command at commit 703ca18, 524 s on an 8-core machine that was running other simulations too.
 
 | process | temp | vdd | res | P line (%) | N line (%) | P/N (%) | feed headroom (mV) | N loop input (mV) | P loop input (mV) | N loop phase (deg) | P loop phase (deg) | sink level (mV) | source level (mV) | VBP_BIG (pF) | VBP_SMALL (pF) | VBN_BIG (pF) | VBN_SMALL (pF) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | -40 | 1.98 | typical | 0.1737 | 0.1893 | 0.05 | 95.96 | 193.1 | 190.1 | 69.5 | 71.17 | 8.834 | 7.576 | 16.43 | 7.197 | 18.12 | 8.34 | 401.2 |
-| ff | 85 | 1.62 | typical | 0.2016 | 0.0955 | 0.2866 | 89.56 | 178.7 | 175.7 | 70.6 | 74.23 | 10.32 | 7.141 | 15.29 | 6.693 | 17.72 | 8.147 | 400.8 |
-| tt | 85 | 1.98 | typical | 0.1703 | 0.4583 | 0.3309 | 83.34 | 278 | 279 | 69.62 | 72.3 | 5.002 | 7.19 | 14.93 | 6.539 | 17.77 | 8.167 | 401.8 |
-| tt | 85 | 1.8 | typical | 0.1517 | 0.2364 | 0.1381 | 82.75 | 217.1 | 215.5 | 69.77 | 71.93 | 7.969 | 7.35 | 15.36 | 6.727 | 17.77 | 8.169 | 401.3 |
-| ss | 85 | 1.98 | typical | 0.129 | 0.4423 | 0.3578 | 76.23 | 255.7 | 255.3 | 68.96 | 70.55 | 5.884 | 7.471 | 15.38 | 6.736 | 17.81 | 8.19 | 401.7 |
-| ss | 85 | 1.8 | typical | 0.115 | 0.215 | 0.1566 | 75.66 | 194.9 | 192 | 69.04 | 70.65 | 8.651 | 7.531 | 15.74 | 6.894 | 17.81 | 8.191 | 401.2 |
-| sf | 85 | 1.98 | typical | 0.1669 | 0.4212 | 0.2912 | 85.35 | 308.3 | 308.9 | 69.91 | 72.23 | 4.961 | 7.456 | 15.63 | 6.848 | 17.72 | 8.14 | 401.8 |
-| sf | 85 | 1.8 | typical | 0.1538 | 0.194 | 0.08723 | 84.76 | 247.4 | 245.1 | 70.12 | 72.35 | 8.128 | 7.514 | 15.94 | 6.985 | 17.72 | 8.142 | 401.3 |
-| fs | 85 | 1.98 | typical | 0.1791 | 0.4682 | 0.3347 | 81.28 | 247.5 | 248.9 | 69.35 | 72.42 | 5.057 | 6.691 | 13.65 | 5.974 | 17.81 | 8.192 | 401.8 |
-| fs | 85 | 1.8 | typical | 0.158 | 0.2551 | 0.1564 | 80.69 | 186.8 | 185.7 | 69.4 | 72.06 | 7.832 | 6.974 | 14.3 | 6.259 | 17.81 | 8.194 | 401.2 |
-| ff | 85 | 1.98 | typical | 0.2528 | 0.4074 | 0.1965 | 90.83 | 300.2 | 302.8 | 70.16 | 75.63 | 4.06 | 6.585 | 14.18 | 6.205 | 17.72 | 8.144 | 401.8 |
-| ff | 85 | 1.8 | typical | 0.2255 | 0.2047 | 0.08121 | 90.22 | 239.3 | 239.2 | 70.36 | 74.7 | 7.191 | 6.912 | 14.75 | 6.459 | 17.72 | 8.145 | 401.3 |
-| fs | -40 | 1.62 | typical | 0.1831 | 0.2745 | 0.4036 | 99.26 | 63.21 | 56.95 | 67.86 | 73.6 | 11.73 | 7.48 | 16.58 | 7.259 | 18.13 | 8.35 | 399.8 |
-| fs | -40 | 1.98 | typical | 0.2 | 0.2618 | 0.1013 | 100.4 | 184.4 | 183 | 68.98 | 71.04 | 8.122 | 7.403 | 15.96 | 6.99 | 18.13 | 8.347 | 401.3 |
-| sf | -40 | 1.62 | typical | 0.2081 | 0.4393 | 0.6079 | 82.55 | 123.4 | 114.9 | 69.57 | 73.65 | 14.27 | 7.684 | 17 | 7.448 | 18.03 | 8.304 | 400 |
-| sf | -40 | 1.98 | typical | 0.2117 | 0.1662 | 0.1049 | 104.6 | 245.5 | 242.9 | 69.59 | 71.77 | 8.446 | 7.581 | 16.46 | 7.212 | 18.05 | 8.303 | 401.3 |
-| ff | 85 | 1.98 | low | 0.2324 | 0.4524 | 0.2686 | 64.12 | 299.5 | 302.1 | 68.79 | 74.22 | 4.076 | 6.577 | 14.18 | 6.205 | 17.73 | 8.143 | 402.1 |
-| ff | 85 | 1.98 | high | 0.263 | 0.3856 | 0.1613 | 116 | 300.6 | 303.3 | 70.38 | 75.41 | 4.049 | 6.589 | 14.17 | 6.205 | 17.71 | 8.144 | 401.7 |
-| ss | -40 | 1.62 | low | 0.13 | 0.4274 | 0.4823 | 71.32 | 71.27 | 63.04 | 67.85 | 73.12 | 12.7 | 7.646 | 16.98 | 7.435 | 18.12 | 8.339 | 399.7 |
-| ss | -40 | 1.62 | high | 0.1886 | 0.3444 | 0.4913 | 96.08 | 72.06 | 63.82 | 68.05 | 72.59 | 12.69 | 7.653 | 16.98 | 7.435 | 18.1 | 8.343 | 399.7 |
+| ss | -40 | 1.98 | typical | 0.1437 | 0.3005 | 0.1798 | 95.45 | 192.4 | 189.4 | 71.78 | 72.72 | 7.718 | 9.928 | 18.44 | 8.244 | 18.81 | 8.771 | 401.2 |
+| ff | 85 | 1.62 | typical | 0.1781 | 0.09469 | 0.1449 | 89.81 | 178 | 175 | 73.44 | 76.57 | 9.202 | 9.504 | 17.17 | 7.671 | 18.4 | 8.57 | 400.8 |
+| tt | 85 | 1.98 | typical | 0.1419 | 0.555 | 0.4589 | 83.68 | 277.3 | 278.4 | 72.42 | 74.63 | 3.883 | 9.552 | 16.78 | 7.495 | 18.45 | 8.591 | 401.8 |
+| tt | 85 | 1.8 | typical | 0.1258 | 0.3397 | 0.2685 | 83.09 | 216.5 | 214.8 | 72.64 | 74.27 | 6.853 | 9.713 | 17.26 | 7.709 | 18.45 | 8.592 | 401.3 |
+| ss | 85 | 1.98 | typical | 0.1002 | 0.538 | 0.4855 | 76.66 | 255 | 254.7 | 71.83 | 72.95 | 4.766 | 9.835 | 17.28 | 7.72 | 18.5 | 8.614 | 401.7 |
+| ss | 85 | 1.8 | typical | 0.08887 | 0.3193 | 0.288 | 76.09 | 194.3 | 191.3 | 71.98 | 73.06 | 7.535 | 9.894 | 17.68 | 7.898 | 18.5 | 8.616 | 401.2 |
+| sf | 85 | 1.98 | typical | 0.1378 | 0.5153 | 0.4182 | 85.69 | 307.7 | 308.3 | 72.67 | 74.47 | 3.842 | 9.818 | 17.56 | 7.848 | 18.4 | 8.563 | 401.8 |
+| sf | 85 | 1.8 | typical | 0.127 | 0.2948 | 0.2169 | 85.1 | 246.7 | 244.5 | 72.94 | 74.61 | 7.011 | 9.875 | 17.9 | 8.003 | 18.4 | 8.565 | 401.3 |
+| fs | 85 | 1.98 | typical | 0.1515 | 0.5674 | 0.4637 | 81.63 | 246.8 | 248.3 | 72.2 | 74.96 | 3.939 | 9.052 | 15.36 | 6.851 | 18.5 | 8.616 | 401.8 |
+| fs | 85 | 1.8 | typical | 0.133 | 0.3636 | 0.2876 | 81.04 | 186.2 | 185.1 | 72.32 | 74.56 | 6.716 | 9.337 | 16.08 | 7.176 | 18.5 | 8.618 | 401.3 |
+| ff | 85 | 1.98 | typical | 0.225 | 0.5054 | 0.3252 | 91.08 | 299.5 | 302.1 | 72.85 | 78.02 | 2.941 | 8.945 | 15.94 | 7.116 | 18.4 | 8.566 | 401.9 |
+| ff | 85 | 1.8 | typical | 0.1997 | 0.3153 | 0.1634 | 90.47 | 238.6 | 238.5 | 73.12 | 77.03 | 6.073 | 9.275 | 16.59 | 7.405 | 18.41 | 8.568 | 401.4 |
+| fs | -40 | 1.62 | typical | 0.1572 | 0.17 | 0.2734 | 98.68 | 62.5 | 56.27 | 70.33 | 75.25 | 10.62 | 9.829 | 18.6 | 8.313 | 18.81 | 8.782 | 399.8 |
+| fs | -40 | 1.98 | typical | 0.1707 | 0.3773 | 0.2334 | 99.81 | 183.7 | 182.3 | 71.15 | 72.51 | 7.005 | 9.754 | 17.93 | 8.01 | 18.82 | 8.779 | 401.3 |
+| sf | -40 | 1.62 | typical | 0.1808 | 0.3376 | 0.4658 | 72.66 | 122.7 | 114.2 | 71.82 | 75.23 | 13.15 | 10.03 | 19.08 | 8.529 | 18.72 | 8.734 | 400 |
+| sf | -40 | 1.98 | typical | 0.1815 | 0.2742 | 0.1117 | 104 | 244.8 | 242.2 | 71.7 | 73.16 | 7.329 | 9.93 | 18.48 | 8.263 | 18.74 | 8.733 | 401.3 |
+| ff | 85 | 1.98 | low | 0.1966 | 0.5419 | 0.4012 | 64.75 | 298.8 | 301.5 | 71.69 | 77.04 | 2.955 | 8.936 | 15.95 | 7.116 | 18.42 | 8.566 | 402 |
+| ff | 85 | 1.98 | high | 0.2394 | 0.4946 | 0.2884 | 115.9 | 299.9 | 302.6 | 72.83 | 77.31 | 2.931 | 8.95 | 15.94 | 7.116 | 18.4 | 8.567 | 401.7 |
+| ss | -40 | 1.62 | low | 0.1009 | 0.3012 | 0.3254 | 71.14 | 70.6 | 62.39 | 70.64 | 75.4 | 11.59 | 9.994 | 19.05 | 8.512 | 18.8 | 8.77 | 399.8 |
+| ss | -40 | 1.62 | high | 0.1636 | 0.2481 | 0.3605 | 82.69 | 71.34 | 63.13 | 70.34 | 73.94 | 11.58 | 10 | 19.04 | 8.513 | 18.79 | 8.774 | 399.7 |
+| ss | 85 | 1.62 | low | 0.07412 | 0.07681 | 0.1347 | 50.94 | 133.2 | 127.4 | 69.67 | 71.34 | 9.937 | 9.928 | 18.09 | 8.079 | 18.51 | 8.617 | 400.6 |
+| ss | 85 | 1.62 | high | 0.1073 | 0.09192 | 0.07421 | 98.63 | 134.4 | 128.6 | 73.06 | 74.03 | 9.918 | 9.942 | 18.07 | 8.077 | 18.49 | 8.618 | 400.5 |
+| sf | -40 | 1.62 | low | 0.148 | 0.3668 | 0.4496 | 78.85 | 122.3 | 113.8 | 72.17 | 76.09 | 13.16 | 10.02 | 19.08 | 8.528 | 18.73 | 8.731 | 400.1 |
+| sf | -40 | 1.62 | high | 0.1981 | 0.3244 | 0.4842 | 45.32 | 123 | 114.5 | 70.54 | 73.12 | 13.14 | 10.03 | 19.07 | 8.529 | 18.72 | 8.736 | 400 |
 
-The least margins are the PMOS loop's input, 57.0 mV at fs, -40 C, 1.62 V with IBIAS 10% high, and the feed headroom, 64.1 mV at ff, 85 C, 1.98 V with the resistors low, where the master's resistor drops less. The sink and source levels read one piece of each rc-extracted net, and that piece changes between extractions of the same layout: an earlier run of this study on the same layout and bench gave source levels of 8.9 to 10.0 mV and sink levels of 1.9 to 12.2 mV, with every current, margin and capacitance the same to four digits.
+One value misses a bar. At sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high the cascode of the PMOS master's feed keeps 45.3 mV over its Vdsat, against the 50 mV of `bias_feed_headroom`, and the pending list holds it as `miss:bias_feed_headroom_res_high`. The other end of the same trade is ss, 85 C, 1.62 V with the resistors low and IBIAS 10% low, where the main devices under the cascodes keep 50.9 mV. The sink and source levels read one piece of each rc-extracted net, and that piece changed between extractions of the same layout: the source level at ff, 85 C, 1.98 V read 5.6, 8.9 and 6.6 mV in three extractions of the first repaired layout, while every current, margin and capacitance stayed the same to four digits.
 
 Not run here: mismatch, the start-up bench, and the points of the full form that are neither a CI corner nor listed above.
