@@ -61,9 +61,7 @@ Egp rgp 0 xbias.pm 0 1
 Enc0 rnc0 0 xbias.nc0 0 1
 Encf rncf 0 xbias.ncf 0 1
 Encp rncp 0 xbias.ncp 0 1
-Enmg rnmg 0 xbias.nmg 0 1
 Epz rpz 0 xbias.pz 0 1
-Epm rpm 0 xbias.pm 0 1
 Etn rtn 0 xbias.tailn 0 1
 Etp rtp 0 xbias.tailp 0 1
 Enz rnz 0 xbias.nz 0 1
@@ -71,9 +69,9 @@ Est rst 0 vstarve 0 1
 XMrmaster rnc0 rgn vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMrpz rncf rgn vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMrpm rncp rgn vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
-XMrcmaster rnmg rgc rnc0 vss sky130_fd_pr__nfet_01v8 w={cascn_w} l={cascn_l} nf=1
+XMrcmaster rgn rgc rnc0 vss sky130_fd_pr__nfet_01v8 w={cascn_w} l={cascn_l} nf=1
 XMrcpz rpz rgc rncf vss sky130_fd_pr__nfet_01v8 w={cascn_w} l={cascn_l} nf=1
-XMrcpm rpm rgc rncp vss sky130_fd_pr__nfet_01v8 w={cascn_w} l={cascn_l} nf=1
+XMrcpm rgp rgc rncp vss sky130_fd_pr__nfet_01v8 w={cascn_w} l={cascn_l} nf=1
 XMrtn rtn rgn vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMrtp rtp rgn vss vss sky130_fd_pr__nfet_01v8 w={feedn_w} l={feedn_l} nf=1
 XMrnz rnz rgp vdd vdd sky130_fd_pr__pfet_01v8 w={feedp_w} l={feedp_l} nf=1
@@ -89,8 +87,9 @@ Icns 0 vbn_small dc 0 ac 0
 .csparam drawn_pb={cpb_drawn_pf} drawn_ps={cps_drawn_pf} drawn_nb={cnb_drawn_pf} drawn_ns={cns_drawn_pf}
 
 * Starting values for the operating point, near the schematic's at every
-* corner. Without them every analysis of the extracted cell falls back on
-* gmin stepping and takes about a minute. The PMOS side follows the supply.
+* corner, with the PMOS side following the supply. Without them every
+* analysis of the extracted cell falls back on gmin stepping, and with them
+* only the cold and slow corners still do.
 .nodeset v(xbias.vbpd)={vsup-0.95} v(xbias.vbnd)=0.92 v(xbias.pm)={vsup-1.05} v(xbias.px)={vsup-0.85}
 .nodeset v(xbias.nz)={0.4*vsup+vref_lift} v(xbias.pz)={0.4*vsup+vref_lift} v(xbias.ny)={0.4*vsup+vref_lift-0.03}
 .nodeset v(xbias.tailn)={0.4*vsup+vref_lift-0.4} v(xbias.tailp)={0.4*vsup+vref_lift-0.4}

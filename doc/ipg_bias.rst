@@ -132,7 +132,7 @@ The finger counts come from a one-finger AC run at each line's own bias over the
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 
-The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. The extracted cell now holds 411 transistors and about 8,400 resistors. The bias bench sets starting values for the inner nodes and uses ngspice's KLU solver, so a run takes about 10 s where the operating point needs no gmin stepping and about 20 s where it does (the cold and slow corners).
+The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. The extracted cell now holds 411 transistors and about 8,400 resistors (the extraction in ``.ci/run`` at commit 472ab64). The bias bench sets starting values for the inner nodes and uses ngspice's KLU solver, so a run takes about 10 s where the operating point needs no gmin stepping and about 20 s where it does (the cold and slow corners).
 
 Bench and figures
 -----------------

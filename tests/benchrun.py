@@ -13,9 +13,18 @@ SIZES = ROOT / "benches/ipg_sizes.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+).*$", re.M)
 
 
-def run_bench(bench, includes, folder, corner="tt", vdd=1.8, params=""):
-    """The figures the bench prints, and ngspice's exit status and output."""
+def run_bench(bench, includes, folder, corner="tt", vdd=1.8, params="", overrides=""):
+    """The figures the bench prints, and ngspice's exit status and output.
+
+    params go in ahead of the deck's body and overrides at its end, before
+    .end, where signoff puts them. ngspice takes the last .param of a name,
+    so only overrides beat a default that the deck sets itself.
+    """
     text = (ROOT / bench).read_text().replace("{vdd}", str(vdd))
+    if overrides:
+        text, count = re.subn(r"^\.end\s*\Z", overrides + "\n.end\n", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{bench} does not end with .end")
     title, body = text.split("\n", 1)
     lines = [title, f".lib {spice_lib()} {corner}", f".include {SIZES}", params]
     lines += [f".include {path}" for path in includes]

@@ -116,16 +116,7 @@ def simulate(bench, includes, folder, params="", overrides=""):
     folder.mkdir(parents=True, exist_ok=True)
     # signoff runs ngspice in HSPICE mode, which the start-up file in the run's folder sets here
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
-    if overrides:
-        # The run helper puts params ahead of the deck, and ngspice takes the
-        # last .param of a name, so the deck's own defaults would win. The
-        # overrides go in after them at the end of a copy of the deck, where
-        # signoff puts them.
-        text, count = re.subn(r"^\.end\s*\Z", overrides + "\n.end\n", (ROOT / bench).read_text(), flags=re.M)
-        assert count == 1, f"{bench} does not end with .end"
-        bench = folder / "overridden.sp"
-        bench.write_text(text)
-    return run_bench(bench, includes, folder, params=params)
+    return run_bench(bench, includes, folder, params=params, overrides=overrides)
 
 
 def ran(result):
@@ -773,3 +764,33 @@ def test_line_capacitance_against_its_fingers(runs, line):
     # per area against the oxide alone, within a factor that a doubling cannot meet
     oxide = 3.9 * 8.854e-12 / nfet_oxide_thickness()
     assert 0.7 < finger_f / DECAP_AREA_M2 / oxide < 1.4
+
+
+OVERRIDE_DECK = """* a deck with a default of its own
+.param scale=1
+V1 a 0 {scale}
+R1 a 0 1k
+.control
+op
+let level = v(a)
+print level
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("overrides, params, level", [("", "", 1.0), (".param scale=2", "", 2.0),
+                                                      ("", ".param scale=2", 1.0)])
+def test_overrides_beat_the_deck_default_and_params_do_not(tmp_path, overrides, params, level):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(OVERRIDE_DECK)
+    figures, run = run_bench(deck, [], tmp_path, params=params, overrides=overrides)
+    assert run.returncode == 0, run.stdout[-1000:]
+    assert figures["level"] == pytest.approx(level)
+
+
+def test_overrides_need_a_deck_that_ends_with_end(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(OVERRIDE_DECK.replace(".end\n", "").replace(".endc", ".endc\n"))
+    with pytest.raises(ValueError, match="does not end with .end"):
+        run_bench(deck, [], tmp_path, overrides=".param scale=2")

@@ -1,5 +1,3 @@
-import re
-
 import pytest
 
 from benchrun import ROOT, run_bench
@@ -59,12 +57,10 @@ def simulate(deck, includes, folder, point):
     process, temp, vdd, scale, lift = point
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
-    text = (ROOT / deck).read_text().replace("SCALE", str(scale)).replace("LIFT", str(lift))
-    text, count = re.subn(r"^\.end\s*\Z", f".param ibias_scale={scale} vref_lift={lift}\n.end\n", text, flags=re.M)
-    assert count == 1, deck
     copy = folder / "deck.sp"
-    copy.write_text(text)
-    return ran(run_bench(copy, includes, folder, corner=process, vdd=vdd, params=f".temp {temp}"))
+    copy.write_text((ROOT / deck).read_text().replace("SCALE", str(scale)).replace("LIFT", str(lift)))
+    return ran(run_bench(copy, includes, folder, corner=process, vdd=vdd, params=f".temp {temp}",
+                         overrides=f".param ibias_scale={scale} vref_lift={lift}"))
 
 
 @pytest.fixture(scope="module")
