@@ -1,8 +1,10 @@
 """ipg_bias, the gate-line bias of the impulse generator DAC."""
 
+import klayout.db as db
+
 from .. import devices
 from ..kit import DEFAULT_KIT, oxide_capacitance
-from ..layout import blocks
+from ..layout import blocks, dense
 from ..layout.draw import Canvas, box
 
 PORTS = ("VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE")
@@ -23,10 +25,10 @@ DIODE_FINGERS = 8
 
 # decoupling of the 20 um / 3 um unit: (net, gate on the net or on VDD, fingers of each row)
 DECOUPLING = (
-    ("VBP_BIG", "VDD", (17, 17)),
+    ("VBP_BIG", "VDD", (34,)),
     ("VBP_SMALL", "VDD", (15,)),
-    ("VBN_BIG", "line", (15, 14, 14)),
-    ("VBN_SMALL", "line", (10, 9)),
+    ("VBN_BIG", "line", (43,)),
+    ("VBN_SMALL", "line", (19,)),
     ("nz", "VDD", (5,)),
     ("pz", "VDD", (5,)),
     ("VSTARVE", "line", (3,)),
@@ -140,55 +142,92 @@ def variants():
     return list(dict.fromkeys(found))
 
 
+# A feed's 160 uA and the wire that senses its node meet only at the diode,
+# so the loop sees the diode's drain and not the drop along the feed.
+SENSED = {"pz": "pswitch", "nz": "nswitch"}
+LOOP_PAIRS = {"pz": "pair p", "nz": "pair n"}
+
+# met3 lanes, met4 tracks and risers in um; the supplies and lines get a lane every few um, but
+# the supplies only every 30 um over the decoupling, which carries no DC, to keep the extraction small
+WIDTHS = dense.Widths(
+    lanes={"VDD": 1.0, "VSS": 1.0, "pz": 0.6, "nz": 0.6, "ncf": 0.6, **{line: 1.0 for line in LINES}},
+    tracks={"VDD": 2.0, "VSS": 2.0, "pz": 1.0, "nz": 1.0, "ncf": 1.0,
+            ("VBN_BIG", 0): 2.0, ("VBP_BIG", 1): 2.0, ("VBP_SMALL", 1): 2.0, ("VBN_SMALL", 1): 2.0},
+    every={"VDD": 12.0, "VSS": 12.0, **{line: 10.0 for line in LINES}},
+    risers={"VDD": 2.0, "VSS": 2.0},
+    quiet={"VDD": (0.6, 30.0), "VSS": (0.6, 30.0)},
+    quiet_blocks=("decap",),
+)
+
+# rows bottom up, and the row of each port's pin
+PIN_ROWS = {"IBIAS": 0, "VBN_BIG": 0, "VBP_BIG": 1, "VBP_SMALL": 1, "VBN_SMALL": 1,
+            "VDD": 2, "VSS": 2, "VREF": 2, "VSTARVE": 2}
+ROW_GAP = 1.0       # between the NMOS rows and the row with the n-wells
+
+
+def _routes(block, net):
+    if net in SENSED and block == SENSED[net]:
+        return (net, f"{net}:sense")
+    if net in SENSED and block == LOOP_PAIRS[net]:
+        return (f"{net}:sense",)
+    return (net,)
+
+
 def build(out, kit=DEFAULT_KIT):
-    plan = layout_plan()
+    plan = {item[0]: item for item in layout_plan()}
     decaps = decoupling_plan()
     paths = devices.draw(variants(), kit=kit)
     canvas = Canvas("ipg_bias", kit)
 
-    def fet(name, variant, stripes, gates, pmos=False, sides=None, sparse=False, gate_height=blocks.PORT):
-        return lambda x, y: blocks.fet_block(canvas, name, paths[variant], variant.fingers, stripes, gates,
-                                             x, y, pmos=pmos, gate_sides=sides, sparse=sparse, gate_height=gate_height)
+    def fet(name, gate_height=LINE_STRAP, reach=0.0, sparse=False):
+        _, variant, stripes, gates, pmos, sides = plan[name]
+        return lambda x, y: blocks.fet_block(canvas, name, paths[variant], variant.fingers, stripes, gates, x, y,
+                                             pmos=pmos, gate_sides=sides, gate_height=gate_height, reach=reach,
+                                             sparse=sparse)
 
-    def resistors(name, size, ends):
+    def decap(net, bottom_tap=True):
+        (name, variant, stripes, gates), = decaps[net]
+        return lambda x, y: blocks.fet_block(canvas, name, paths[variant], variant.fingers, stripes, gates, x, y,
+                                             sparse=True, gate_height=LINE_STRAP, bottom_tap=bottom_tap)
+
+    def resistors(name, size, ends, reach):
         path = paths[_variant(size, 1)]
-        return lambda x, y: blocks.resistor_block(canvas, name, path, ends, x, y)
+        return lambda x, y: blocks.resistor_block(canvas, name, path, ends, x, y, reach=reach)
 
-    def rows(*nets):
-        return [fet(*row, sparse=True, gate_height=LINE_STRAP) for net in nets for row in decaps[net]]
+    def flush(names, extra):
+        """Blocks whose straps all end at one x, extra um past the widest device."""
+        widest = max(_device_width(paths[plan[name][1]]) for name in names)
+        return [fet(name, gate_height=blocks.PORT, reach=widest - _device_width(paths[plan[name][1]]) + extra)
+                for name in names]
 
-    # The mirrors get a column of their own, and the diodes the narrow column
-    # beside it, so that a diode's 160 uA and its supply current run only a
-    # few um of met2 to their channel. The loops sit beyond the diodes, so
-    # that no DC flows between a diode and the point where its loop senses it.
-    active = {name: fet(name, variant, stripes, gates, pmos, sides)
-              for name, variant, stripes, gates, pmos, sides in plan}
-    mirrors = ("nmirror",) + tuple(f"cascode {source}" for source, _ in CASCODES)
-    diodes = ("nsink", "nswitch", "pswitch", "psource")
-    groups = [
-        [active[name] for name in mirrors]
-        + [resistors("master resistor", devices.MASTER_RESISTOR, MASTER_RESISTOR), active["pmirror"]],
-        [active[name] for name in diodes],
-        [resistors("line resistors", devices.LINE_RESISTOR, LINE_RESISTORS)] + rows("VSTARVE")
-        + [build for name, build in active.items() if name not in mirrors + diodes + ("pmirror",)],
-        rows("VBP_BIG", "VBP_SMALL"),
-        rows("VBN_BIG"),
-        rows("VBN_SMALL", "nz", "pz"),
-    ]
+    # Three rows of 20 um devices, about 72 um in all. The lower two are
+    # NMOS only and share the tap strip between them; the top one holds the
+    # PMOS mirror, the loops and the diodes at the right, next to the pins.
+    mirrors = [fet("nmirror"), fet("cascode nc0"), fet("cascode ncf"), fet("cascode ncp"),
+               resistors("master resistor", devices.MASTER_RESISTOR, MASTER_RESISTOR, 1.5)]
+    lower = dense.place_row(canvas, [decap("VBN_BIG")] + mirrors, 0.0, 0.0)
+    tap_pitch = lower[0].blocks[0].bbox.height() - blocks.TAP
+    middle = dense.place_row(canvas, [decap(net, bottom_tap=False) for net in ("VBP_SMALL", "VBN_SMALL", "VBP_BIG")],
+                             0.0, tap_pitch)
+    top_y = max(group.blocks[0].bbox.top for group in middle) + ROW_GAP
+    upper = dense.place_row(canvas, [
+        decap("nz"), decap("pz"), decap("VSTARVE"), fet("pmirror"),
+        [fet("pair n", gate_height=blocks.PORT), fet("pair p", gate_height=blocks.PORT),
+         fet("starve", gate_height=blocks.PORT)],
+        flush(("nsink", "nswitch", "pswitch", "psource"), 1.5),
+        flush(("load n", "load p"), 0.5),
+        [resistors("line resistors", devices.LINE_RESISTOR, LINE_RESISTORS, 4.0)],
+    ], 0.0, top_y)
+    rows = dense.rows_of([lower, middle, upper])
 
-    # columns left to right, each followed by its channel
-    columns = []
-    x = 0.0
-    # wide trunks where DC flows, and on the lines in the decoupling's channels
-    for index, group in enumerate(groups):
-        column = blocks.stack(canvas, group, x, 0.0, wide=blocks.SUPPLIES + FEEDS if index < 3 else LINES)
-        columns.append(column)
-        nets = {port.net for block in column.blocks for port in block.ports}
-        x = max(block.bbox.right for block in column.blocks) + 0.6 + 1.0
-        x += blocks.channel_width(nets, column.wide)
-    blocks.route(canvas, columns, set(PORTS), LINES + FEEDS)
+    groups = [group for row in rows for group in row.groups]
+    left = min(group.left for group in groups) - 0.5
+    right = max(group.right for group in groups) + 0.5
+    bottom = min(row.bottom for row in rows) - 0.5
+    top = max(row.top for row in rows) + 0.5
+    dense.route(canvas, rows, WIDTHS, _routes, pins=PORTS, pin_rows=PIN_ROWS, right=right)
 
-    outline = blocks.outline(columns)
+    outline = box(left, bottom, right, top)
     canvas.rect("prBoundary", outline, purpose="boundary", what="cell boundary")
     canvas.save(out)
     return {
@@ -201,3 +240,8 @@ def build(out, kit=DEFAULT_KIT):
         "decoupling_fingers": decoupling_fingers(),
     }
 
+
+def _device_width(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout.top_cell().dbbox().width()

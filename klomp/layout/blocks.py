@@ -1,11 +1,8 @@
-"""Device blocks whose nets leave on met2 to the right, and the channels that join them.
+"""Device blocks whose nets leave on horizontal met2 straps.
 
 A block is one Magic device (or a few resistors) with its source/drain
-stripes, gate pads and tap strip wired to horizontal met2 ports, one net a
-port, each at a height of its own. Blocks are stacked in columns. Each
-column has a channel on its right with one met3 trunk per net, and met4
-tracks over the whole cell join the trunks of a net across columns, so met2,
-met3 and met4 never carry two nets at one crossing.
+stripes, gate pads and tap strip wired to met2 straps, one net a strap, each
+at a height of its own and running to the block's right edge.
 """
 
 from dataclasses import dataclass, field
@@ -19,21 +16,11 @@ from .layers import gds_layer
 from .rules import CUTS, NWELL_ENCLOSE_NTAP, NWELL_ENCLOSE_PDIFF, TAP_LICON_ENCLOSURE, WIRES
 
 VIA = CUTS["via"]
-VIA2 = CUTS["via2"]
-VIA3 = CUTS["via3"]
 PORT = VIA["size"] + 2 * VIA["enc_above_end"]       # met2 port height, one via row
 SPACE2 = WIRES["met2"]["space"]
 TAP = CUTS["licon"]["size"] + 2 * TAP_LICON_ENCLOSURE
 TAP_GAP = 0.30         # device box to tap strip
 EDGE = 0.30            # device box to the block's right edge
-TRUNK = 0.34           # met3 trunk width, wider than a via pad
-SUPPLY_TRUNK = 2.0     # VDD and VSS trunks and tracks, wide because a diode's source
-                       # drop moves its whole line
-TRUNK_PITCH = 0.74
-QUIET_SUPPLY_TRUNK = 0.60
-TRACK = 0.30           # met4 track width
-TRACK_PITCH = 0.70
-SUPPLIES = ("VDD", "VSS")
 MAX_VIA_ROWS = 3       # keeps every strap under the 3 um of wide-metal spacing
 TAP_CONTACTS = 8.0     # um between contact groups along a tap strip
 MCON_EVERY = 2.0       # um between the li-to-met1 contact rows kept on decoupling stripes
@@ -46,6 +33,7 @@ class Port:
     bottom: float
     top: float
     right: float
+    left: float = None
 
 
 @dataclass
@@ -75,7 +63,7 @@ def _slots(diff, count):
 
 
 def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=False, gate_sides=None, sparse=False,
-              gate_height=PORT):
+              gate_height=PORT, reach=0.0, bottom_tap=True):
     """A device of `fingers` gates with its bbox's lower left at (x, y) after the tap.
 
     stripe_nets gives the net of every source/drain stripe, gate_nets the net of
@@ -84,6 +72,9 @@ def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=Fa
     'top' and 'bottom' to the gate net whose pads are joined on that side; by
     default the one gate net of the active fingers is taken out on both sides.
     gate_height is the height of the gate straps, taller for a low-resistance line.
+    reach runs the straps that much further right, to make room for lanes over them.
+    Without bottom_tap the strip under an NMOS device is left to the row below,
+    whose top strip must lie at y.
     """
     if len(stripe_nets) != fingers + 1 or len(gate_nets) != fingers:
         raise KlompError(f"{name}: {fingers} fingers need {fingers + 1} stripe nets and {fingers} gate nets")
@@ -107,14 +98,14 @@ def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=Fa
         tap_bottoms = [device_bottom + box_height + TAP_GAP] + ([y] if both else [])
     else:
         device_bottom = y + TAP + TAP_GAP
-        tap_bottoms = [y] + ([device_bottom + box_height + TAP_GAP] if both else [])
+        tap_bottoms = ([y] if bottom_tap else []) + ([device_bottom + box_height + TAP_GAP] if both else [])
     dx = x - local.bbox.left
     dy = device_bottom - extent.bottom
     if sparse:
         _prune_mcons(canvas, path, local, len(set(stripe_nets)))
     canvas.place(path, dx, dy, what=name)
     metal = local.transformed(db.DTrans(dx, dy))
-    right = metal.bbox.right + EDGE
+    right = metal.bbox.right + EDGE + reach
     ports = []
 
     # source and drain straps, one band a net
@@ -126,7 +117,7 @@ def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=Fa
                        enclose_x=VIA["enc_below"])
         left = chosen[0].center().x - VIA["size"] / 2 - VIA["enc_above_end"]
         canvas.rect("met2", box(left, bottom, right, top), what=f"{name} {net} strap")
-        ports.append(Port(net, bottom, top, right))
+        ports.append(Port(net, bottom, top, right, left))
 
     # gate pads, one net a side
     diff = metal.diff
@@ -154,7 +145,7 @@ def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=Fa
                        enclose_x=VIA["enc_below"])
         left = chosen[0].center().x - VIA["size"] / 2 - VIA["enc_below"]
         canvas.rect("met2", box(left, bottom, right, top), what=f"{name} {net} gate strap")
-        ports.append(Port(net, bottom, top, right))
+        ports.append(Port(net, bottom, top, right, left))
 
     # pads left alone still need the met1 area rule
     used = set()
@@ -208,7 +199,7 @@ def fet_block(canvas, name, path, fingers, stripe_nets, gate_nets, x, y, pmos=Fa
         canvas.via("via", box(rail.left + 0.2, bottom + VIA["enc_above_end"], rail.right - 0.2,
                               top - VIA["enc_above_end"]), what=f"{name} tap via", enclose_y=VIA["enc_below"])
         canvas.rect("met2", box(rail.left + 0.2, bottom, right, top), what=f"{name} tap strap")
-        ports.append(Port(supply, bottom, top, right))
+        ports.append(Port(supply, bottom, top, right, rail.left + 0.2))
 
     placed = extent.transformed(db.DTrans(dx, dy))
     low = min([placed.bottom] + [strip.bottom for strip in strips])
@@ -254,7 +245,7 @@ def _prune_mcons(canvas, path, local, nets, every=MCON_EVERY):
     pruned.add(path)
 
 
-def resistor_block(canvas, name, path, ends, x, y, pitch=2.2):
+def resistor_block(canvas, name, path, ends, x, y, pitch=2.2, reach=0.0):
     """Poly resistors side by side, each (top net, bottom net) in ends, ports staggered on their pads."""
     layout = db.Layout()
     layout.read(str(path))
@@ -268,7 +259,7 @@ def resistor_block(canvas, name, path, ends, x, y, pitch=2.2):
     count = len(ends)
     step = PORT + SPACE2
     reach = count * step + 0.2
-    right = x + (count - 1) * pitch + outline.width() + EDGE
+    right = x + (count - 1) * pitch + outline.width() + EDGE + reach
     ports = []
     for index, (top_net, bottom_net) in enumerate(ends):
         dx = x + index * pitch - outline.left
@@ -291,7 +282,7 @@ def resistor_block(canvas, name, path, ends, x, y, pitch=2.2):
                        enclose_x=VIA["enc_below"])
             canvas.rect("met2", box(middle - half - VIA["enc_below"], bottom, right, bottom + PORT),
                         what=f"{name} {net} strap")
-            ports.append(Port(net, bottom, bottom + PORT, right))
+            ports.append(Port(net, bottom, bottom + PORT, right, middle - half - VIA["enc_below"]))
     top = y + 2 * reach + outline.height()
     _check_ports(name, ports)
     return Block(name, box(x, y, right, top), ports)
@@ -308,95 +299,11 @@ def _check_ports(name, ports):
 class Column:
     blocks: list = field(default_factory=list)
     left: float = 0.0
-    wide: tuple = SUPPLIES   # nets given wide trunks in this column's channel
-    right: float = 0.0       # right edge of the channel, once routed
 
 
-def trunk_width(net, wide=SUPPLIES):
-    if net in wide:
-        return SUPPLY_TRUNK
-    return QUIET_SUPPLY_TRUNK if net in SUPPLIES else TRUNK
-
-
-def track_width(net, wide=()):
-    return SUPPLY_TRUNK if net in SUPPLIES or net in wide else TRACK
-
-
-def channel_width(nets, wide=SUPPLIES):
-    return sum(trunk_width(net, wide) + TRUNK_PITCH - TRUNK for net in nets) + 0.4
-
-
-def route(canvas, columns, labels, wide=()):
-    """Channels right of every column, met4 tracks across (wide for the supplies and `wide`); each net's track."""
-    nets = []
-    for column in columns:
-        for block in column.blocks:
-            for port in block.ports:
-                if port.net not in nets:
-                    nets.append(port.net)
-    bottom = min(block.bbox.bottom for column in columns for block in column.blocks)
-    tracks = {}
-    y = bottom + 0.5
-    for net in nets:
-        width = track_width(net, wide)
-        tracks[net] = y + width / 2
-        y += width + TRACK_PITCH - TRACK
-    trunks = {}
-    right_edge = 0.0
-
-    # channel of each column
-    for column in columns:
-        column_nets = list(dict.fromkeys(port.net for block in column.blocks for port in block.ports))
-        start = max(block.bbox.right for block in column.blocks) + 0.6
-        x = start
-        positions = {}
-        for net in column_nets:
-            width = trunk_width(net, column.wide)
-            positions[net] = x + width / 2
-            x += width + TRUNK_PITCH - TRUNK
-        right_edge = x + 0.4
-        for net, centre in positions.items():
-            ports = [port for block in column.blocks for port in block.ports if port.net == net]
-            reach = track_width(net, wide) / 2 + 0.2
-            low = min(min(port.bottom for port in ports), tracks[net] - reach)
-            high = max(max(port.top for port in ports), tracks[net] + reach)
-            width = trunk_width(net, column.wide)
-            canvas.rect("met3", box(centre - width / 2, low, centre + width / 2, high), what=f"{net} trunk")
-            trunks.setdefault(net, []).append((centre, width))
-            for port in ports:
-                end = centre + max(width / 2, VIA2["size"] / 2 + VIA2["enc_below_end"])
-                canvas.rect("met2", box(port.right - 0.01, port.bottom, end, port.top), what=f"{net} port run")
-                middle = (port.bottom + port.top) / 2
-                half = VIA2["size"] / 2
-                spread = max(0.0, width / 2 - VIA2["enc_above"] - half)
-                canvas.via("via2", box(centre - half - spread, middle - half, centre + half + spread, middle + half),
-                           what=f"{net} port via", enclose_y=VIA2["enc_below"])
-        column.right = right_edge
-
-    # tracks joining the trunks of a net
-    for net, found in trunks.items():
-        y = tracks[net]
-        if len(found) < 2 and net not in labels:
-            continue
-        centres = [centre for centre, _ in found]
-        width = track_width(net, wide)
-        left = min(centres) - max(0.4, width / 2)
-        right = max(centres) + max(0.4, width / 2)
-        canvas.rect("met4", box(left, y - width / 2, right, y + width / 2), what=f"{net} track")
-        half = VIA3["size"] / 2
-        rise = max(0.0, width / 2 - VIA3["enc_above"] - half)
-        for centre, trunk in found:
-            spread = max(0.0, trunk / 2 - VIA3["enc_below"] - half)
-            canvas.via("via3", box(centre - half - spread, y - half - rise, centre + half + spread, y + half + rise),
-                       what=f"{net} track via", enclose_x=VIA3["enc_below"])
-        if net in labels:
-            canvas.label("met4", net, box(left, y - width / 2, left + 0.6, y + width / 2))
-    return tracks
-
-
-def stack(canvas, builders, x, y, gap=1.2, wide=SUPPLIES):
+def stack(canvas, builders, x, y, gap=1.2):
     """Blocks placed bottom up from (x, y); n-wells of neighbouring PMOS blocks merged."""
-    column = Column(left=x, wide=tuple(wide))
+    column = Column(left=x)
     for build in builders:
         block = build(x, y)
         column.blocks.append(block)
@@ -413,12 +320,3 @@ def stack(canvas, builders, x, y, gap=1.2, wide=SUPPLIES):
             canvas.rect("nwell", box(well.left, well.bottom, well.right, well.top), what="merged n-well")
         run = []
     return column
-
-
-def outline(columns):
-    blocks = [block for column in columns for block in column.blocks]
-    bottom = min(block.bbox.bottom for block in blocks) - 0.5
-    top = max(block.bbox.top for block in blocks) + 0.5
-    left = min(column.left for column in columns) - 0.5
-    right = max(column.right for column in columns)
-    return box(left, bottom, right, top)
