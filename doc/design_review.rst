@@ -242,7 +242,7 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
    * - D7
      - ``ipg_bias`` is 19,806 um2, 48% of it devices.
      - A dense floorplan with nets over the devices, and a row ``bias_area`` of at most 12,000 um2.
-     - Not covered yet. Waits for the dense bias layout.
+     - The dense floorplan is built (dab3037) and ``bias_area`` judges it in ``signoff run signoff/ipg.toml``. The row misses at 16,653 um2 and is listed on the pending list, because the repaired circuit's devices alone fill about 15,800 um2 of rows (the decoupling grew to 124 fingers for the kick over the PVT grid, and the PMOS mirror to 42 fingers). The bias section of the documentation lists what would reach the row.
    * - D8
      - Devices were staged in the system temporary folder and renamed into ``build/devices``, which fails across file systems.
      - ``devices.draw`` stages in a hidden folder inside the cache folder. ``tests/test_devices.py``: ``test_draw_stages_inside_the_cache`` moves the system temporary folder elsewhere and makes every rename from outside the cache fail as a rename across file systems does. It failed before the change.
@@ -266,7 +266,7 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
    * - E5
      - MIM stacked in the bias is not moved by the process corners, adds little, and blocks routing over the decoupling.
      - MOS-only decoupling.
-     - Holds in the landed bias, which has no MIM. To be kept in the dense bias layout.
+     - Holds in the dense bias layout (dab3037), which has no MIM. ``tests/test_ipg_bias.py`` counts every gate of the cell against the schematic's fingers, and checks that the layout draws nothing on the MIM layers (capm, capm2).
 
 The unit bench at ff_hot_high also misses ``unit_pn`` (4.32% against 4%). Its NMOS diode still carries the fitted level resistor of C1, and the row is listed until the unit bench moves onto the extracted ``ipg_bias``. The stretch rows ``unit_kick_p`` (4.53 fC) and ``unit_kick_n`` (6.20 fC) miss there too and are listed.
 

@@ -5,6 +5,7 @@ from klomp import devices
 from klomp.cells import ipg_bias
 from klomp.kit import KlompError
 from klomp.layout import blocks
+from klomp.layout.layers import gds_layer
 from klomp.layout.draw import Canvas
 
 # line: cells switched at once, worst kick per cell in fC (switching bench on the extracted cell over the
@@ -135,3 +136,29 @@ def test_tap_contacts_come_in_groups():
     xs = sorted(shape.left for shape in licons)
     gaps = [right - left for left, right in zip(xs, xs[1:])]
     assert max(gaps) > 5 and len(licons) < 40
+
+
+def test_floorplan_fits_beside_the_array_with_its_ports_facing_it(cell):
+    report, layout = cell
+    assert 60 <= report["height_um"] <= 80
+    edges = {round(pin["box"][2], 3) for pin in report["pins"].values()}
+    assert len(edges) == 1
+    boundary = layout.top_cell().dbbox()
+    assert edges.pop() == pytest.approx(boundary.right, abs=0.01)
+
+
+def test_no_mim_in_the_bias(cell):
+    _, layout = cell
+    top = layout.top_cell()
+    for name in ("capm", "capm2"):
+        index = layout.find_layer(*gds_layer(name))
+        assert index is None or db.Region(top.begin_shapes_rec(index)).is_empty(), name
+
+
+def test_loops_sense_the_diodes_on_branches_of_their_own():
+    assert ipg_bias._routes("pair p", "pz") == ("pz:sense",)
+    assert ipg_bias._routes("pair n", "nz") == ("nz:sense",)
+    assert set(ipg_bias._routes("pswitch", "pz")) == {"pz", "pz:sense"}
+    assert set(ipg_bias._routes("nswitch", "nz")) == {"nz", "nz:sense"}
+    assert ipg_bias._routes("cascode ncf", "pz") == ("pz",)
+    assert ipg_bias._routes("pmirror", "nz") == ("nz",)
