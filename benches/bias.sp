@@ -86,16 +86,27 @@ Icns 0 vbn_small dc 0 ac 0
 * drawn line capacitance of the size deck, for the control section
 .csparam drawn_pb={cpb_drawn_pf} drawn_ps={cps_drawn_pf} drawn_nb={cnb_drawn_pf} drawn_ns={cns_drawn_pf}
 
-* Starting values for the operating point, near the schematic's at every
-* corner, with the PMOS side following the supply. Without them every
-* analysis of the extracted cell falls back on gmin stepping, and with them
-* only the cold and slow corners still do.
-.nodeset v(xbias.vbpd)={vsup-0.95} v(xbias.vbnd)=0.92 v(xbias.pm)={vsup-1.05} v(xbias.px)={vsup-0.85}
-.nodeset v(xbias.nz)={0.4*vsup+vref_lift} v(xbias.pz)={0.4*vsup+vref_lift} v(xbias.ny)={0.4*vsup+vref_lift-0.03}
-.nodeset v(xbias.tailn)={0.4*vsup+vref_lift-0.4} v(xbias.tailp)={0.4*vsup+vref_lift-0.4}
-.nodeset v(ibias)=0.83 v(xbias.nmg)=0.63 v(xbias.nc0)=0.19 v(xbias.ncf)=0.19 v(xbias.ncp)=0.19
-.nodeset v(xbias.o1)={vsup-0.95} v(xbias.o2)={vsup-0.95} v(vstarve)=0.74 v(gsp)={vsup-0.95} v(gsn)=0.92
-.nodeset v(vbp_big)={vsup-0.95} v(vbp_small)={vsup-0.95} v(vbn_big)=0.92 v(vbn_small)=0.92
+* Starting values for the operating point, fitted to the schematic's at every
+* corner and bias point. ngspice takes no temperature in a node set, so the
+* PMOS gates and the loop tails, which move with process and temperature by
+* up to 0.4 V and 0.1 V at one supply, are set between their extremes. The
+* PMOS servo gate, the NMOS loop output and lines, the tails and the OUT levels
+* are the ones that matter. Leaving out any of them brings gmin stepping back
+* at one or more of the 1.62 V corners.
+.param start_level={0.4*vsup+vref_lift} start_tail={0.49*vsup-0.61+0.85*vref_lift}
+.param start_pmos_gate={1.3*vsup-1.61-0.16*(ibias_scale-1)} start_nmos_gate={1.19-0.15*vsup+0.16*(ibias_scale-1)}
+.nodeset v(xbias.nz)={start_level} v(xbias.pz)={start_level} v(osp)={start_level} v(osn)={start_level}
+.nodeset v(xbias.ny)={0.5*vsup-0.21+0.8*vref_lift} v(xbias.tailn)={start_tail} v(xbias.tailp)={start_tail}
+.nodeset v(ibias)={0.86+0.28*(ibias_scale-1)} v(xbias.nmg)={0.63+0.05*(ibias_scale-1)} v(vstarve)={0.74+0.09*(ibias_scale-1)}
+.nodeset v(xbias.nc0)={0.2*ibias_scale} v(xbias.ncf)={0.2*ibias_scale} v(xbias.ncp)={0.2*ibias_scale}
+.nodeset v(xbias.vbpd)={start_pmos_gate} v(vbp_big)={start_pmos_gate} v(vbp_small)={start_pmos_gate} v(gsp)={start_pmos_gate}
+.nodeset v(xbias.vbnd)={start_nmos_gate} v(vbn_big)={start_nmos_gate} v(vbn_small)={start_nmos_gate} v(gsn)={start_nmos_gate}
+
+* At ngspice's default tolerances Newton stops up to 0.6 mV short on the
+* servo gates (ff hot), at a point that depends on the starting values. These
+* tolerances bring that under 1 uV at no cost in time. A hundredfold tighter,
+* most operating points fail to converge.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 * KLU solves the extracted cell about three times faster than the default
 * sparse solver, with the same figures.

@@ -794,3 +794,22 @@ def test_overrides_need_a_deck_that_ends_with_end(tmp_path):
     deck.write_text(OVERRIDE_DECK.replace(".end\n", "").replace(".endc", ".endc\n"))
     with pytest.raises(ValueError, match="does not end with .end"):
         run_bench(deck, [], tmp_path, overrides=".param scale=2")
+
+
+@pytest.mark.parametrize("process, temp, vdd, overrides", [
+    ("ss", -40, 1.62, ".param ibias_scale=1.1 vref_lift=0.05"),
+    ("ff", -40, 1.98, ""),
+    ("sf", -40, 1.62, ".param ibias_scale=0.9"),
+])
+def test_operating_point_needs_no_stepping(ipg_cell_netlist, ipg_bias_netlist, tmp_path, process, temp, vdd, overrides):
+    # the slow and cold corners stepped gmin in every analysis with the node sets before
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset numdgt=10\n")
+    figures, run = run_bench(BIAS, [ipg_cell_netlist, ipg_bias_netlist], folder, corner=process, vdd=vdd,
+                             params=f".temp {temp}", overrides=overrides)
+    assert run.returncode == 0, run.stdout[-2000:]
+    assert "gmin stepping" not in run.stdout + run.stderr
+    assert "source stepping" not in run.stdout + run.stderr
+    assert "Nodeset on non-existent node" not in run.stdout + run.stderr
+    assert figures

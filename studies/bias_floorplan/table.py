@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Every bias row at the seven CI corners, column layout against dense, as an RST table."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+CORNERS = ("tt", "ss_cold_low", "ss_hot_low", "sf_cold_low", "fs_hot_low", "ff_hot_high", "ff_cold_high")
+FIELDS = ("row", "where", "value", "unit", "netlist")
+
+
+class TableError(Exception):
+    pass
+
+
+def rows(config=ROOT / "signoff/ipg.toml"):
+    """[(name, unit, worst is the largest, limit)] of the bench's bias rows, in the configuration's order."""
+    found = []
+    for row in tomllib.loads(Path(config).read_text())["spec"]:
+        if not row["name"].startswith("bias_") or row["figure"].endswith(".area_um2"):
+            continue
+        if "max" in row and "min" in row:
+            largest = None
+        else:
+            largest = "max" in row
+        limit = ", ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
+        found.append((row["name"], row.get("unit", ""), largest, limit))
+    return found
+
+
+def read(path):
+    """{(row, corner): [values at every point]} of a signoff values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no values file {path}")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if tuple(header or ()) != FIELDS:
+            raise TableError(f"{path}: header is not {','.join(FIELDS)}")
+        for number, record in enumerate(reader, start=2):
+            if len(record) != len(FIELDS):
+                raise TableError(f"{path}:{number}: {len(record)} fields")
+            row, where = record[0], record[1]
+            try:
+                value = float(record[2])
+            except ValueError:
+                raise TableError(f"{path}:{number}: value '{record[2]}' is not a number") from None
+            corner = where.split()[0]
+            values.setdefault((row, corner), []).append(value)
+    return values
+
+
+def worst(values, largest):
+    """The value furthest into the row's bar; a two-sided row gives its range."""
+    if largest is None:
+        return (min(values), max(values))
+    return max(values) if largest else min(values)
+
+
+def cell(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    return f"{value:.4g}"
+
+
+def table(old_path, new_path, config=ROOT / "signoff/ipg.toml"):
+    old, new = read(old_path), read(new_path)
+    lines = [f".. Written by studies/bias_floorplan/table.py from {Path(old_path).name} and {Path(new_path).name}.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - layout"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for name, unit, largest, limit in rows(config):
+        for label, values in (("columns", old), ("dense", new)):
+            missing = [corner for corner in CORNERS if (name, corner) not in values]
+            if missing:
+                raise TableError(f"{name} has no value at {', '.join(missing)} in the {label} run")
+            lines.append(f"   * - {name} ({unit})" if label == "columns" else "   * -")
+            lines.append(f"     - {limit}" if label == "columns" else "     -")
+            lines.append(f"     - {label}")
+            lines += [f"     - {cell(worst(values[(name, corner)], largest))}" for corner in CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: table.py OLD_VALUES.csv NEW_VALUES.csv", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(table(argv[1], argv[2]))
+    except TableError as error:
+        print(f"table.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
