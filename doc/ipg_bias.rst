@@ -6,9 +6,11 @@ ipg_bias, the gate-line bias
 .. image:: img/ipg_bias.png
    :width: 100%
 
-The layout above is drawn by ``klomp/cells/ipg_bias.py`` (``klomp cell ipg_bias``), 370.1 um by 135.4 um (50,104 um2). This is the old floorplan with the new devices added, and the dense floorplan comes next. From the left, the columns hold the mirrors (the NMOS mirror with its two tail fingers, the three cascode rows, the master's resistor and the PMOS mirror), then the two diodes alone, then the line resistors, the starving diode and its decoupling, the two loop pairs and their loads, and last the decoupling of the VBP lines, of VBN_BIG, and of VBN_SMALL with the loop nodes nz and pz. Every net leaves its device on met2, runs on a met3 trunk in the channel right of its column, and meets its other columns on a met4 track, where the ports are labelled. The supplies, the two nets that carry a diode's 160 uA between columns (pz and nz) and the four lines run wide.
+The layout above is drawn by ``klomp/cells/ipg_bias.py`` (``klomp cell ipg_bias``), 228.4 um by 72.9 um (16,653 um2), in three rows of 20 um devices. The bottom row holds the VBN_BIG decoupling, the NMOS mirror with its two tails, the three cascodes and RB. The middle row holds the decoupling of VBP_SMALL, VBN_SMALL and VBP_BIG and shares its lower tap strip with the bottom row. The top row holds the decoupling of nz, pz and VSTARVE, the PMOS mirror, the two loop pairs over the starving diode, the two diodes, the loop loads and the line resistors. The right edge faces the DAC, and every port is labelled there on met4.
 
-The diodes have the narrow column next to the mirrors for two reasons. A diode's supply current then runs only a few um of met2 to its trunk, and the loops, which sit beyond the diodes, sense pz and nz on the part of the net that carries no current. In a scratch layout with the diodes in the loop column, 60 um of met2 from their trunk, the extracted sinks' sources sat up to 8 mV over VSS and the PMOS diode's drain 7 mV over the point where its loop sensed it, and the lines read 2.06% (PMOS) and 2.94% (NMOS) high at ff_hot_high with IBIAS at 20 uA, against 0.22% and 0.40% now.
+Each net leaves its device on met2 straps and climbs on met3 lanes drawn over the device itself to met4 tracks that run along the row. A net used in more than one row is joined by a met3 riser, placed where no lane of the rows it crosses lies, which in practice is over the decoupling. The supplies and the lines get a 1 um lane every 10 to 12 um over their devices and 2 um tracks, and the feeds pz and nz 0.6 um lanes and 1 um tracks. Over the decoupling, which carries no DC, the supplies get a 0.6 um lane every 30 um, to keep the extraction small. ``klomp/layout/dense.py`` does the placement and routing, and ``tests/test_dense.py`` holds its spacing and the refusals for a row or block too full.
+
+The loops must read each diode's drain at the diode, not at the end of the feed that carries its 160 uA. pz and nz are therefore drawn as two branches each. The feed branch joins the cascode's (or the PMOS mirror's) drains to the diode, the sense branch joins the diode to its loop pair's gates, and the two meet only on the diode's own lane. The diodes sit at the right end of the top row, next to the VDD and VSS pins, so their sources see the supplies at the pins. Both points came from the column floorplan before this one. With the diodes 60 um of met2 from their trunk, the extracted sinks' sources sat up to 8 mV over VSS and the PMOS diode's drain 7 mV over the point where its loop sensed it, and the lines read 2.06% (PMOS) and 2.94% (NMOS) high at ff_hot_high.
 
 Ports
 -----
@@ -132,7 +134,53 @@ The finger counts come from a one-finger AC run at each line's own bias over the
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 
-The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. The extracted cell now holds 411 transistors and about 8,400 resistors (the extraction in ``.ci/run`` at commit 472ab64). The bias bench sets starting values for the inner nodes and uses ngspice's KLU solver, so a run takes about 10 s where the operating point needs no gmin stepping and about 20 s where it does (the cold and slow corners).
+The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. In the dense floorplan the extracted cell of the bench holds 411 transistors, 12,933 resistors and 836 capacitors (the extraction in ``.ci/run`` at commit b13a90d), against 7,674 resistors and 683 capacitors in the column floorplan. The bias bench sets starting values for the operating point, fitted to the schematic's at the seven CI corners and the six IBIAS and VREF points as functions of the supply, ``ibias_scale`` and ``vref_lift`` (ngspice takes no temperature in a node set), and uses ngspice's KLU solver. No analysis at a CI corner then falls back on gmin stepping, which the slow and the cold fast corners did in all three analyses before, and a run takes about 8.5 s. The bench at the seven corners takes 0.80 times as long as in the column floorplan with its old starting values (58.7 s at dd2bd6a against 73.2 s at 59816c5, each corner run alone with studies/bias_floorplan/timing.sh). ``studies/bias_floorplan`` keeps the timing and ``tests/test_bias_bench.py`` runs the schematic at three cold corners and fails on any stepping.
+
+Area
+----
+
+The cell takes 16,653 um2 against the 12,000 um2 of ``bias_area``, so that row stands on the pending list with the area reached. The rows are full of devices, as the table shows (each group's box with its 0.6 um gap, from the layout at dab3037). What is left is 674 um2 of margins and gaps, and about 470 um2 over the short groups at the right of the top row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - um2
+   * - decoupling, 124 fingers
+     - 9,767
+   * - PMOS mirror, 42 fingers of 20/2
+     - 2,329
+   * - NMOS mirror, 24 fingers of 20/2
+     - 1,339
+   * - cascodes and RB
+     - 657
+   * - loop pairs and starving diode
+     - 1,198
+   * - diodes, loads and line resistors
+     - 690
+
+The plan's 12,000 um2 counted 7,100 um2 of decoupling and the PMOS mirror at 10 uA a finger. The repairs grew both, for the kick over the whole PVT grid and for the feed headroom at the cold slow corners. No floorplan of this schematic meets the row, and these changes to it would approach it (estimates from the finger pitches above, none of them drawn or run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - saves (um2)
+     - cost
+   * - lines decoupled to the capacitance rows alone, 99 fingers instead of 111
+     - 920
+     - the unit cell's kick must meet its own rows of 4.0 and 6.0 fC, which the grid's worst points (5.05 and 6.44 fC) miss by 26% and 7%
+   * - PMOS mirror at 10 uA a finger, 21 fingers
+     - 1,040
+     - the feed headroom at sf, -40 C, 1.62 V, which drove the mirror to 5 uA a finger
+   * - loop pairs of 16 fingers a side
+     - 570
+     - twice the loops' offset, which moves each diode's drain against VREF
+   * - MIM (capm) over the decoupling, about 11 pF
+     - 1,900
+     - what E5 of the design review found: MIM does not follow the process corners, reads 11% low at cap_low, and takes met4 over the decoupling from the routing
+
+All four together would bring the cell to about 12,200 um2. The project's aim of 10,000 um2 needs a smaller capacitance than the rows ask now, so it starts in the unit cell's switches, not in the bias. The block's own row of 30,000 um2 still holds with this cell: the plan's other parts come to 12,300 um2, which leaves about 1,000 um2.
 
 Bench and figures
 -----------------
@@ -143,164 +191,11 @@ The figures on this page come from the runs named with them, with three kinds of
 
 The line, P/N, feed-headroom and loop-input rows run at every combination of ``ibias_scale`` 0.9, 1.0 and 1.1 and ``vref_lift`` 0 and 50 mV, and the table gives the worst of the six. Beside the rows at 5% and 4%, the rows ``bias_p_budget``, ``bias_n_budget`` and ``bias_pn_budget`` hold the same three figures at 2%, the P/N share of the lobe budget.
 
-.. list-table:: ``signoff run signoff/ipg.toml`` (in ``.ci/run`` on a clean clone), commit 472ab64; the worst of the six IBIAS and VREF points where a row runs at them, and in brackets the tighter rows on the same figures (the 2% rows and the ``*_hold`` rows)
-   :header-rows: 1
+The table gives every bias row at the seven CI corners, in the column floorplan (commit 59816c5) and in the dense one (commit b13a90d), each from ``signoff run signoff/ipg.toml`` in ``.ci/run`` on a clean clone. Where a row runs at the six IBIAS and VREF points, the table gives the worst of the six. The 2% rows and the ``*_hold`` rows read the same figures as the rows above them. ``studies/bias_floorplan/table.py`` writes the table from the two runs' values, which are kept beside it.
 
-   * - row
-     - limit
-     - tt
-     - ss_cold_low
-     - ss_hot_low
-     - ff_cold_high
-     - sf_cold_low
-     - fs_hot_low
-     - ff_hot_high
-   * - bias_current (uA)
-     - <= 450
-     - 401
-     - 399.7
-     - 400.6
-     - 401.4
-     - 400
-     - 400.7
-     - 401.9
-   * - bias_p_line (%)
-     - <= 5 (2)
-     - 0.1396
-     - 0.1423
-     - 0.08085
-     - 0.2339
-     - 0.1808
-     - 0.1157
-     - 0.225
-   * - bias_n_line (%)
-     - <= 5 (2)
-     - 0.2291
-     - 0.2653
-     - 0.08712
-     - 0.3516
-     - 0.3376
-     - 0.1471
-     - 0.5054
-   * - bias_pn (%)
-     - <= 4 (2)
-     - 0.126
-     - 0.3481
-     - 0.06126
-     - 0.1412
-     - 0.4658
-     - 0.08436
-     - 0.3252
-   * - bias_feed_headroom (mV)
-     - >= 50
-     - 90.97
-     - 94.35
-     - 75.47
-     - 108.8
-     - 72.66
-     - 80.4
-     - 91.08
-   * - bias_sink_level (mV)
-     - <= 20
-     - 9.397
-     - 12.69
-     - 11.04
-     - 7.667
-     - 14.27
-     - 10.21
-     - 4.063
-   * - bias_source_level (mV)
-     - <= 20
-     - 9.827
-     - 10
-     - 9.938
-     - 9.696
-     - 10.03
-     - 9.565
-     - 8.945
-   * - bias_nloop_phase (deg)
-     - >= 60
-     - 72.57
-     - 71.03
-     - 71.97
-     - 70.83
-     - 71.82
-     - 72.21
-     - 72.85
-   * - bias_ploop_phase (deg)
-     - >= 60
-     - 74.17
-     - 75.45
-     - 73.57
-     - 73.36
-     - 75.23
-     - 74.46
-     - 78.02
-   * - bias_nloop_input (mV)
-     - >= 50
-     - 187.4
-     - 71.02
-     - 133.9
-     - 236.1
-     - 122.7
-     - 125.9
-     - 299.5
-   * - bias_ploop_input (mV)
-     - >= 50
-     - 184.4
-     - 62.81
-     - 128.1
-     - 235.4
-     - 114.2
-     - 122.1
-     - 302.1
-   * - bias_vbp_big_cap (pF)
-     - >= 12.0 (14.14)
-     - 18.03
-     - 19.05
-     - 18.08
-     - 18.04
-     - 19.08
-     - 16.75
-     - 15.94
-   * - bias_vbp_small_cap (pF)
-     - >= 5.2 (6.06)
-     - 8.059
-     - 8.513
-     - 8.078
-     - 8.061
-     - 8.529
-     - 7.478
-     - 7.116
-   * - bias_vbn_big_cap (pF)
-     - >= 16.8 (18.03)
-     - 18.6
-     - 18.79
-     - 18.5
-     - 18.76
-     - 18.72
-     - 18.5
-     - 18.4
-   * - bias_vbn_small_cap (pF)
-     - >= 7.2 (7.73)
-     - 8.665
-     - 8.772
-     - 8.617
-     - 8.743
-     - 8.734
-     - 8.62
-     - 8.566
-   * - bias_settle (us)
-     - <= 5
-     - 1.472
-     - 1.655
-     - 1.701
-     - 1.284
-     - 1.702
-     - 1.658
-     - 1.225
+.. include:: ../studies/bias_floorplan/table.rst
 
-Every row holds at every CI corner and every IBIAS and VREF point, and the line errors and the P/N difference stay under 0.51%. Of the headrooms that make up ``bias_feed_headroom``, the main devices under the cascodes are the tightest at the hot slow corner with IBIAS 10% low (75.5 to 80.6 mV at ss_hot_low), and the cascode of the PMOS master's feed at the cold corner with the slow PMOS and IBIAS 10% high (72.7 mV at sf_cold_low). The reference keeps at least 684 mV across it (``ibias_headroom_mv`` at ss_cold_low with IBIAS 10% high), the headroom that the platform's bias generator has at 1.62 V. The first cell read ``bias_p_line`` 17.18% and ``bias_pn`` 12.68% at ff_hot_high, and 5.74% and 3.32% at ff_cold_high. The tightest rows are now the PMOS loop's input margin, 62.8 mV at ss_cold_low with IBIAS 10% high, and the feed headroom.
+In the dense floorplan every row holds at every CI corner and every IBIAS and VREF point, and the line errors and the P/N difference stay under 0.55%. Corner by corner, the PMOS line error fell by 0.07 to 0.15 points, and the NMOS line error and P/N moved by at most 0.21 points either way, against budgets of 2%. Of the headrooms that make up ``bias_feed_headroom``, the main devices under the cascodes are the tightest at the hot slow corner with IBIAS 10% low (77.4 to 78.9 mV at ss_hot_low), and the cascode of the PMOS master's feed at the cold corner with the slow PMOS and IBIAS 10% high (77.4 mV at sf_cold_low). The reference keeps at least 688 mV across it (``ibias_headroom_mv`` at ss_cold_low with IBIAS 10% high), the headroom that the platform's bias generator has at 1.62 V. The first cell read ``bias_p_line`` 17.18% and ``bias_pn`` 12.68% at ff_hot_high, and 5.74% and 3.32% at ff_cold_high. The tightest rows are now the PMOS loop's input margin, 64.4 mV at ss_cold_low with IBIAS 10% high, and the feed headroom.
 
 A loop's input margin is its tail's headroom, the Vds of the tail less the Vdsat of its replica: how far the pair's inputs at VREF can fall before the tail leaves saturation. The sink-level and source-level rows are each diode's drain inside the cell path (ny and px) against a cell's. Note that on the rc-extracted cell a net is many pieces joined by resistors, and the bench reads the one piece that carries the net's name. Which piece that is follows the extractor's numbering, which changed between two extractions of one layout: ``bias_source_level`` at ff, 85 C, 1.98 V read 5.63 mV in one and 8.92 mV in the other, with every current figure the same to four digits. The level figures are therefore good to a few millivolts, against rows of 20 mV.
 
@@ -357,9 +252,9 @@ The phase-margin rows are judged on the bench's reading, so a true margin can si
 Crossings
 ---------
 
-The bias bench ran once on the extracted cell at the crossings of the full form's ranges that the CI corners leave out, two of the CI corners included, and with the poly resistors (and the kit's capacitors with them) at their corners against ss and ff corners (``studies/bias_crossings``, 24 corners, each at the three IBIAS values and two VREF levels). Every row holds at every crossing but one. At sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high, the cascode of the PMOS master's feed keeps 45.3 mV over its Vdsat against the 50 mV of ``bias_feed_headroom`` (53.9 mV on the schematic), and that point stands on the pending list as ``miss:bias_feed_headroom_res_high``. There pm is VDD less the Vsg of the cold, slow PMOS master, while the drop across RB, which sets the cascode's source, grows with IBIAS and with the resistor corner. The same row keeps 50.9 mV at the other end, ss, 85 C, 1.62 V with the resistors low and IBIAS 10% low. The line errors and the P/N difference stay under 0.57% at every crossing. The least loop-input margin is the PMOS loop's, 56.3 mV at fs, -40 C, 1.62 V with IBIAS 10% high. The study's ``crossings.csv`` holds every row.
+The bias bench ran once on the dense cell, extracted, at the crossings of the full form's ranges that the CI corners leave out, two of the CI corners included, and with the poly resistors (and the kit's capacitors with them) at their corners against ss and ff corners (``studies/bias_crossings``, 24 corners, each at the three IBIAS values and two VREF levels). Every row holds at every crossing. The tightest is ``bias_feed_headroom`` at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high, where the cascode of the PMOS master's feed keeps 50.07 mV over its Vdsat against the 50 mV bar. There pm is VDD less the Vsg of the cold, slow PMOS master, while the drop across RB, which sets the cascode's source, grows with IBIAS and with the resistor corner. The column floorplan kept 45.3 mV there (commit 703ca18), and the schematic 53.9 mV. Where the dense floorplan gains the 4.8 mV was not traced, and with 0.07 mV to spare the point is a watch item for any change to the mirrors. The same row keeps 52.9 mV at the other end, ss, 85 C, 1.62 V with the resistors low and IBIAS 10% low. The line errors and the P/N difference stay under 0.57% at every crossing. The least loop-input margin is the PMOS loop's, 57.8 mV at fs, -40 C, 1.62 V with IBIAS 10% high. The study's ``crossings.csv`` holds every row.
 
-.. list-table:: ``build/venv/bin/python studies/bias_crossings/run.py``, commit 703ca18; the line, P/N, feed and loop-input columns are the worst over the three IBIAS values and two VREF levels, the others are at 20 uA and 0.4 VDD
+.. list-table:: ``build/venv/bin/python studies/bias_crossings/run.py``, commit dab3037; the line, P/N, feed and loop-input columns are the worst over the three IBIAS values and two VREF levels, the others are at 20 uA and 0.4 VDD
    :header-rows: 1
 
    * - crossing
@@ -374,266 +269,266 @@ The bias bench ran once on the extracted cell at the crossings of the full form'
      - VBP_BIG (pF)
      - VBP_SMALL (pF)
    * - ss, -40 C, 1.98 V
-     - 0.1437
-     - 0.3005
-     - 0.1798
-     - 95.45
-     - 192.4
-     - 189.4
-     - 71.78
-     - 72.72
-     - 18.44
-     - 8.244
+     - 0.02511
+     - 0.07972
+     - 0.06631
+     - 97.36
+     - 193.6
+     - 191
+     - 72.49
+     - 73.31
+     - 18.89
+     - 8.366
    * - ff, 85 C, 1.62 V
-     - 0.1781
-     - 0.09469
-     - 0.1449
-     - 89.81
-     - 178
-     - 175
-     - 73.44
-     - 76.57
-     - 17.17
-     - 7.671
-   * - tt, 85 C, 1.98 V
-     - 0.1419
-     - 0.555
-     - 0.4589
-     - 83.68
-     - 277.3
-     - 278.4
-     - 72.42
-     - 74.63
-     - 16.78
-     - 7.495
-   * - tt, 85 C, 1.8 V
-     - 0.1258
-     - 0.3397
-     - 0.2685
-     - 83.09
-     - 216.5
-     - 214.8
-     - 72.64
-     - 74.27
-     - 17.26
-     - 7.709
-   * - ss, 85 C, 1.98 V
-     - 0.1002
-     - 0.538
-     - 0.4855
-     - 76.66
-     - 255
-     - 254.7
-     - 71.83
-     - 72.95
-     - 17.28
-     - 7.72
-   * - ss, 85 C, 1.8 V
-     - 0.08887
-     - 0.3193
-     - 0.288
-     - 76.09
-     - 194.3
-     - 191.3
-     - 71.98
-     - 73.06
-     - 17.68
-     - 7.898
-   * - sf, 85 C, 1.98 V
-     - 0.1378
-     - 0.5153
-     - 0.4182
-     - 85.69
-     - 307.7
-     - 308.3
-     - 72.67
-     - 74.47
+     - 0.088
+     - 0.1304
+     - 0.2124
+     - 91.79
+     - 179.3
+     - 176.7
+     - 74.33
+     - 77
      - 17.56
-     - 7.848
-   * - sf, 85 C, 1.8 V
-     - 0.127
-     - 0.2948
-     - 0.2169
-     - 85.1
-     - 246.7
-     - 244.5
-     - 72.94
-     - 74.61
-     - 17.9
-     - 8.003
-   * - fs, 85 C, 1.98 V
-     - 0.1515
-     - 0.5674
-     - 0.4637
-     - 81.63
-     - 246.8
-     - 248.3
-     - 72.2
-     - 74.96
-     - 15.36
-     - 6.851
-   * - fs, 85 C, 1.8 V
-     - 0.133
-     - 0.3636
-     - 0.2876
-     - 81.04
-     - 186.2
-     - 185.1
-     - 72.32
-     - 74.56
-     - 16.08
-     - 7.176
-   * - ff, 85 C, 1.98 V (the CI corner ff_hot_high)
-     - 0.225
-     - 0.5054
-     - 0.3252
-     - 91.08
-     - 299.5
-     - 302.1
-     - 72.85
-     - 78.02
-     - 15.94
-     - 7.116
-   * - ff, 85 C, 1.8 V
-     - 0.1997
-     - 0.3153
-     - 0.1634
-     - 90.47
-     - 238.6
-     - 238.5
-     - 73.12
-     - 77.03
-     - 16.59
-     - 7.405
-   * - fs, -40 C, 1.62 V
-     - 0.1572
-     - 0.17
-     - 0.2734
-     - 98.68
-     - 62.5
-     - 56.27
-     - 70.33
-     - 75.25
-     - 18.6
-     - 8.313
-   * - fs, -40 C, 1.98 V
-     - 0.1707
-     - 0.3773
-     - 0.2334
-     - 99.81
-     - 183.7
-     - 182.3
-     - 71.15
-     - 72.51
-     - 17.93
-     - 8.01
-   * - sf, -40 C, 1.62 V (the CI corner sf_cold_low)
-     - 0.1808
-     - 0.3376
-     - 0.4658
-     - 72.66
-     - 122.7
-     - 114.2
-     - 71.82
-     - 75.23
-     - 19.08
-     - 8.529
-   * - sf, -40 C, 1.98 V
-     - 0.1815
-     - 0.2742
-     - 0.1117
-     - 104
-     - 244.8
-     - 242.2
-     - 71.7
-     - 73.16
-     - 18.48
-     - 8.263
-   * - ff, 85 C, 1.98 V, res low
-     - 0.1966
-     - 0.5419
+     - 7.781
+   * - tt, 85 C, 1.98 V
+     - 0.08107
+     - 0.4215
+     - 0.3592
+     - 85.66
+     - 278.6
+     - 280.1
+     - 73.36
+     - 75.07
+     - 17.14
+     - 7.595
+   * - tt, 85 C, 1.8 V
+     - 0.05552
+     - 0.2056
+     - 0.1686
+     - 85.07
+     - 217.7
+     - 216.6
+     - 73.57
+     - 74.65
+     - 17.65
+     - 7.821
+   * - ss, 85 C, 1.98 V
+     - 0.04808
      - 0.4012
-     - 64.75
-     - 298.8
-     - 301.5
-     - 71.69
-     - 77.04
-     - 15.95
-     - 7.116
-   * - ff, 85 C, 1.98 V, res high
-     - 0.2394
-     - 0.4946
-     - 0.2884
-     - 115.9
-     - 299.9
-     - 302.6
-     - 72.83
-     - 77.31
-     - 15.94
-     - 7.116
-   * - ss, -40 C, 1.62 V, res low
-     - 0.1009
-     - 0.3012
-     - 0.3254
-     - 71.14
-     - 70.6
-     - 62.39
-     - 70.64
-     - 75.4
-     - 19.05
-     - 8.512
-   * - ss, -40 C, 1.62 V, res high
-     - 0.1636
-     - 0.2481
-     - 0.3605
-     - 82.69
-     - 71.34
-     - 63.13
-     - 70.34
-     - 73.94
-     - 19.04
-     - 8.513
-   * - ss, 85 C, 1.62 V, res low
-     - 0.07412
-     - 0.07681
-     - 0.1347
-     - 50.94
-     - 133.2
-     - 127.4
-     - 69.67
-     - 71.34
-     - 18.09
-     - 8.079
-   * - ss, 85 C, 1.62 V, res high
-     - 0.1073
-     - 0.09192
-     - 0.07421
-     - 98.63
-     - 134.4
-     - 128.6
-     - 73.06
-     - 74.03
-     - 18.07
-     - 8.077
-   * - sf, -40 C, 1.62 V, res low
-     - 0.148
-     - 0.3668
-     - 0.4496
-     - 78.85
-     - 122.3
-     - 113.8
-     - 72.17
-     - 76.09
-     - 19.08
-     - 8.528
-   * - sf, -40 C, 1.62 V, res high
-     - 0.1981
-     - 0.3244
-     - 0.4842
-     - 45.32
-     - 123
-     - 114.5
-     - 70.54
-     - 73.12
+     - 0.3676
+     - 78.64
+     - 256.3
+     - 256.4
+     - 72.8
+     - 73.27
+     - 17.68
+     - 7.832
+   * - ss, 85 C, 1.8 V
+     - 0.02719
+     - 0.1817
+     - 0.1699
+     - 78.07
+     - 195.6
+     - 193.1
+     - 72.95
+     - 73.35
+     - 18.11
+     - 8.021
+   * - sf, 85 C, 1.98 V
+     - 0.07322
+     - 0.3826
+     - 0.323
+     - 87.48
+     - 309
+     - 310
+     - 73.62
+     - 74.93
+     - 17.97
+     - 7.96
+   * - sf, 85 C, 1.8 V
+     - 0.05351
+     - 0.1614
+     - 0.1221
+     - 87.08
+     - 248
+     - 246.2
+     - 73.89
+     - 75.04
+     - 18.35
+     - 8.125
+   * - fs, 85 C, 1.98 V
+     - 0.0941
+     - 0.4332
+     - 0.36
+     - 83.61
+     - 248.1
+     - 250
+     - 73.11
+     - 75.37
+     - 15.62
+     - 6.931
+   * - fs, 85 C, 1.8 V
+     - 0.06647
+     - 0.2261
+     - 0.1831
+     - 83.02
+     - 187.4
+     - 186.8
+     - 73.23
+     - 74.92
+     - 16.39
+     - 7.269
+   * - ff, 85 C, 1.98 V (the CI corner ff_hot_high)
+     - 0.1561
+     - 0.3754
+     - 0.2463
+     - 92.91
+     - 300.7
+     - 303.9
+     - 73.73
+     - 78.54
+     - 16.24
+     - 7.2
+   * - ff, 85 C, 1.8 V
+     - 0.1211
+     - 0.1769
+     - 0.08405
+     - 92.45
+     - 239.8
+     - 240.2
+     - 74.02
+     - 77.53
+     - 16.93
+     - 7.502
+   * - fs, -40 C, 1.62 V
+     - 0.02254
+     - 0.3551
+     - 0.3705
+     - 100.4
+     - 63.67
+     - 57.84
+     - 71.02
+     - 75.8
      - 19.07
-     - 8.529
+     - 8.445
+   * - fs, -40 C, 1.98 V
+     - 0.04605
+     - 0.1642
+     - 0.1308
+     - 101.7
+     - 184.8
+     - 183.9
+     - 71.82
+     - 73.17
+     - 18.33
+     - 8.118
+   * - sf, -40 C, 1.62 V (the CI corner sf_cold_low)
+     - 0.03044
+     - 0.5215
+     - 0.5482
+     - 77.44
+     - 123.9
+     - 115.8
+     - 72.54
+     - 75.83
+     - 19.59
+     - 8.67
+   * - sf, -40 C, 1.98 V
+     - 0.05121
+     - 0.05874
+     - 0.05945
+     - 105.9
+     - 246
+     - 243.8
+     - 72.44
+     - 73.92
+     - 18.93
+     - 8.379
+   * - ff, 85 C, 1.98 V, res low
+     - 0.1683
+     - 0.4161
+     - 0.2799
+     - 66.64
+     - 300.1
+     - 303.2
+     - 72.65
+     - 77.45
+     - 16.24
+     - 7.2
+   * - ff, 85 C, 1.98 V, res high
+     - 0.1504
+     - 0.3559
+     - 0.23
+     - 117.7
+     - 301.2
+     - 304.3
+     - 73.65
+     - 78.02
+     - 16.24
+     - 7.2
+   * - ss, -40 C, 1.62 V, res low
+     - 0.03687
+     - 0.4873
+     - 0.4708
+     - 72.38
+     - 71.76
+     - 63.96
+     - 71.45
+     - 75.57
+     - 19.56
+     - 8.66
+   * - ss, -40 C, 1.62 V, res high
+     - 0.01425
+     - 0.4379
+     - 0.4456
+     - 87.49
+     - 72.51
+     - 64.71
+     - 71.01
+     - 74.65
+     - 19.57
+     - 8.661
+   * - ss, 85 C, 1.62 V, res low
+     - 0.02976
+     - 0.151
+     - 0.1492
+     - 52.9
+     - 134.5
+     - 129.2
+     - 70.73
+     - 71.47
+     - 18.55
+     - 8.216
+   * - ss, 85 C, 1.62 V, res high
+     - 0.01478
+     - 0.1405
+     - 0.1555
+     - 100.6
+     - 135.7
+     - 130.3
+     - 73.96
+     - 74.43
+     - 18.55
+     - 8.215
+   * - sf, -40 C, 1.62 V, res low
+     - 0.02227
+     - 0.5488
+     - 0.5657
+     - 79.61
+     - 123.5
+     - 115.4
+     - 72.95
+     - 76.43
+     - 19.59
+     - 8.669
+   * - sf, -40 C, 1.62 V, res high
+     - 0.03483
+     - 0.5092
+     - 0.5437
+     - 50.07
+     - 124.2
+     - 116.1
+     - 71.24
+     - 73.96
+     - 19.59
+     - 8.671
