@@ -114,3 +114,14 @@ def test_pins_refuse_what_is_not_there(pins, pin_rows, message):
     only = block("only", 0, 10, 0, 10, [("P", 2.0)])
     with pytest.raises(KlompError, match=message):
         dense.route(Canvas("t"), rows([[only]]), dense.Widths(), pins=pins, pin_rows=pin_rows)
+
+
+def test_lane_pushed_off_its_straps_is_refused():
+    # a's 1 um lane comes first and spacing pushes b's past the end of b's short strap
+    crowded = Block("c", box(0, 0, 6, 5), [Port("a", 1.0, 1.32, 1.6, 0.0), Port("b", 2.0, 2.32, 1.5, 0.5)])
+    widths = dense.Widths(lanes={"a": 1.0})
+    with pytest.raises(KlompError, match=r"a b lane was pushed to x = 1.780, off its straps \(0.780 to 1.220\)"):
+        dense._lanes(dense.Group([crowded]), lambda block, net: (net,), widths)
+    # with room for b first, both fit
+    roomy = Block("c", box(0, 0, 6, 5), [Port("a", 1.0, 1.32, 6.0, 0.0), Port("b", 2.0, 2.32, 6.0, 0.0)])
+    assert len(dense._lanes(dense.Group([roomy]), lambda block, net: (net,), dense.Widths())) == 2

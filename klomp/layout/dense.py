@@ -13,6 +13,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..kit import KlompError
+from .blocks import stack
 from .draw import box
 from .rules import CUTS, WIRES
 
@@ -96,8 +97,6 @@ def net_of(route):
 
 def place_row(canvas, items, x, y, gap=0.6, stack_gap=0.6):
     """Blocks and stacks of blocks placed left to right from (x, y); each a Group."""
-    from .blocks import stack
-
     groups = []
     for item in items:
         builders = item if isinstance(item, (list, tuple)) else [item]
@@ -159,12 +158,19 @@ def _lanes(group, routes_of, widths):
             routes.update(routes_of(block.name, port.net))
         for index in range(count):
             wanted = low + (high - low) * (index + 0.5) / count if count > 1 else (low + high) / 2
-            requests.append((wanted, width, net, tuple(sorted(routes)), [port for _, port in found]))
+            requests.append((wanted, width, net, tuple(sorted(routes)), [port for _, port in found], low, high))
     requests.sort(key=lambda item: item[0])
     left = group.left + 0.1
     right = group.right - 0.1
     xs = _spread([(width, wanted) for wanted, width, *_ in requests], left, right, group.blocks[0].name)
-    return [Lane(net, routes, x, width, ports, group.row) for x, (_, width, net, routes, ports) in zip(xs, requests)]
+
+    # spacing can push a lane off its straps, where its vias would land on nothing
+    for x, (_, _, net, _, _, low, high) in zip(xs, requests):
+        if not low - 1e-9 <= x <= high + 1e-9:
+            raise KlompError(f"{group.blocks[0].name}: a {net} lane was pushed to x = {x:.3f}, "
+                             f"off its straps ({low:.3f} to {high:.3f})")
+    return [Lane(net, routes, x, width, ports, group.row)
+            for x, (_, width, net, routes, ports, _, _) in zip(xs, requests)]
 
 
 def _up(value, grid=0.005):
