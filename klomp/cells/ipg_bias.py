@@ -39,7 +39,7 @@ DECOUPLING = (
 LINES = ("VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL")
 LINE_STRAP = 1.0
 
-# nets that carry a diode's 160 uA between the columns
+# nets that carry a diode's 160 uA from its feed
 FEEDS = ("pz", "nz")
 
 LINE_RESISTORS = (("vbpd", "VBP_BIG"), ("vbpd", "VBP_SMALL"), ("vbnd", "VBN_BIG"), ("vbnd", "VBN_SMALL"))
@@ -150,8 +150,8 @@ LOOP_PAIRS = {"pz": "pair p", "nz": "pair n"}
 # met3 lanes, met4 tracks and risers in um; the supplies and lines get a lane every few um, but
 # the supplies only every 30 um over the decoupling, which carries no DC, to keep the extraction small
 WIDTHS = dense.Widths(
-    lanes={"VDD": 1.0, "VSS": 1.0, "pz": 0.6, "nz": 0.6, "ncf": 0.6, **{line: 1.0 for line in LINES}},
-    tracks={"VDD": 2.0, "VSS": 2.0, "pz": 1.0, "nz": 1.0, "ncf": 1.0,
+    lanes={"VDD": 1.0, "VSS": 1.0, "ncf": 0.6, **{feed: 0.6 for feed in FEEDS}, **{line: 1.0 for line in LINES}},
+    tracks={"VDD": 2.0, "VSS": 2.0, "ncf": 1.0, **{feed: 1.0 for feed in FEEDS},
             ("VBN_BIG", 0): 2.0, ("VBP_BIG", 1): 2.0, ("VBP_SMALL", 1): 2.0, ("VBN_SMALL", 1): 2.0},
     every={"VDD": 12.0, "VSS": 12.0, **{line: 10.0 for line in LINES}},
     risers={"VDD": 2.0, "VSS": 2.0},
