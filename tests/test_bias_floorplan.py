@@ -63,9 +63,9 @@ def test_table_takes_the_worst_of_a_corners_points(tmp_path):
 
 @pytest.mark.parametrize("lines, message", [
     (None, "no values file"),
-    (["row,where,value"], "header is not"),
-    (["bias_low,tt,1.0,mV"], "4 fields"),
-    (["bias_low,tt,nan-ish,mV,layout"], "is not a number"),
+    (["row,value,unit,netlist", "bias_low,1.0,mV,layout"], "KeyError 'where'"),
+    (["bias_low,tt,1.0,mV"], "wrong number of fields"),
+    (["bias_low,tt,nan-ish,mV,layout"], "could not convert"),
 ])
 def test_garbled_or_missing_values_fail(tmp_path, lines, message):
     path = tmp_path / "values.csv"
@@ -74,6 +74,14 @@ def test_garbled_or_missing_values_fail(tmp_path, lines, message):
         path.write_text(text if lines[0].startswith("row,") else HEADER + text)
     with pytest.raises(table.TableError, match=message):
         table.read(path)
+
+
+def test_schematic_values_and_non_finite_worst_are_refused(tmp_path):
+    path = values_file(tmp_path / "v.csv", ["bias_low,tt,1.0,mV,layout", "bias_low,tt,9.0,mV,schematic"])
+    assert table.read(path) == {("bias_low", "tt"): [1.0]}
+    for largest in (True, False, None):
+        with pytest.raises(table.TableError, match="not all finite"):
+            table.worst([1.0, float("nan")], largest)
 
 
 def test_a_corner_without_a_value_fails(tmp_path):

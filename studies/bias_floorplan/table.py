@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Every bias row at the seven CI corners, column layout against dense, as an RST table."""
 
-import csv
+import importlib.util
 import sys
 import tomllib
 from pathlib import Path
@@ -9,7 +9,6 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CORNERS = ("tt", "ss_cold_low", "ss_hot_low", "sf_cold_low", "fs_hot_low", "ff_hot_high", "ff_cold_high")
-FIELDS = ("row", "where", "value", "unit", "netlist")
 
 
 class TableError(Exception):
@@ -31,35 +30,36 @@ def rows(config=ROOT / "signoff/ipg.toml"):
     return found
 
 
+def _crossings():
+    """The crossings study, whose reader and worst value this table shares."""
+    spec = importlib.util.spec_from_file_location("bias_crossings", ROOT / "studies/bias_crossings/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CROSSINGS = _crossings()
+
+
 def read(path):
-    """{(row, corner): [values at every point]} of a signoff values.csv."""
+    """{(row, corner): [values of the extracted cell at every point]} of a signoff values.csv."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no values file {path}")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if tuple(header or ()) != FIELDS:
-            raise TableError(f"{path}: header is not {','.join(FIELDS)}")
-        for number, record in enumerate(reader, start=2):
-            if len(record) != len(FIELDS):
-                raise TableError(f"{path}:{number}: {len(record)} fields")
-            row, where = record[0], record[1]
-            try:
-                value = float(record[2])
-            except ValueError:
-                raise TableError(f"{path}:{number}: value '{record[2]}' is not a number") from None
-            corner = where.split()[0]
-            values.setdefault((row, corner), []).append(value)
-    return values
+    try:
+        return CROSSINGS.read_values(path)
+    except (KeyError, ValueError) as error:
+        raise TableError(f"{path}: {error.__class__.__name__} {error}") from None
 
 
 def worst(values, largest):
     """The value furthest into the row's bar; a two-sided row gives its range."""
-    if largest is None:
-        return (min(values), max(values))
-    return max(values) if largest else min(values)
+    try:
+        if largest is None:
+            return (CROSSINGS.worst(values, False), CROSSINGS.worst(values, True))
+        return CROSSINGS.worst(values, largest)
+    except SystemExit as error:
+        raise TableError(str(error)) from None
 
 
 def cell(value):
