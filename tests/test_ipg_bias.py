@@ -162,3 +162,12 @@ def test_loops_sense_the_diodes_on_branches_of_their_own():
     assert set(ipg_bias._routes("nswitch", "nz")) == {"nz", "nz:sense"}
     assert ipg_bias._routes("cascode ncf", "pz") == ("pz",)
     assert ipg_bias._routes("pmirror", "nz") == ("nz",)
+
+
+def test_group_areas_fill_the_cell_but_its_margins(cell):
+    report, _ = cell
+    groups = report["group_area_um2"]
+    decoupling = sum(area for name, area in groups.items() if name.startswith("decap"))
+    # 124 fingers at the 3.29 um pitch, each row about 23.4 um tall
+    assert decoupling == pytest.approx(124 * 3.29 * 23.4, rel=0.05)
+    assert 0.9 * report["area_um2"] < sum(groups.values()) < report["area_um2"]

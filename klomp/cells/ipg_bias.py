@@ -238,6 +238,9 @@ def build(out, kit=DEFAULT_KIT):
         "height_um": round(outline.height(), 3),
         "pins": {name: canvas.pin_record(name) for name in PORTS},
         "decoupling_fingers": decoupling_fingers(),
+        "group_area_um2": {" + ".join(block.name for block in group.blocks):
+                           round((group.right - group.left + 0.6) * (row.top - row.bottom), 1)
+                           for row in rows for group in row.groups},
     }
 
 
