@@ -139,7 +139,7 @@ The decoupling carries no DC current, so its fingers drop the li-to-met1 contact
 Area
 ----
 
-The cell takes 16,653 um2 against the 12,000 um2 of ``bias_area``, so that row stands on the pending list with the area reached. The rows are full of devices, as the table shows (each group's box with its 0.6 um gap, from the layout at dab3037). What is left is 674 um2 of margins and gaps, and about 470 um2 over the short groups at the right of the top row.
+The cell takes 16,653 um2 against the 12,000 um2 of ``bias_area``, so that row stands on the pending list with the area reached. The rows are full of devices, as the table shows (each group's box with its 0.6 um gap in its row, from ``group_area_um2`` in the report of ``klomp cell ipg_bias`` at commit 8d3ceb5, the layout of dab3037). What is left is 674 um2 of margins and gaps, and about 470 um2 over the short groups at the right of the top row.
 
 .. list-table::
    :header-rows: 1
