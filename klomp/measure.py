@@ -21,6 +21,7 @@ LOAD_OHMS = 50.0
 LIMIT_DBM = -41.3
 RESOLUTION_HZ = 1e6
 EDGE_DB = 10.0
+RISE_DB = 1.0
 SIGNIFICANT = 0.1
 ORDER = ("bw10_mhz", "f_lo_mhz", "f_hi_mhz", "sidelobe_margin_db", "vpp_mv", "ringing_db", "lobe_err_pct",
          "lobe_peak_err_pct", "bias_kick_mv", "idd_avg_ma", "psd_margin_db")
@@ -196,13 +197,16 @@ def band_edges(freq, env, drop_db=EDGE_DB):
     return low_edge, high_edge
 
 
-def sidelobe_margin_db(power, drop_db=EDGE_DB):
+def sidelobe_margin_db(power, drop_db=EDGE_DB, rise_db=RISE_DB):
     """Peak - drop_db over the largest line beyond the main lobe, in dB; None if the main lobe ends at the last line.
 
-    The main lobe ends at its first minimum past its upper -drop_db crossing, so its own
-    falling skirt never counts as a sidelobe.
+    Past its upper -drop_db crossing the main lobe ends at its lowest line before the skirt
+    first rises more than rise_db over that low, so neither the skirt nor a small ripple on it
+    counts as a sidelobe.
     """
     power = np.asarray(power, dtype=float)
+    if power.ndim != 1 or not power.size or not np.isfinite(power).all() or (power < 0).any():
+        raise MeasureError(f"line powers must be a row of finite values, none negative (shape {power.shape})")
     peak = int(np.argmax(power))
     if not power[peak] > 0:
         return None
@@ -210,10 +214,15 @@ def sidelobe_margin_db(power, drop_db=EDGE_DB):
     if not under.size:
         return None
     crossing = peak + 1 + under[0]
-    rising = np.flatnonzero(np.diff(power[crossing:]) > 0)
+
+    # end of the main lobe
+    skirt = power[crossing:]
+    rising = np.flatnonzero(skirt > np.minimum.accumulate(skirt) * 10 ** (rise_db / 10))
     if not rising.size:
         return None
-    largest = float(np.max(power[crossing + rising[0]:]))
+    end = crossing + int(np.argmin(skirt[:rising[0]]))
+
+    largest = float(np.max(power[end + 1:]))
     return -drop_db - 10 * math.log10(largest / power[peak])
 
 

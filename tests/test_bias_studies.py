@@ -18,6 +18,7 @@ def load(name, path):
 decap = load("decap_cv", "studies/decap_cv/run.py")
 loops = load("bias_loops_study", "studies/bias_loops/run.py")
 crossings = load("bias_crossings", "studies/bias_crossings/run.py")
+floorplan = load("bias_floorplan_table", "studies/bias_floorplan/table.py")
 
 UA = 1e-6
 POINT = ("tt", 27, 1.8)
@@ -166,6 +167,174 @@ def test_line_rows_match_signoff():
         assert rows[f"bias_{line.lower()}_cap"]["min"] == row_pf
 
 
+# decap_cv: finite values
+
+@pytest.mark.parametrize("kind", ["vbp_ff", "vbn_ff"])
+@pytest.mark.parametrize("place", [0, -1], ids=["nan_first", "nan_last"])
+def test_least_finger_of_nan_fails(kind, place):
+    points = [LOW, POINT, HIGH]
+    results = {point: {"vbp_ff": 500.0 + index, "vbn_ff": 450.0 + index} for index, point in enumerate(points)}
+    results[points[place]][kind] = math.nan
+    with pytest.raises(RuntimeError, match=f"finger of nan fF \\({kind}\\)"):
+        decap.least_points(results)
+
+
+def finger_output(ip_ua="220.0", in_ua="220.0", c_vbp_ff="5.340000e+02", c_vbn_ff="4.542000e+02"):
+    return (f"Circuit: one decoupling finger\nip_ua = {ip_ua}\nin_ua = {in_ua}\n"
+            f"c_vbp_ff = {c_vbp_ff}\nc_vbn_ff = {c_vbn_ff}\n")
+
+
+def test_finger_values_read_from_run():
+    assert decap.finger_values(finger_output(), POINT) == (534.0, 454.2)
+
+
+@pytest.mark.parametrize("current, fails", [
+    (220 * (1 - 1.01e-4), True), (220 * (1 - 0.99e-4), False), (220 * (1 + 0.99e-4), False),
+    (220 * (1 + 1.01e-4), True),
+], ids=["low_past", "low_inside", "high_inside", "high_past"])
+def test_finger_unit_current_tolerance(current, fails):
+    for output in (finger_output(ip_ua=repr(current)), finger_output(in_ua=repr(current))):
+        if fails:
+            with pytest.raises(RuntimeError, match="not 220 uA"):
+                decap.finger_values(output, POINT)
+        else:
+            assert decap.finger_values(output, POINT) == (534.0, 454.2)
+        assert decap.finger_values(output, POINT, check=False) == (534.0, 454.2)
+
+
+@pytest.mark.parametrize("output, message", [
+    (finger_output(ip_ua="nan"), "'ip_ua = nan'"),
+    (finger_output(in_ua="-nan"), "'in_ua = -nan'"),
+    (finger_output(c_vbn_ff="inf"), "'c_vbn_ff = inf'"),
+    (finger_output(c_vbp_ff="5.34e+02x"), "'c_vbp_ff = 5.34e\\+02x'"),
+    (finger_output().replace("in_ua = 220.0\n", ""), "printed \\['c_vbn_ff', 'c_vbp_ff', 'ip_ua'\\] only"),
+    (finger_output() + "c_vbp_ff = 5.0e+02\n", "c_vbp_ff more than once"),
+    ("", "printed \\[\\] only"),
+], ids=["nan_current", "minus_nan_current", "inf_capacitance", "garbled", "missing", "twice", "empty"])
+def test_bad_finger_run_fails(output, message):
+    for check in (True, False):
+        with pytest.raises(RuntimeError, match=message):
+            decap.finger_values(output, POINT, check)
+
+
+# decap_cv: MIM share
+
+def test_least_fingers_match_readme():
+    lines = (ROOT / "studies/decap_cv/README.md").read_text().splitlines()
+    start = lines.index("| process | temp (C) | VBP 1.62 V | VBP 1.8 V | VBP 1.98 V | VBN 1.62 V | VBN 1.8 V "
+                        "| VBN 1.98 V |")
+    rows = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        rows.append([float(cell) for cell in line.strip("|").split("|")[2:]])
+    assert len(rows) == 15
+    assert min(row[column] for row in rows for column in range(3)) == decap.LEAST_FF["vbp_ff"]
+    assert min(row[column] for row in rows for column in range(3, 6)) == decap.LEAST_FF["vbn_ff"]
+
+
+@pytest.mark.parametrize("section, density", [
+    ("ll", (1.78, 0.055)), ("hl", (1.78, 0.055)), ("lh", (2.23, 0.245)), ("hh", (2.23, 0.245)),
+    *((process, (2.0, 0.15)) for process in ("tt", "ss", "ff", "sf", "fs")),
+])
+def test_mim_density_of_kit(section, density):
+    assert decap.mim_density(section) == pytest.approx(density, rel=1e-9)
+
+
+CAP_LINES = (".param sw_cap_mim_ca = {2e-15+corner_factor*-2.2e-16} "
+             "+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)\n"
+             ".param sw_cap_mim_dw = {1.5e-07+corner_factor*-9.5e-08} "
+             "+ process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)\n")
+SECTION = (".lib ll\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+           ".include continuous/parameters_cap_low.spice\n.include continuous/models_capacitors.spice\n.endl ll\n")
+
+
+def small_library(folder, section=SECTION, cap=CAP_LINES):
+    (folder / "continuous").mkdir(exist_ok=True)
+    (folder / "continuous/parameters_cap_low.spice").write_text(".param sw_fox_cap = {1.0}\n" + cap)
+    (folder / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n" + section)
+    return folder / "sky130.lib.spice"
+
+
+def test_mim_density_of_small_library(tmp_path):
+    assert decap.mim_density("ll", small_library(tmp_path)) == pytest.approx((1.78, 0.055))
+    half = small_library(tmp_path, SECTION.replace("corner_factor=1", "corner_factor=0.5"))
+    assert decap.mim_density("ll", half) == pytest.approx((1.89, 0.1025))
+
+
+@pytest.mark.parametrize("section, cap, message", [
+    (SECTION, CAP_LINES.replace("-2.2e-16}", "-2.2e-16x}"), "cannot read '.param sw_cap_mim_ca"),
+    (SECTION, CAP_LINES.replace("{1.5e-07", "1.5e-07"), "cannot read '.param sw_cap_mim_dw"),
+    (SECTION, CAP_LINES.replace("*MC_PR_SWITCH*AGAUSS", "*AGAUSS"), "cannot read '.param sw_cap_mim_dw"),
+    (SECTION, CAP_LINES.split("\n")[1] + "\n", "sets sw_cap_mim_ca 0 times"),
+    (SECTION, CAP_LINES + CAP_LINES.split("\n")[0] + "\n", "sets sw_cap_mim_ca 2 times"),
+    (SECTION, CAP_LINES.replace("2e-15+", "-2e-15+"), "gives -2.22"),
+    (SECTION.replace("ll\n", "lx\n"), CAP_LINES, "has no section ll"),
+    (SECTION.replace("MC_PR_SWITCH=0", "MC_PR_SWITCH=1"), CAP_LINES, "MC_PR_SWITCH to 1"),
+    (SECTION.replace(".param corner_factor=1\n", ""), CAP_LINES, "no corner_factor"),
+    (SECTION.replace("corner_factor=1", "corner_factor=one"), CAP_LINES, "no corner_factor"),
+    (SECTION.replace("cap_low", "cap_lo"), CAP_LINES, "which is missing"),
+    (SECTION.replace(".include continuous/parameters_cap_low.spice\n", ""), CAP_LINES, "includes 0 capacitor"),
+], ids=["garbled_number", "no_brace", "no_switch", "missing", "twice", "negative", "no_section",
+        "monte_carlo", "no_corner_factor", "garbled_corner_factor", "missing_file", "no_include"])
+def test_bad_mim_parameters_fail(tmp_path, section, cap, message):
+    with pytest.raises(RuntimeError, match=message):
+        decap.mim_density("ll", small_library(tmp_path, section, cap))
+
+
+def test_mim_by_hand():
+    # 2.0 fF/um2 x 10.15 um x 20.15 um
+    assert decap.mim_ff((10.0, 20.0), (2.0, 0.15)) == pytest.approx(409.045)
+    assert decap.mim_plate_um(21) == pytest.approx((69.93, 22.62))
+
+
+def test_mim_fingers_by_hand():
+    # 500 fF a finger and two plates of 2 fF/um2 x 10 n um x 10 um give 900 fF a finger, and 9 pF with
+    # the margin needs 9450 fF, so 11 fingers
+    assert decap.fingers_with_mim(9.0, 500.0, (2.0, 0.0), lambda fingers: (10.0 * fingers, 10.0)) == 11
+
+    # VBP_BIG: 21 fingers give 9391.2 + 2 x 1.78 x 69.985 x 22.675 = 15041 fF against 14847 fF, and
+    # 20 give 8944 + 2 x 1.78 x 66.695 x 22.675 = 14328 fF
+    assert decap.fingers_with_mim(14.14, 447.2, (1.78, 0.055)) == 21
+
+
+@pytest.mark.parametrize("scale, fingers", [(1 - 1e-9, 10), (1 + 1e-9, 11)], ids=["at", "past"])
+def test_mim_fingers_at_boundary(scale, fingers):
+    needed_pf = 9000 / 1.05 / 1e3 * scale
+    assert decap.fingers_with_mim(needed_pf, 500.0, (2.0, 0.0), lambda count: (10.0 * count, 10.0)) == fingers
+
+
+@pytest.mark.parametrize("needed_pf, least_ff, density, plate, message", [
+    (9.0, 0.0, (2.0, 0.0), (10.0, 10.0), "finger capacitance"),
+    (9.0, -500.0, (2.0, 0.0), (10.0, 10.0), "finger capacitance"),
+    (9.0, math.nan, (2.0, 0.0), (10.0, 10.0), "finger capacitance"),
+    (0.0, 500.0, (2.0, 0.0), (10.0, 10.0), "need"),
+    (-9.0, 500.0, (2.0, 0.0), (10.0, 10.0), "need"),
+    (math.nan, 500.0, (2.0, 0.0), (10.0, 10.0), "need"),
+    (9.0, 500.0, (0.0, 0.0), (10.0, 10.0), "plate"),
+    (9.0, 500.0, (math.nan, 0.0), (10.0, 10.0), "plate"),
+    (9.0, 500.0, (2.0, math.nan), (10.0, 10.0), "plate"),
+    (9.0, 500.0, (2.0, 0.0), (0.0, 10.0), "plate"),
+    (9.0, 500.0, (2.0, 0.0), (10.0, -10.0), "plate"),
+    (9.0, 500.0, (2.0, 0.0), (math.nan, 10.0), "plate"),
+], ids=["zero_finger", "negative_finger", "nan_finger", "zero_need", "negative_need", "nan_need", "zero_density",
+        "nan_density", "nan_edge", "zero_width", "negative_length", "nan_width"])
+def test_mim_fingers_of_bad_input_fail(needed_pf, least_ff, density, plate, message):
+    with pytest.raises(ValueError, match=message):
+        decap.fingers_with_mim(needed_pf, least_ff, density, lambda fingers: plate)
+
+
+def test_mim_in_ngspice(tmp_path):
+    # the plate over VBN_BIG's 27 fingers, by AC at 100 MHz at the kit's low and nominal MIM
+    plate = decap.mim_plate_um(27)
+    simulated = {}
+    for section in ("ll", "tt"):
+        simulated[section] = decap.mim_simulated_ff(section, plate, tmp_path)
+        expected = decap.mim_ff(plate, decap.mim_density(section))
+        assert simulated[section] == pytest.approx([expected, expected], rel=0.01)
+    assert simulated["tt"][0] / simulated["ll"][0] == pytest.approx(1.1295, abs=0.001)
+
+
 # bias_loops: worst over the grid
 
 A, B = ("tt", 27, 1.8, 1.0, 0), ("ss", -40, 1.62, 0.9, 0.05)
@@ -310,7 +479,8 @@ def test_loops_tightest_bar_in_both_orders(tmp_path, monkeypatch, first, second)
     rows = [("p_line_err_pct", "max", first), ("p_line_err_pct", "max", second),
             ("feed_margin_mv", "min", first * 10), ("feed_margin_mv", "min", second * 10),
             ("kick_n_fc", "max", 1)]
-    text = "".join(f'[[spec]]\nfigure = "bias.{name}"\n{kind} = {bar}\n' for name, kind, bar in rows)
+    text = "".join(f'[[spec]]\nname = "bias_{index}"\nfigure = "bias.{name}"\n{kind} = {bar}\n'
+                   for index, (name, kind, bar) in enumerate(rows))
     monkeypatch.setattr(loops, "LIMITS", tmp_path / "limits.toml")
     loops.LIMITS.write_text(text)
     assert loops.bars() == {"p_line_err_pct": 2, "feed_margin_mv": 50}
@@ -326,10 +496,11 @@ def test_crossings_worst_in_both_orders(values):
 
 def test_crossings_bars_from_signoff():
     limits = crossings.bars()
-    assert limits["bias_p_line"] == [("max", 5.0), ("max", 2.0)]
-    assert limits["bias_p_budget"] == [("max", 5.0), ("max", 2.0)]
-    assert limits["bias_feed_headroom"] == [("min", 50.0)]
-    assert all(row in limits for row, _, _ in crossings.COLUMNS)
+    assert limits["bias_p_line"].bars == (("max", 5.0), ("max", 2.0))
+    assert limits["bias_p_line"].own == (("max", 5.0),)
+    assert limits["bias_p_budget"].bars == (("max", 5.0), ("max", 2.0))
+    assert limits["bias_feed_headroom"].bars == (("min", 50.0),)
+    assert all(row in limits for row, _ in crossings.COLUMNS)
 
 
 # bias_crossings: table and misses
@@ -340,9 +511,10 @@ CROSSING = {"name": "x_ss_m40_1v98", "process": "ss", "temp": -40, "vdd": 1.98}
 def passing(limits):
     """A value of every column well inside its bars."""
     found = {}
-    for row, _, largest in crossings.COLUMNS:
-        bars = [bar for _, bar in limits[row]]
-        found[(row, CROSSING["name"])] = [min(bars) / 2 if largest else max(bars) * 2]
+    for row, _ in crossings.COLUMNS:
+        bars = [bar for _, bar in limits[row].bars]
+        found[(row, CROSSING["name"])] = [min(bars) / 2 if crossings.ends(limits[row].bars) == ("max",)
+                                          else max(bars) * 2]
     return found
 
 
@@ -352,7 +524,7 @@ def test_crossing_inside_bars():
     assert misses == []
     assert table[0]["crossing"] == "x_ss_m40_1v98"
     assert table[0]["res"] == "typical"
-    assert list(table[0])[5:] == [heading for _, heading, _ in crossings.COLUMNS]
+    assert list(table[0])[5:] == [heading for _, heading in crossings.COLUMNS]
 
 
 @pytest.mark.parametrize("row, value, misses", [
@@ -394,6 +566,149 @@ def test_crossing_without_value_fails(values):
         found[("bias_nloop_phase", CROSSING["name"])] = values
     with pytest.raises(SystemExit, match="no value of bias_nloop_phase at x_ss_m40_1v98.*signoff log:\ntail"):
         crossings.tabulate([CROSSING], found, limits, "tail")
+
+
+# bias studies: the bars and worst ends of signoff rows
+
+CURRENT = 'figure = "bias.bias_idd_ua"\nmax = 450\n'
+
+
+def limits_with(tmp_path, current):
+    """signoff/ipg.toml with the bars of bias_current replaced."""
+    text = (ROOT / "signoff/ipg.toml").read_text()
+    assert text.count(CURRENT) == 1
+    path = tmp_path / "ipg.toml"
+    path.write_text(text.replace(CURRENT, f'figure = "bias.bias_idd_ua"\n{current}\n'))
+    return path
+
+
+def judge_current(tmp_path, current, values):
+    limits = crossings.bars(limits_with(tmp_path, current))
+    found = passing(limits)
+    found[("bias_current", CROSSING["name"])] = values
+    table, misses = crossings.tabulate([CROSSING], found, limits, "")
+    return table[0]["current (uA)"], misses
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+@pytest.mark.parametrize("current, values, worst, misses", [
+    ("min = 380", [370.0, 400.0], 370.0, ["x_ss_m40_1v98 bias_current 370 against min 380"]),
+    ("min = 380", [379.9, 400.0], 379.9, ["x_ss_m40_1v98 bias_current 379.9 against min 380"]),
+    ("min = 380", [380.0, 400.0], 380.0, []),
+    ("max = 450", [370.0, 400.0], 400.0, []),
+    ("max = 450", [400.0, 450.0], 450.0, []),
+    ("max = 450", [400.0, 450.1], 450.1, ["x_ss_m40_1v98 bias_current 450.1 against max 450"]),
+    ("max = 450", [440.0, 460.0], 460.0, ["x_ss_m40_1v98 bias_current 460 against max 450"]),
+], ids=["min_past", "min_just_past", "min_at", "max_inside", "max_at", "max_just_past", "max_past"])
+def test_row_judged_at_the_end_of_its_bar(tmp_path, order, current, values, worst, misses):
+    assert judge_current(tmp_path, current, values[::order]) == (worst, misses)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+@pytest.mark.parametrize("values, misses", [
+    ([390.0, 440.0], []),
+    ([370.0, 440.0], ["x_ss_m40_1v98 bias_current 370 against min 380"]),
+    ([390.0, 460.0], ["x_ss_m40_1v98 bias_current 460 against max 450"]),
+    ([370.0, 460.0], ["x_ss_m40_1v98 bias_current 460 against max 450",
+                      "x_ss_m40_1v98 bias_current 370 against min 380"]),
+], ids=["inside", "under", "over", "both"])
+def test_row_with_both_bars_judged_at_both_ends(tmp_path, order, values, misses):
+    assert judge_current(tmp_path, "max = 450\nmin = 380", values[::order]) == ((min(values), max(values)), misses)
+
+
+def test_range_of_a_row_with_both_bars_printed():
+    assert crossings.cell((370.0, 460.25)) == "370 to 460.2"
+    assert crossings.cell(460.25) == "460.2"
+    assert crossings.cell("x_ss_m40_1v98") == "x_ss_m40_1v98"
+
+
+def test_min_row_on_a_max_rows_figure_judges_both_ends(tmp_path):
+    path = limits_with(tmp_path, "max = 450")
+    path.write_text(path.read_text() + '\n[[spec]]\nname = "bias_current_floor"\nfigure = "bias.bias_idd_ua"\n'
+                    'min = 380\nunit = "uA"\n')
+    limits = crossings.bars(path)
+    assert limits["bias_current"].own == (("max", 450.0),)
+    assert limits["bias_current"].bars == (("max", 450.0), ("min", 380.0))
+    found = passing(limits)
+    found[("bias_current", CROSSING["name"])] = [400.0, 370.0]
+    assert crossings.tabulate([CROSSING], found, limits, "")[1] == ["x_ss_m40_1v98 bias_current 370 against min 380"]
+
+
+@pytest.mark.parametrize("pairs, sides", [
+    ([("max", 5.0)], ("max",)), ([("min", 5.0)], ("min",)),
+    ([("min", 1.0), ("max", 5.0)], ("max", "min")), ([("max", 5.0), ("min", 1.0)], ("max", "min")),
+], ids=["max", "min", "min_first", "max_first"])
+def test_ends_of_bars(pairs, sides):
+    assert crossings.ends(pairs) == sides
+
+
+@pytest.mark.parametrize("pairs", [[], [("least", 1.0)]], ids=["none", "odd_kind"])
+def test_ends_without_a_bar_fail(pairs):
+    with pytest.raises(SystemExit, match="no max or min"):
+        crossings.ends(pairs)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the bars"),
+    ("[[spec]\nname = 1", "cannot read the bars.*TOMLDecodeError"),
+    ('kind = "analog"\n', "cannot read the bars.*KeyError"),
+    ('spec = "bias_current"\n', "spec is not a list of rows"),
+    ('[[spec]]\nname = "bias_current"\nmax = 450\n', "without a name or figure"),
+    ('[[spec]]\nname = "bias_current"\nfigure = "bias.bias_idd_ua"\nunit = "uA"\n', "neither a max nor a min"),
+    ('[[spec]]\nname = "bias_current"\nfigure = "bias.bias_idd_ua"\nmax = "450"\n', "max = '450'"),
+    ('[[spec]]\nname = "bias_current"\nfigure = "bias.bias_idd_ua"\nmin = nan\n', "min = nan"),
+    ('[[spec]]\nname = "bias_current"\nfigure = "bias.bias_idd_ua"\nmax = true\n', "max = True"),
+    ('[[spec]]\nname = "bias_current"\nfigure = "bias.bias_idd_ua"\nmax = 450\n' * 2, "two spec rows named"),
+], ids=["missing", "garbled", "no_spec", "spec_not_rows", "no_figure", "no_bar", "text_bar", "nan_bar", "bool_bar",
+        "twice"])
+def test_missing_or_garbled_bars_fail(tmp_path, text, message):
+    path = tmp_path / "ipg.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SystemExit, match=message):
+        crossings.bars(path)
+    with pytest.raises(floorplan.TableError, match=message):
+        floorplan.rows(path)
+
+
+def test_crossing_row_without_bar_fails():
+    limits = crossings.bars()
+    found = passing(limits)
+    del limits["bias_sink_level"]
+    with pytest.raises(SystemExit, match="no bar on bias_sink_level"):
+        crossings.tabulate([CROSSING], found, limits, "")
+
+
+@pytest.mark.parametrize("current, largest, limit", [
+    ("min = 380", False, ">= 380"), ("max = 450", True, "<= 450"), ("max = 450\nmin = 380", None, ">= 380, <= 450"),
+], ids=["min", "max", "both"])
+def test_floorplan_rows_take_the_shared_ends(tmp_path, current, largest, limit):
+    rows = {name: (unit, side, text) for name, unit, side, text in floorplan.rows(limits_with(tmp_path, current))}
+    assert rows["bias_current"] == ("uA", largest, limit)
+    assert rows["bias_p_budget"] == ("%", True, "<= 2")
+    assert "bias_area" not in rows and "unit_pn" not in rows
+
+
+def test_floorplan_without_bias_rows_fails(tmp_path):
+    path = tmp_path / "ipg.toml"
+    path.write_text('[[spec]]\nname = "unit_pn"\nfigure = "unit.pn_err_pct"\nmax = 4\n')
+    with pytest.raises(floorplan.TableError, match="no bias rows"):
+        floorplan.rows(path)
+
+
+def test_loops_share_the_reader(tmp_path, monkeypatch):
+    monkeypatch.setattr(loops, "LIMITS", tmp_path / "ipg.toml")
+    with pytest.raises(SystemExit, match="cannot read the bars"):
+        loops.bars()
+    loops.LIMITS.write_text('[[spec]]\nname = "unit_pn"\nfigure = "unit.pn_err_pct"\nmax = 4\n')
+    with pytest.raises(RuntimeError, match="holds no bias figure"):
+        loops.bars()
+
+
+def test_loops_refuse_a_row_with_both_bars(tmp_path, monkeypatch):
+    monkeypatch.setattr(loops, "LIMITS", limits_with(tmp_path, "max = 450\nmin = 380"))
+    with pytest.raises(RuntimeError, match="bias_current holds bias_idd_ua to a max and a min, but its worst is the"):
+        loops.bars()
 
 
 def test_values_grouped_by_row_and_corner(tmp_path):

@@ -438,9 +438,36 @@ def test_main_lobe_skirt_is_no_sidelobe():
     assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(4.0)
 
 
+def test_rippled_skirt_is_no_sidelobe():
+    # the 0.1 dB ripple just past the crossing is still the main lobe's skirt
+    level = np.array([-30, -5, 0, -5, -10.3, -10.2, -18, -30, -14, -40])
+    assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("rise, margin", [(0.99, 14.0), (1.01, 8.99)], ids=["ripple", "sidelobe"])
+def test_skirt_rise_either_side_of_one_db(rise, margin):
+    level = np.array([-30, -5, 0, -5, -12, -20, -20 + rise, -25, -30, -24, -40])
+    assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_lobe_ends_at_its_lowest_line_in_either_order(order):
+    dips = [-20, -20.6][::order]
+    level = np.array([-30, -5, 0, -5, -10.3, dips[0], dips[1], -14, -40])
+    assert measure.sidelobe_margin_db(10 ** (level / 10)) == pytest.approx(4.0)
+
+
 def test_no_sidelobe_is_no_figure():
     assert measure.sidelobe_margin_db(10 ** (np.array([-20, 0, -5, -12, -20, -30]) / 10)) is None
+    assert measure.sidelobe_margin_db(10 ** (np.array([-20, 0, -5, -12, -20, -19.5, -30]) / 10)) is None
     assert measure.sidelobe_margin_db(np.zeros(5)) is None
+
+
+@pytest.mark.parametrize("power", [[], [1.0, np.nan, 0.1, 0.5], [1.0, np.inf, 0.1, 0.5], [1.0, -0.1, 0.01, 0.5],
+                                   [[1.0, 0.01, 0.5]]], ids=["empty", "nan", "inf", "negative", "table"])
+def test_garbled_line_power_fails(power):
+    with pytest.raises(measure.MeasureError, match="line powers"):
+        measure.sidelobe_margin_db(power)
 
 
 def test_band_that_never_falls_above_the_peak_is_a_fault():

@@ -10,42 +10,86 @@ import time
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+from typing import NamedTuple
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CONFIG = HERE / "crossings.toml"
+LIMITS = ROOT / "signoff/ipg.toml"
 VALUES = ROOT / "build/signoff/crossings.sim.bias/spec/values.csv"
 TABLE = HERE / "crossings.csv"
 
-# (row, column heading, worst is the largest)
+# (row, column heading)
 COLUMNS = (
-    ("bias_p_line", "P line (%)", True),
-    ("bias_n_line", "N line (%)", True),
-    ("bias_pn", "P/N (%)", True),
-    ("bias_feed_headroom", "feed headroom (mV)", False),
-    ("bias_nloop_input", "N loop input (mV)", False),
-    ("bias_ploop_input", "P loop input (mV)", False),
-    ("bias_nloop_phase", "N loop phase (deg)", False),
-    ("bias_ploop_phase", "P loop phase (deg)", False),
-    ("bias_sink_level", "sink level (mV)", True),
-    ("bias_source_level", "source level (mV)", True),
-    ("bias_vbp_big_cap", "VBP_BIG (pF)", False),
-    ("bias_vbp_small_cap", "VBP_SMALL (pF)", False),
-    ("bias_vbn_big_cap", "VBN_BIG (pF)", False),
-    ("bias_vbn_small_cap", "VBN_SMALL (pF)", False),
-    ("bias_current", "current (uA)", True),
+    ("bias_p_line", "P line (%)"),
+    ("bias_n_line", "N line (%)"),
+    ("bias_pn", "P/N (%)"),
+    ("bias_feed_headroom", "feed headroom (mV)"),
+    ("bias_nloop_input", "N loop input (mV)"),
+    ("bias_ploop_input", "P loop input (mV)"),
+    ("bias_nloop_phase", "N loop phase (deg)"),
+    ("bias_ploop_phase", "P loop phase (deg)"),
+    ("bias_sink_level", "sink level (mV)"),
+    ("bias_source_level", "source level (mV)"),
+    ("bias_vbp_big_cap", "VBP_BIG (pF)"),
+    ("bias_vbp_small_cap", "VBP_SMALL (pF)"),
+    ("bias_vbn_big_cap", "VBN_BIG (pF)"),
+    ("bias_vbn_small_cap", "VBN_SMALL (pF)"),
+    ("bias_current", "current (uA)"),
 )
 
 
-def bars():
-    """{row: [(kind, bar)]} of every bias row, the tighter 2% rows under the figure's own row."""
-    config = tomllib.loads((ROOT / "signoff/ipg.toml").read_text())
+class Row(NamedTuple):
+    figure: str
+    unit: str
+    own: tuple
+    bars: tuple
+
+
+def bars(config=LIMITS):
+    """{row: Row} of every spec row, with its own bars and every bar on its figure, the 2% rows included.
+
+    Each bar is (kind, bar), and ends() gives the ends at which a row is judged. The floorplan
+    table and the loops study take their bars from here as well.
+    """
+    try:
+        specs = tomllib.loads(Path(config).read_text())["spec"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SystemExit(f"cannot read the bars of {config}: {error.__class__.__name__} {error}") from None
+    if not isinstance(specs, list) or not specs or not all(isinstance(row, dict) for row in specs):
+        raise SystemExit(f"{config}: spec is not a list of rows")
+
+    found = {}
     by_figure = defaultdict(list)
-    for row in config["spec"]:
+    for row in specs:
+        name, figure = row.get("name"), row.get("figure")
+        if not isinstance(name, str) or not isinstance(figure, str):
+            raise SystemExit(f"{config}: a spec row without a name or figure: {row}")
+        if name in found:
+            raise SystemExit(f"{config}: two spec rows named {name}")
+
+        own = []
         for kind in ("max", "min"):
-            if kind in row:
-                by_figure[row["figure"]].append((kind, float(row[kind])))
-    return {row["name"]: by_figure[row["figure"]] for row in config["spec"] if row["name"].startswith("bias_")}
+            bar = row.get(kind)
+            if bar is None:
+                continue
+            if isinstance(bar, bool) or not isinstance(bar, (int, float)) or not math.isfinite(bar):
+                raise SystemExit(f"{config}: row {name} has {kind} = {bar!r}")
+            own.append((kind, float(bar)))
+        if not own:
+            raise SystemExit(f"{config}: row {name} has neither a max nor a min")
+        found[name] = (figure, str(row.get("unit", "")), tuple(own))
+        by_figure[figure] += own
+
+    return {name: Row(figure, unit, own, tuple(by_figure[figure])) for name, (figure, unit, own) in found.items()}
+
+
+def ends(pairs):
+    """The ends at which values meet the bars of pairs: the largest value for a max, the least for a min, or both."""
+    kinds = {kind for kind, _ in pairs}
+    if not kinds or not kinds <= {"max", "min"}:
+        raise SystemExit(f"no max or min among the bars {pairs}")
+    return tuple(kind for kind in ("max", "min") if kind in kinds)
 
 
 def crossings():
@@ -93,24 +137,41 @@ def read_values(path):
 
 
 def tabulate(corners, found, limits, log):
-    """One table entry a crossing, with its worst value of every column, and the misses against the bars."""
+    """One table entry a crossing, with the worst value of every column, and the misses against the bars.
+
+    A row judged at both ends shows (least, largest).
+    """
     table = []
     misses = []
     for corner in corners:
         name = corner["name"]
         entry = {"crossing": name, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
                  "res": corner.get("res", "typical")}
-        for row, heading, largest in COLUMNS:
+        for row, heading in COLUMNS:
             values = found.get((row, name))
             if not values:
                 raise SystemExit(f"no value of {row} at {name}; see the signoff log:\n{log[-3000:]}")
-            value = worst(values, largest)
-            entry[heading] = value
-            for kind, bar in limits[row]:
+            if row not in limits:
+                raise SystemExit(f"no bar on {row}")
+            at_end = {kind: worst(values, kind == "max") for kind in ends(limits[row].bars)}
+            if len(at_end) == 2:
+                entry[heading] = (at_end["min"], at_end["max"])
+            else:
+                (entry[heading],) = at_end.values()
+            for kind, bar in limits[row].bars:
+                value = at_end[kind]
                 if (kind == "max" and value > bar) or (kind == "min" and value < bar):
                     misses.append(f"{name} {row} {value:.4g} against {kind} {bar:g}")
         table.append(entry)
     return table, misses
+
+
+def cell(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    return str(value)
 
 
 def main():
@@ -125,14 +186,12 @@ def main():
         writer = csv.DictWriter(handle, fieldnames=list(table[0]))
         writer.writeheader()
         for entry in table:
-            writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value
-                             for key, value in entry.items()})
+            writer.writerow({key: cell(value) for key, value in entry.items()})
 
-    headings = ["process", "temp", "vdd", "res"] + [heading for _, heading, _ in COLUMNS]
+    headings = ["process", "temp", "vdd", "res"] + [heading for _, heading in COLUMNS]
     print(" | ".join(headings))
     for entry in table:
-        print(" | ".join(f"{entry[key]:.4g}" if isinstance(entry[key], float) else str(entry[key])
-                         for key in headings))
+        print(" | ".join(cell(entry[key]) for key in headings))
     print("misses:" if misses else "misses: none")
     for miss in misses:
         print("  " + miss)

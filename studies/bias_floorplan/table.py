@@ -3,7 +3,6 @@
 
 import importlib.util
 import sys
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -16,22 +15,31 @@ class TableError(Exception):
 
 
 def rows(config=ROOT / "signoff/ipg.toml"):
-    """[(name, unit, worst is the largest, limit)] of the bench's bias rows, in the configuration's order."""
+    """[(name, unit, worst is the largest, limit)] of the bench's bias rows, in the configuration's order.
+
+    A row judged at both ends has None for its worst.
+    """
+    try:
+        limits = CROSSINGS.bars(config)
+    except SystemExit as error:
+        raise TableError(str(error)) from None
+
     found = []
-    for row in tomllib.loads(Path(config).read_text())["spec"]:
-        if not row["name"].startswith("bias_") or row["figure"].endswith(".area_um2"):
+    for name, row in limits.items():
+        if not name.startswith("bias_") or row.figure.endswith(".area_um2"):
             continue
-        if "max" in row and "min" in row:
-            largest = None
-        else:
-            largest = "max" in row
-        limit = ", ".join(f"{sign} {row[key]:g}" for key, sign in (("min", ">="), ("max", "<=")) if key in row)
-        found.append((row["name"], row.get("unit", ""), largest, limit))
+        sides = CROSSINGS.ends(row.own)
+        largest = None if len(sides) == 2 else sides == ("max",)
+        limit = ", ".join(f"{sign} {bar:g}" for key, sign in (("min", ">="), ("max", "<="))
+                          for kind, bar in row.own if kind == key)
+        found.append((name, row.unit, largest, limit))
+    if not found:
+        raise TableError(f"no bias rows in {config}")
     return found
 
 
 def _crossings():
-    """The crossings study, whose reader and worst value this table shares."""
+    """The crossings study, whose bars, reader and worst value this table shares."""
     spec = importlib.util.spec_from_file_location("bias_crossings", ROOT / "studies/bias_crossings/run.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -3,6 +3,7 @@
 
 import csv
 import hashlib
+import importlib.util
 import math
 import os
 import re
@@ -10,7 +11,6 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from itertools import product
 from pathlib import Path
@@ -175,20 +175,35 @@ def run_grid(bench, includes):
     return results, notes
 
 
+def _crossings():
+    """The crossings study, whose reader of the signoff bars this study shares."""
+    spec = importlib.util.spec_from_file_location("bias_crossings", HERE.parent / "bias_crossings/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+CROSSINGS = _crossings()
+
+
 def bars():
     """Tightest signoff bar on each bias figure."""
     found = {}
-    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
-        bench, _, name = row.get("figure", "").partition(".")
+    for row_name, row in CROSSINGS.bars(LIMITS).items():
+        bench, _, name = row.figure.partition(".")
         if bench != "bias" or name not in FIGURES:
             continue
-        for kind in ("max", "min"):
-            if kind in row:
-                if kind != FIGURES[name]:
-                    raise RuntimeError(f"row {row['name']} holds {name} to a {kind}, but its worst is the {FIGURES[name]}")
-                bar = float(row[kind])
-                if name not in found or (bar < found[name] if kind == "max" else bar > found[name]):
-                    found[name] = bar
+
+        # the tables give one worst point a figure, at the end FIGURES names
+        sides = CROSSINGS.ends(row.own)
+        if sides != (FIGURES[name],):
+            raise RuntimeError(f"row {row_name} holds {name} to a {' and a '.join(sides)}, "
+                               f"but its worst is the {FIGURES[name]}")
+        for kind, bar in row.own:
+            if name not in found or (bar < found[name] if kind == "max" else bar > found[name]):
+                found[name] = bar
+    if not found:
+        raise RuntimeError(f"{LIMITS} holds no bias figure to a bar")
     return found
 
 

@@ -1,7 +1,9 @@
 """Capacitance of one decoupling finger of ipg_bias at each gate line's own level, over the PVT grid."""
 
+import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -59,6 +61,16 @@ MARGIN = 1.05
 UNIT_CURRENT = 220e-6
 STEP = 1e-3
 WORKERS = 3
+
+# least fingers of the grid in README.md, which --mim-only sizes with
+LEAST_FF = {"vbp_ff": 447.2, "vbn_ff": 448.4}
+
+# The process corners all load the nominal MIM, and the kit's low MIM comes only
+# with the ll and hl sections, so the MIM share is sized at ll.
+MIM_LOW = "ll"
+MIM_NOMINAL = "tt"
+MIM_DEVICES = ("cap_mim_m3_1", "cap_mim_m3_2")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def ngspice(deck, work, name):
@@ -148,15 +160,32 @@ def finger_ff(point, cell, work, vbp, vbn, check=True):
         "let c_vbp_ff = imag(-i(vp)) / (2 * pi * 1e8) * 1e15\n"
         "let c_vbn_ff = imag(-i(vn)) / (2 * pi * 1e8) * 1e15\n"
         "print c_vbp_ff c_vbn_ff\nquit\n.endc\n.end\n")
-    output = ngspice(deck, work, "finger")
+    return finger_values(ngspice(deck, work, "finger"), point, check)
 
+
+def printed_values(output, names, where):
+    """{name: value} of the lines 'name = number' that a run printed, every one of names exactly once."""
     values = {}
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in ("ip_ua", "in_ua", "c_vbp_ff", "c_vbn_ff"):
+        if len(words) != 3 or words[1] != "=" or words[0] not in names:
+            continue
+        if words[0] in values:
+            raise RuntimeError(f"{where}: the run printed {words[0]} more than once")
+        try:
             values[words[0]] = float(words[2])
-    if len(values) != 4:
-        raise RuntimeError(f"{label(point)}: the finger run printed {sorted(values)} only:\n{output[-1500:]}")
+        except ValueError:
+            raise RuntimeError(f"{where}: the run printed '{line.strip()}'") from None
+        if not math.isfinite(values[words[0]]):
+            raise RuntimeError(f"{where}: the run printed '{line.strip()}'")
+    if len(values) != len(names):
+        raise RuntimeError(f"{where}: the run printed {sorted(values)} only:\n{output[-1500:]}")
+    return values
+
+
+def finger_values(output, point, check=True):
+    """Finger capacitances (fF) of one finger run, whose unit cell must carry 220 uA when check is set."""
+    values = printed_values(output, ("ip_ua", "in_ua", "c_vbp_ff", "c_vbn_ff"), label(point))
     for name in ("ip_ua", "in_ua"):
         if check and abs(values[name] / (UNIT_CURRENT * 1e6) - 1) > 1e-4:
             raise RuntimeError(f"{label(point)}: the unit cell carries {values[name]:.2f} uA ({name}) "
@@ -185,6 +214,10 @@ def previous_levels(name, cell):
 
 def least_points(results):
     """Grid point of the least finger capacitance, for each kind of finger."""
+    for point, result in results.items():
+        for kind in ("vbp_ff", "vbn_ff"):
+            if not math.isfinite(result[kind]):
+                raise RuntimeError(f"{label(point)}: a finger of {result[kind]} fF ({kind})")
     return {kind: min(results, key=lambda point: results[point][kind]) for kind in ("vbp_ff", "vbn_ff")}
 
 
@@ -194,6 +227,90 @@ def finger_count(cells, row_pf, kick_fc, least_ff):
         raise ValueError(f"a finger capacitance of {least_ff} fF")
     needed_pf = max(row_pf, cells * kick_fc / RIPPLE_MV)
     return needed_pf, math.ceil(MARGIN * needed_pf * 1e3 / least_ff)
+
+
+# Stand-in for the layout's plate size until klomp.cells.ipg_bias gives its own.
+def mim_plate_um(fingers):
+    """Width and length (um) of each of the two MIM plates over a block of fingers."""
+    return 3.29 * fingers + 0.84, 22.62
+
+
+def library_section(section, library):
+    """The .param values of one section of the kit's combined library, and its MIM parameter file."""
+    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", library.read_text(), re.M | re.S)
+    if not match:
+        raise RuntimeError(f"{library} has no section {section}")
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", match.group(1), re.M))
+    files = re.findall(r"^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$", match.group(1), re.M)
+    if len(files) != 1:
+        raise RuntimeError(f"section {section} of {library} includes {len(files)} capacitor parameter files, not one")
+    return params, library.parent / files[0]
+
+
+def mim_parameter(text, name, corner_factor, where):
+    """A MIM parameter of the form {base+corner_factor*shift} + a Monte Carlo term, at the corner factor."""
+    lines = re.findall(rf"^\.param\s+{name}\s*=.*$", text, re.M)
+    if len(lines) != 1:
+        raise RuntimeError(f"{where} sets {name} {len(lines)} times, not once")
+    match = re.fullmatch(rf"\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}"
+                         r"\s*\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*A?GAUSS\([^()]*\)\s*", lines[0])
+    if not match:
+        raise RuntimeError(f"{where}: cannot read '{lines[0]}'")
+    return float(match.group(1)) + corner_factor * float(match.group(2))
+
+
+def mim_density(section, library=None):
+    """MIM capacitance per area (fF/um2) and the plate's edge growth dw (um) at one section of the library."""
+    params, parameter_file = library_section(section, library or spice_lib())
+    if params.get("MC_PR_SWITCH") != "0":
+        raise RuntimeError(f"section {section} sets MC_PR_SWITCH to {params.get('MC_PR_SWITCH')}, not 0")
+    try:
+        corner_factor = float(params["corner_factor"])
+    except (KeyError, ValueError):
+        raise RuntimeError(f"section {section} sets no corner_factor") from None
+    if not parameter_file.is_file():
+        raise RuntimeError(f"section {section} includes {parameter_file}, which is missing")
+    text = parameter_file.read_text()
+    area = mim_parameter(text, "sw_cap_mim_ca", corner_factor, parameter_file.name) * 1e15
+    edge = mim_parameter(text, "sw_cap_mim_dw", corner_factor, parameter_file.name) * 1e6
+    if not (area > 0 and math.isfinite(area) and math.isfinite(edge)):
+        raise RuntimeError(f"{parameter_file.name} gives {area} fF/um2 and dw {edge} um")
+    return area, edge
+
+
+def mim_ff(plate, density):
+    """Capacitance of one MIM plate (fF) as the kit models it, C = ca (w + dw) (l + dw)."""
+    (width, length), (area, edge) = plate, density
+    if not (width > 0 and length > 0 and area > 0 and math.isfinite(width * length * area * edge)):
+        raise ValueError(f"a plate of {width} x {length} um at {area} fF/um2 and dw {edge} um")
+    return area * (width + edge) * (length + edge)
+
+
+def fingers_with_mim(needed_pf, least_ff, density, plate=mim_plate_um):
+    """Least fingers n with n x least finger + 2 x C_mim(plate(n)) at or over the margin on the need."""
+    if not least_ff > 0:
+        raise ValueError(f"a finger capacitance of {least_ff} fF")
+    if not (needed_pf > 0 and math.isfinite(needed_pf)):
+        raise ValueError(f"a need of {needed_pf} pF")
+    fingers = 1
+    while fingers * least_ff + 2 * mim_ff(plate(fingers), density) < MARGIN * needed_pf * 1e3:
+        fingers += 1
+    return fingers
+
+
+def mim_simulated_ff(section, plate, work):
+    """Both MIM devices of one plate at a section of the library, C from the AC current at 100 MHz (fF)."""
+    width, length = plate
+    deck = f"* MIM plate at section {section}\n.lib {spice_lib()} {section}\n"
+    for device in MIM_DEVICES:
+        deck += f"v{device} {device} 0 0 ac 1\nx{device} {device} 0 sky130_fd_pr__{device} w={width!r} l={length!r}\n"
+    deck += ".control\nac lin 1 100meg 100meg\n"
+    for device in MIM_DEVICES:
+        deck += f"let {device}_ff = imag(-i(v{device})) / (2 * pi * 1e8) * 1e15\nprint {device}_ff\n"
+    deck += "quit\n.endc\n.end\n"
+    output = ngspice(deck, work, f"mim_{section}")
+    values = printed_values(output, [f"{device}_ff" for device in MIM_DEVICES], f"MIM at {section}")
+    return [values[f"{device}_ff"] for device in MIM_DEVICES]
 
 
 def plot(results, least, path):
@@ -227,15 +344,14 @@ def plot(results, least, path):
     print(f"plot written to {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
-def main():
-    start = time.monotonic()
-
+def grid(workers):
+    """Run the PVT grid, print its tables and the MOS-only finger counts, and give the least fingers."""
     # schematic unit cell
     with tempfile.TemporaryDirectory(prefix="klomp-decap-cell-") as folder:
         subprocess.run([str(ROOT / "xschem/netlist.sh"), str(ROOT / "xschem/ipg_cell.sch"), folder],
                        check=True)
         cell = Path(folder) / "ipg_cell.spice"
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             results = dict(zip(GRID, pool.map(lambda point: simulate(point, cell), GRID)))
             rerun = dict(zip(PREVIOUS, pool.map(lambda name: previous_levels(name, cell), PREVIOUS)))
 
@@ -267,10 +383,10 @@ def main():
         print(f"{name:14} {result['vbp']:8.4f} {result['vbp_ff']:7.1f} {was[0]} "
               f"{result['vbn']:8.4f} {result['vbn_ff']:7.1f} {was[1]}")
 
-    # finger counts
+    # MOS-only finger counts
     print()
     print(f"{'line':10} {'cells':>5} {'row pF':>7} {'kick fC':>7} {'need pF':>8} {'least fF':>8} "
-          f"{'fingers':>7} {'gives pF':>8}")
+          f"{'fingers':>7} {'gives pF':>8}  (MOS only)")
     for line, kind, cells, row_pf in LINES:
         least_ff = results[least[f"{kind}_ff"]][f"{kind}_ff"]
         needed_pf, fingers = finger_count(cells, row_pf, KICK_FC[kind], least_ff)
@@ -279,6 +395,58 @@ def main():
 
     print()
     plot(results, least, Path(__file__).resolve().parent / "cv_grid.png")
+    found = {kind: round(results[point][kind], 1) for kind, point in least.items()}
+    if found != LEAST_FF:
+        print(f"the grid's least fingers {found} differ from LEAST_FF {LEAST_FF}, which --mim-only uses")
+    return found
+
+
+def mim_share(least_ff):
+    """Print the MIM density, the finger counts with two MIM plates over each block, and the MIM check."""
+    low, nominal = mim_density(MIM_LOW), mim_density(MIM_NOMINAL)
+    for name, section, (area, edge) in (("cap_low", MIM_LOW, low), ("nominal", MIM_NOMINAL, nominal)):
+        print(f"MIM {name} (section {section}): {area:.4f} fF/um2, dw {edge:.4f} um")
+
+    # finger counts with the MIM
+    print()
+    print(f"{'line':10} {'cells':>5} {'need pF':>8} {'least fF':>8} {'fingers':>7} {'plate um':>13} "
+          f"{'low fF':>7} {'nom fF':>7} {'MOS pF':>7} {'MIM pF':>7} {'total pF':>8} {'MOS only':>8}")
+    plates = []
+    for line, kind, cells, row_pf in LINES:
+        finger = least_ff[f"{kind}_ff"]
+        needed_pf, mos_only = finger_count(cells, row_pf, KICK_FC[kind], finger)
+        fingers = fingers_with_mim(needed_pf, finger, low)
+        plate = mim_plate_um(fingers)
+        plates.append(plate)
+        mos_pf, mim_pf = fingers * finger / 1e3, 2 * mim_ff(plate, low) / 1e3
+        print(f"{line:10} {cells:5d} {needed_pf:8.3f} {finger:8.1f} {fingers:7d} "
+              f"{plate[0]:6.2f} x{plate[1]:6.2f} {mim_ff(plate, low):7.1f} {mim_ff(plate, nominal):7.1f} "
+              f"{mos_pf:7.2f} {mim_pf:7.2f} {mos_pf + mim_pf:8.2f} {mos_only:8d}")
+
+    # MIM of the largest plate in ngspice
+    plate = max(plates)
+    print()
+    with tempfile.TemporaryDirectory(prefix="klomp-decap-mim-") as work:
+        for section, density in ((MIM_LOW, low), (MIM_NOMINAL, nominal)):
+            expected = mim_ff(plate, density)
+            for device, simulated in zip(MIM_DEVICES, mim_simulated_ff(section, plate, work)):
+                print(f"{device} {plate[0]:.2f} x {plate[1]:.2f} um at {section}: ngspice {simulated:.2f} fF, "
+                      f"parameters {expected:.2f} fF ({(simulated / expected - 1) * 100:+.4f}%)")
+                if abs(simulated / expected - 1) > 0.01:
+                    raise RuntimeError(f"{device} at {section}: ngspice and the parameter files differ by over 1%")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mim-only", action="store_true",
+                        help="skip the grid and size the MIM share with LEAST_FF, the least fingers in README.md")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once on the grid")
+    args = parser.parse_args()
+    start = time.monotonic()
+
+    least_ff = LEAST_FF if args.mim_only else grid(args.workers)
+    print()
+    mim_share(least_ff)
     print(f"run time {time.monotonic() - start:.0f} s")
     return 0
 

@@ -1,17 +1,18 @@
 # Crossings of the bias cell
 
-The CI form runs `ipg_bias` at seven corners. This study runs the extracted cell's bias bench once at the crossings of the full form's ranges that those corners leave out, and with the poly resistors at their corners against the ff and ss corners, so that a miss between the CI corners shows before the full form runs. The crossings are the configuration `crossings.toml`, which includes `signoff/ipg.toml` and adds one corner for each:
+The CI form runs `ipg_bias` at seven corners. This study runs the extracted cell's bias bench once at the crossings of the full form's ranges that those corners leave out, and with the poly resistors and MIM capacitors at their corners against the ff, ss, sf and fs processes, so that a miss between the CI corners shows before the full form runs. The crossings are the configuration `crossings.toml`, which includes `signoff/ipg.toml` and adds one corner for each:
 
 - ss at -40 C and 1.98 V, ff at 85 C and 1.62 V
 - tt, ss, sf, fs and ff at 85 C, with 1.98 V and with 1.8 V (ff at 85 C and 1.98 V is the CI corner ff_hot_high)
 - fs and sf at -40 C, with 1.62 V and with 1.98 V (sf at -40 C and 1.62 V is the CI corner sf_cold_low)
 - ff at 85 C, 1.98 V, ss at -40 C, 1.62 V, ss at 85 C, 1.62 V and sf at -40 C, 1.62 V, each with the resistors low and high (the kit moves the capacitors with them)
+- fs and sf at 85 C and 1.98 V, each with the resistors and capacitors low and high
 
-`run.py` runs `signoff sim studies/bias_crossings/crossings.toml bias` at all 24 corners, each at the three IBIAS values and two VREF levels of the bias rows, and writes `crossings.csv` with the worst value of each row at each crossing. It judges every value against every bar of `signoff/ipg.toml` on the same figure, the 2% budget rows included. The line, P/N, feed headroom and loop-input columns are the worst over the three IBIAS values and two VREF levels, and the others are taken at 20 uA and 0.4 VDD. `signoff sim` exits 1 when a row misses, which the study takes as a result, while a row it cannot judge stops the study.
+`run.py` runs `signoff sim studies/bias_crossings/crossings.toml bias` at all 28 corners, each at the three IBIAS values and two VREF levels of the bias rows, and writes `crossings.csv` with the worst value of each row at each crossing. It judges every value against every bar of `signoff/ipg.toml` on the same figure, the 2% budget rows included. A row with a max is judged at its largest value and a row with a min at its least, and a figure with both is judged at both ends and shows its range in the table. The floorplan table and the loops study read their bars through the same function, `bars()`. The line, P/N, feed headroom and loop-input columns are the worst over the three IBIAS values and two VREF levels, and the others are taken at 20 uA and 0.4 VDD. `signoff sim` exits 1 when a row misses, which the study takes as a result, while a row it cannot judge stops the study.
 
     build/venv/bin/python studies/bias_crossings/run.py
 
-The table below comes from that command at commit dab3037 (the dense floorplan), 644 s on an 8-core machine that was running other simulations too.
+The table below comes from that command at commit dab3037 (the dense floorplan), 644 s on an 8-core machine that was running other simulations too. It has the first 24 crossings only, since the four at fs and sf, 85 C, 1.98 V were added later.
 
 | process | temp | vdd | res | P line (%) | N line (%) | P/N (%) | feed headroom (mV) | N loop input (mV) | P loop input (mV) | N loop phase (deg) | P loop phase (deg) | sink level (mV) | source level (mV) | VBP_BIG (pF) | VBP_SMALL (pF) | VBN_BIG (pF) | VBN_SMALL (pF) | current (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Decoupling finger at its line's bias
 
-`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um (nf=1). The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line. The VBP lines use it with its gate on VDD and its channel (drain and source) on the line, body on VSS. This study gives one finger's capacitance at 100 MHz at each line's own level over the whole PVT grid, 45 points of processes tt, ss, ff, sf and fs, -40, 27 and 85 C, and 1.62, 1.8 and 1.98 V, and sizes the four lines from the least value.
+`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um (nf=1). The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line. The VBP lines use it with its gate on VDD and its channel (drain and source) on the line, body on VSS. This study gives one finger's capacitance at 100 MHz at each line's own level over the whole PVT grid, 45 points of processes tt, ss, ff, sf and fs, -40, 27 and 85 C, and 1.62, 1.8 and 1.98 V, and sizes the four lines from the least value, together with the two MIM plates stacked over each line's block of fingers.
 
     build/venv/bin/python studies/decap_cv/run.py
 
@@ -10,7 +10,7 @@ The levels are found at every point on the schematic unit cell, netlisted from i
 
 A sweep was chosen over the servo of the bias bench because the whole curve is seen, so a second root cannot go unnoticed. The script raises if a current is not monotonic in the gate (by more than 1 nA a step), if it crosses 220 uA other than exactly once, or if the sweep returns fewer points than it should. The capacitance run then places both cells at the levels found and raises if either current is more than 0.01% off 220 uA. Every run uses reltol 1e-5. At the default of 1e-3 the first steps of the sweep settle about 1 uA off, and the monotonic check fails on them (at ss, 27 C, 1.62 V with the gate near 0 V, far from 220 uA). No point failed in the final runs.
 
-Every ngspice run has one thread (OMP_NUM_THREADS=1), and at most three run at once.
+Every ngspice run has one thread (OMP_NUM_THREADS=1), and at most three run at once (``--workers`` sets the number).
 
 ## Results
 
@@ -54,6 +54,8 @@ Line levels in V at the same points.
 | fs | 27 | 0.6633 | 0.8538 | 1.0434 | 0.9653 | 0.9630 | 0.9612 |
 | fs | 85 | 0.7646 | 0.9544 | 1.1434 | 0.9593 | 0.9566 | 0.9546 |
 
+The script refuses a value that is not finite, whether a capacitance or a unit current, where it reads the finger run, and again before it picks the least point. A NaN would otherwise compare false everywhere and pass the 220 uA check, and the least point would then depend on the order of the grid.
+
 The least finger with its gate on VDD gives 447.2 fF at fs, 85 C, 1.98 V. The least finger with its gate on the line gives 448.4 fF at sf, 85 C, 1.98 V. Against the finger's oxide capacitance of 499.5 fF (60 um2) that is 0.895 to 1.138 for the VBP finger and 0.898 to 0.923 for the VBN finger. Neither least point is a CI corner. The VBP finger loses most at high supply and temperature, where VBP rises to 1.14 V. Its gate-to-channel voltage stays between 0.84 and 0.86 V along the fs, 85 C row while the channel rises 0.38 V further above the body, and we take the loss to be the body effect on its threshold. The VBN finger moves mostly with temperature, by under 3% over the grid.
 
 ![finger capacitance over the grid](cv_grid.png)
@@ -83,15 +85,51 @@ A line of N cells needs C >= N x kick / 5 mV. The first capacitance rows of the 
 | VBN_BIG | 14 | 16.8 | 18.03 | 448.4 | 43 | 19.28 |
 | VBN_SMALL | 6 | 7.2 | 7.73 | 448.4 | 19 | 8.52 |
 
-The layout draws these counts, and ``tests/test_ipg_bias.py`` holds them to this rule.
+These are the MOS-only counts, which the layout drew before the MIM plates were stacked over the blocks. The counts with the plates are in the table of the next section.
+
+## MIM share
+
+Two MIM capacitors are stacked over each line's block of fingers, sky130_fd_pr__cap_mim_m3_1 (capm over met3) and sky130_fd_pr__cap_mim_m3_2 (cap2m over met4). Both plates have the same width w and length l, and both sit in parallel with the fingers between the line and its supply. The kit models each plate as C = ca (w + dw)(l + dw) with w and l in um. The script reads ca (sw_cap_mim_ca) and dw (sw_cap_mim_dw) from the capacitor parameter file that a section of the kit's combined library includes, evaluated at that section's corner_factor, and it raises if a parameter is missing, set twice or not of the expected form, or if the section turns on the Monte Carlo switch.
+
+| library sections | parameter file | ca (fF/um2) | dw (um) |
+|---|---|---|---|
+| tt, ss, ff, sf, fs | parameters_cap_nom.spice | 2.00 | 0.150 |
+| ll, hl | parameters_cap_low.spice | 1.78 | 0.055 |
+| lh, hh | parameters_cap_high.spice | 2.23 | 0.245 |
+
+The process corners of the grid all load the nominal MIM, so the MIM does not move with them, and its low value comes only with ll and hl. We size the MIM share at cap_low together with the least MOS finger of the grid. No single section of the library holds both, and the pair is a low bound rather than a corner that can be simulated.
+
+Until the layout gives its own plate size, the script takes w = 3.29 n + 0.84 um and l = 22.62 um over a block of n fingers (``mim_plate_um`` in run.py, which the count rule takes as an argument). A line gets the least n for which
+
+    n x least finger + 2 x C_mim(w, l at cap_low) >= 1.05 x needed
+
+with the need of the MOS-only table above.
+
+| line | cells | need (pF) | least finger (fF) | fingers | plate w x l (um) | one plate, cap_low (fF) | one plate, nominal (fF) | MOS (pF) | MIM at cap_low (pF) | total (pF) | MOS-only fingers |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| VBP_BIG | 14 | 14.14 | 447.2 | 21 | 69.93 x 22.62 | 2824.7 | 3191.4 | 9.39 | 5.65 | 15.04 | 34 |
+| VBP_SMALL | 6 | 6.06 | 447.2 | 9 | 30.45 x 22.62 | 1231.2 | 1393.5 | 4.02 | 2.46 | 6.49 | 15 |
+| VBN_BIG | 14 | 18.03 | 448.4 | 27 | 89.67 x 22.62 | 3621.4 | 4090.4 | 12.11 | 7.24 | 19.35 | 43 |
+| VBN_SMALL | 6 | 7.73 | 448.4 | 12 | 40.32 x 22.62 | 1629.6 | 1843.0 | 5.38 | 3.26 | 8.64 | 19 |
+
+For VBP_BIG, 21 fingers give 9.39 pF and two plates of 1.78 x 69.985 x 22.675 = 2825 fF, 15.04 pF in all against 1.05 x 14.14 = 14.85 pF, and 20 fingers would give 14.33 pF. The MIM figure was also checked in ngspice. The plates of the largest block (89.67 um x 22.62 um) were run as both devices at sections ll and tt, with C taken from the AC current at 100 MHz, and came out at 3621.44 fF and 4090.40 fF, equal to the parameter-file figures to the printed digit. Note that ngspice evaluates the same parameter files, and this checks the reader and the formula rather than the kit's data.
+
+The MOS part comes from the least fingers of the grid run, which are kept in run.py (``LEAST_FF``, 447.2 and 448.4 fF), so the MIM share can be printed without the grid:
+
+    build/venv/bin/python studies/decap_cv/run.py --mim-only
+
+A full run prints the same section after the grid, and notes it if the grid's least fingers no longer match ``LEAST_FF``.
 
 ## Run and limits
 
-The finger figures come from a run at commit d91d3e6, whose klomp/devices.py and ipg_cell schematic had no local changes, and which took 167 s. The script was run once more after the kick changed to the grid's worst (the working tree after commit 635c7c1, whose DECAP size and ipg_cell schematic, the inputs of the study, were unchanged), and it gave the same finger figures and the counts above in 135 s.
+The finger figures come from a run at commit d91d3e6, whose klomp/devices.py and ipg_cell schematic had no local changes, and which took 167 s. The script was run once more after the kick changed to the grid's worst (the working tree after commit 635c7c1, whose DECAP size and ipg_cell schematic, the inputs of the study, were unchanged), and it gave the same finger figures and the counts above in 135 s. After the MIM share and the finite-value checks were added, the full script was run on the working tree with ``--workers 2``. It gave every figure of the grid tables and the MOS-only counts again, the MIM share table above and the same plot, in 245 s. The ``--mim-only`` run gives the same MIM section in 7 to 11 s.
 
 The following was not run or not covered:
 
 - the extracted unit cell or the extracted bias cell, so the levels are the schematic cell's 220 uA levels and not the bias cell's own line levels, which differ by up to 9 mV at the CI corners
 - the line's wiring and its series resistance, which the bias bench measures on the extracted block
-- the bias bench, sign-off and the tests (the kicks come from the switching bench run named above)
-- mismatch and the kit's other process sections (ll, hh, hl, lh)
+- the bias bench, sign-off and the tests outside tests/test_bias_studies.py (the kicks come from the switching bench run named above)
+- mismatch and the kit's other process sections (ll, hh, hl, lh) for the MOS finger
+- the layout's own MIM plates, since the plate size is the stand-in formula above
+- the parasitic capacitance of the MIM's bottom plate and the series resistance of the plates and their vias
+- the MIM's Monte Carlo and mismatch terms, which the sections used here switch off
