@@ -6,9 +6,9 @@
 .param sink_w=0.91 sink_l=0.4
 .param feedn_w=20 feedn_l=2
 .param cascn_w=20 cascn_l=0.5
-.param feedp_w=20 feedp_l=2
+.param feedp_w=20 feedp_l=1.05
 .param unitfeedp_w=16 unitfeedp_l=2
-.param cpb_drawn_pf=16.98
-.param cps_drawn_pf=7.492
-.param cnb_drawn_pf=21.48
-.param cns_drawn_pf=9.49
+.param cpb_drawn_pf=17
+.param cps_drawn_pf=7.282
+.param cnb_drawn_pf=21.67
+.param cns_drawn_pf=9.143

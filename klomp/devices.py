@@ -42,7 +42,7 @@ IPG_NSWITCH = Size("nfet_01v8_lvt", 0.91, 0.15)
 IPG_SINK = Size("nfet_01v8", 0.91, 0.40)
 FEED_N = Size("nfet_01v8", 20.0, 2.0)
 CASCODE_N = Size("nfet_01v8", 20.0, 0.5)
-FEED_P = Size("pfet_01v8", 20.0, 2.0)
+FEED_P = Size("pfet_01v8", 20.0, 1.05)
 # The unit and switching benches bias the cell from replica diodes of their own,
 # whose level trim was fitted with this PMOS mirror finger.
 UNIT_BENCH_FEED_P = Size("pfet_01v8", 16.0, 2.0)

@@ -82,3 +82,31 @@ def oxide_capacitance(device, kit=DEFAULT_KIT):
         raise KlompError(f"the model cards of {device} give {len(values)} oxides, not one")
     thickness, permittivity = values.pop()
     return permittivity * 8.854e-12 / thickness * 1e3
+
+
+_MIM_PARAMETER = r"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
+
+
+def mim_constants(kit=DEFAULT_KIT, corner="nom"):
+    """MIM capacitance per area in fF/um2 and the width added to each side's length in um, at a MIM corner.
+
+    The kit gives C = ca (w + dw)(l + dw) with both values in its parameter file
+    of the corner, each as a base plus corner_factor times a step; the corner
+    libraries set corner_factor to 1.
+    """
+    if corner not in ("nom", "low", "high"):
+        raise KlompError(f"unknown MIM corner '{corner}' (known: nom, low, high)")
+    path = _kit_file(kit, f"combined/continuous/parameters_cap_{corner}.spice", f"MIM parameters at cap_{corner}")
+    text = path.read_text()
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = re.findall(_MIM_PARAMETER.format(name=name), text, re.M)
+        if len(found) != 1:
+            raise KlompError(f"{path} gives {name} {len(found)} times in the form base + corner_factor*step")
+        base, step = found[0]
+        values[name] = float(base) + float(step)
+    area = values["sw_cap_mim_ca"] * 1e15
+    delta = values["sw_cap_mim_dw"] * 1e6
+    if not (0 < area < 100 and -1 < delta < 1):
+        raise KlompError(f"{path}: MIM constants out of range ({area} fF/um2, {delta} um)")
+    return area, delta

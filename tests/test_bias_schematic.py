@@ -23,9 +23,9 @@ DEVICES = {
     "XMNTP": (["tailp", "nmg", "VSS", "VSS"], "nfet_01v8", 20, 2, 1),
 
     # PMOS master and copies
-    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 4),
-    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 32),
-    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 20, 2, 4),
+    "XMP0": (["pm", "pm", "VDD", "VDD"], "pfet_01v8", 20, 1.05, 2),
+    "XMPFN": (["nz", "pm", "VDD", "VDD"], "pfet_01v8", 20, 1.05, 16),
+    "XMPST": (["VSTARVE", "pm", "VDD", "VDD"], "pfet_01v8", 20, 1.05, 2),
 
     # diodes, each drain held at VREF
     "XMDPS": (["px", "vbpd", "VDD", "VDD"], "pfet_01v8", 2.02, 0.18, 8),
@@ -51,13 +51,23 @@ DEVICES = {
     "XRNS": (["VBN_SMALL", "vbnd", "VSS"], "res_high_po_0p35", None, 4, 1),
 
     # decoupling
-    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 34),
-    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 15),
-    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 43),
-    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 19),
+    "XCPB": (["VBP_BIG", "VDD", "VBP_BIG", "VSS"], "nfet_01v8", 20, 3, 17),
+    "XCPS": (["VBP_SMALL", "VDD", "VBP_SMALL", "VSS"], "nfet_01v8", 20, 3, 9),
+    "XCNB": (["VSS", "VBN_BIG", "VSS", "VSS"], "nfet_01v8", 20, 3, 27),
+    "XCNS": (["VSS", "VBN_SMALL", "VSS", "VSS"], "nfet_01v8", 20, 3, 10),
     "XCZ": (["nz", "VDD", "nz", "VSS"], "nfet_01v8", 20, 3, 5),
     "XCZP": (["pz", "VDD", "pz", "VSS"], "nfet_01v8", 20, 3, 5),
     "XCST": (["VSS", "VSTARVE", "VSS", "VSS"], "nfet_01v8", 20, 3, 3),
+
+    # MIM over the decoupling, top plate first: capm's top is the line, capm2's the supply
+    "XMPB1": (["VBP_BIG", "VDD"], "cap_mim_m3_1", 93.23, 22.62, 1),
+    "XMPB2": (["VDD", "VBP_BIG"], "cap_mim_m3_2", 93.23, 22.62, 1),
+    "XMPS1": (["VBP_SMALL", "VDD"], "cap_mim_m3_1", 30.45, 22.62, 1),
+    "XMPS2": (["VDD", "VBP_SMALL"], "cap_mim_m3_2", 30.45, 22.62, 1),
+    "XMNB1": (["VBN_BIG", "VSS"], "cap_mim_m3_1", 89.67, 22.62, 1),
+    "XMNB2": (["VSS", "VBN_BIG"], "cap_mim_m3_2", 89.67, 22.62, 1),
+    "XMNS1": (["VBN_SMALL", "VSS"], "cap_mim_m3_1", 45.39, 22.62, 1),
+    "XMNS2": (["VSS", "VBN_SMALL"], "cap_mim_m3_2", 45.39, 22.62, 1),
 }
 
 
@@ -98,7 +108,7 @@ def test_devices_match_the_design(netlist):
         if width is not None:
             assert float(params["w"]) == pytest.approx(width), name
         assert float(params["l"]) == pytest.approx(length), name
-        assert int(params["mult"]) == int(params["m"]) == mult, name
+        assert int(params.get("mult", params.get("mf"))) == int(params["m"]) == mult, name
 
 
 def test_own_subcircuits_carry_no_m(netlist):

@@ -54,7 +54,7 @@ def test_gates_drawn_match_the_schematic(cell):
     gates = (poly & diff).merged()
     # diodes, NMOS mirror with its tails, cascodes, PMOS mirror, two pairs, two loads, starving
     # diode, each with its dummies, then the decoupling
-    expected = 4 * 10 + 24 + (4 + 18 + 4) + 42 + 2 * 66 + 2 * 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
+    expected = 4 * 10 + 24 + (4 + 18 + 4) + 22 + 2 * 66 + 2 * 6 + 6 + sum(ipg_bias.decoupling_fingers().values())
     assert gates.count() == expected
 
 
@@ -79,36 +79,77 @@ def test_mirror_ratios():
     assert [fingers("nmirror", net) for net in ("nc0", "ncf", "ncp", "tailn", "tailp")] == [2, 16, 2, 1, 1]
     assert [fingers(f"cascode {source}", drain) for source, drain in (("nc0", "nmg"), ("ncf", "pz"), ("ncp", "pm"))] \
         == [2, 16, 2]
-    assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [4, 32, 4]
+    assert [fingers("pmirror", net) for net in ("pm", "nz", "VSTARVE")] == [2, 16, 2]
 
     # every cascode finger sits over its own copy's drain
     for source, _ in ipg_bias.CASCODES:
         assert fingers(f"cascode {source}", source) == fingers("nmirror", source)
 
 
+# kit MIM at nominal and at its low corner: fF/um2 and the width added to each side, from the kit's parameter files
+MIM_NOMINAL = (2.0, 0.15)
+MIM_LOW = (1.78, 0.055)
+
+
+def mim_pf(plate, constants):
+    width, length = plate
+    area, delta = constants
+    return 2 * area * (width + delta) * (length + delta) / 1000
+
+
+def least_pf(line, fingers=None):
+    """MOS fingers at the grid's least finger and both plates at the MIM's low corner."""
+    count = ipg_bias.decoupling_fingers()[line] if fingers is None else fingers
+    width, length = ipg_bias.mim_plates_um()[line]
+    width -= (ipg_bias.decoupling_fingers()[line] - count) * ipg_bias.DECAP_PITCH
+    return count * FINGER_FF[line[:3]] / 1000 + mim_pf((width, length), MIM_LOW)
+
+
 def test_drawn_capacitance_against_hand_numbers():
     drawn = ipg_bias.drawn_capacitance_pf()
-    # 34 and 43 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm
-    assert drawn["VBP_BIG"] == pytest.approx(34 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
-    assert drawn["VBN_BIG"] == pytest.approx(43 * 60 * 3.9 * 8.854e-3 / 4.148, rel=1e-3)
+    # 17 and 27 fingers of 20 um x 3 um at 3.9 e0 / 4.148 nm, and two plates at 2.0 fF/um2
+    oxide = 60 * 3.9 * 8.854e-3 / 4.148
+    assert drawn["VBP_BIG"] == pytest.approx(17 * oxide + 2 * 2.0 * 93.38 * 22.77 / 1000, rel=1e-3)
+    assert drawn["VBN_BIG"] == pytest.approx(27 * oxide + 2 * 2.0 * 89.82 * 22.77 / 1000, rel=1e-3)
+    assert drawn["nz"] == pytest.approx(5 * oxide, rel=1e-3)
+
+
+def test_mim_constants_by_hand():
+    from klomp.kit import mim_constants
+    assert mim_constants(corner="nom") == pytest.approx(MIM_NOMINAL)
+    assert mim_constants(corner="low") == pytest.approx(MIM_LOW)
+    assert ipg_bias.mim_capacitance_pf(corner="low")["VBN_BIG"] == pytest.approx(
+        mim_pf(ipg_bias.mim_plates_um()["VBN_BIG"], MIM_LOW))
 
 
 @pytest.mark.parametrize("line", sorted(KICKS))
 def test_decoupling_holds_the_kick_to_5_mv_with_margin(line):
     cells, kick = KICKS[line]
-    fingers = ipg_bias.decoupling_fingers()[line]
-    least = fingers * FINGER_FF[line[:3]] / 1000
-    assert least >= MARGIN * max(ROWS_PF[line], cells * kick / 5.0)
+    need = MARGIN * max(ROWS_PF[line], cells * kick / 5.0)
+    assert least_pf(line) >= need
 
-    # one finger fewer would not hold
-    assert (fingers - 1) * FINGER_FF[line[:3]] / 1000 < MARGIN * max(ROWS_PF[line], cells * kick / 5.0)
+    # one finger fewer, with its plate one pitch shorter, would not hold
+    assert least_pf(line, ipg_bias.decoupling_fingers()[line] - 1) < need
+
+
+def test_plates_drawn_as_the_schematic_sizes_them(cell):
+    report, layout = cell
+    for line, (width, length) in ipg_bias.mim_plates_um().items():
+        assert report["mim_plates_um"][line] == pytest.approx([width, length], abs=1e-3), line
+    top = layout.top_cell()
+    boxes = {}
+    for name in ("capm", "capm2"):
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*gds_layer(name)))).merged()
+        boxes[name] = sorted((round(box.width() * 1e-3, 3), round(box.height() * 1e-3, 3))
+                             for box in (polygon.bbox() for polygon in region.each()))
+    expected = sorted((width, length) for width, length in ipg_bias.mim_plates_um().values())
+    assert boxes["capm"] == boxes["capm2"] == expected
 
 
 def test_big_and_small_lines_decoupled_alike_per_cell():
-    fingers = ipg_bias.decoupling_fingers()
     for polarity in ("VBP", "VBN"):
-        big = fingers[f"{polarity}_BIG"] / 14
-        small = fingers[f"{polarity}_SMALL"] / 6
+        big = least_pf(f"{polarity}_BIG") / 14
+        small = least_pf(f"{polarity}_SMALL") / 6
         assert big == pytest.approx(small, rel=0.1)
 
 
@@ -147,12 +188,35 @@ def test_floorplan_fits_beside_the_array_with_its_ports_facing_it(cell):
     assert edges.pop() == pytest.approx(boundary.right, abs=0.01)
 
 
-def test_no_mim_in_the_bias(cell):
+def _region(layout, name):
+    index = layout.find_layer(*gds_layer(name))
+    return db.Region() if index is None else db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_no_plate_edge_crosses_a_device_layer(cell):
     _, layout = cell
-    top = layout.top_cell()
-    for name in ("capm", "capm2"):
-        index = layout.find_layer(*gds_layer(name))
-        assert index is None or db.Region(top.begin_shapes_rec(index)).is_empty(), name
+    for plate in ("capm", "capm2"):
+        plates = _region(layout, plate)
+        assert not plates.is_empty()
+        for name in ("nwell", "diff", "tap", "poly", "li", "met1"):
+            shapes = _region(layout, name)
+            crossing = shapes.overlapping(plates) - shapes.inside(plates)
+            assert crossing.is_empty(), f"{name} crosses a {plate} edge at {crossing.bbox()}"
+
+
+def test_no_via2_under_capm_and_no_plain_via3_under_capm2(cell):
+    _, layout = cell
+    capm, capm2 = _region(layout, "capm"), _region(layout, "capm2")
+    assert (_region(layout, "via2") & capm.sized(100)).is_empty()
+    assert ((_region(layout, "via3") & capm2) - capm).is_empty()
+
+
+def test_met5_only_on_the_plates(cell):
+    _, layout = cell
+    met5 = _region(layout, "met5")
+    capm2 = _region(layout, "capm2")
+    assert met5.count() == capm2.count() == 4
+    assert all(db.Region(polygon).interacting(capm2).count() == 1 for polygon in met5.each())
 
 
 def test_loops_sense_the_diodes_on_branches_of_their_own():
@@ -167,7 +231,8 @@ def test_loops_sense_the_diodes_on_branches_of_their_own():
 def test_group_areas_fill_the_cell_but_its_margins(cell):
     report, _ = cell
     groups = report["group_area_um2"]
-    decoupling = sum(area for name, area in groups.items() if name.startswith("decap"))
-    # 124 fingers at the 3.29 um pitch, each row about 23.4 um tall
-    assert decoupling == pytest.approx(124 * 3.29 * 23.4, rel=0.05)
+    plated = sum(area for name, area in groups.items() if name.startswith("plated"))
+    # 77 fingers at the 3.29 um pitch in two rows about 23.7 um tall, and the junctions and margins
+    assert plated == pytest.approx(77 * 3.29 * 23.74, rel=0.15)
     assert 0.9 * report["area_um2"] < sum(groups.values()) < report["area_um2"]
+    assert report["area_um2"] <= 12000

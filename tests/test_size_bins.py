@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from benchrun import hold
-from klomp.devices import SIZE_TABLE
+from benchrun import ROOT
+from klomp.devices import SIZE_TABLE, Size
 from klomp.kit import model_cards
 
 # A size on the edge between two model bins lands in either, depending on how
@@ -11,6 +11,9 @@ from klomp.kit import model_cards
 # fall on opposite sides in HSPICE mode), so a bench replica and the extracted
 # cell can run different models.
 EDGE = 0.5e-9
+PENDING = ROOT / "signoff/pending"
+KEY = "miss:size_on_bin_edge"
+NAMED = re.compile(r"\b(\w+) w=(\d+(?:\.\d+)?) l=(\d+(?:\.\d+)?) nf=(\d+)\b")
 
 
 def model_bins(device):
@@ -49,7 +52,77 @@ def test_a_size_on_an_edge_is_found():
     assert on_edge(Size("pfet_01v8", 1.82, 0.15), bins) == []
 
 
+def pending_text(key, path):
+    """The text of key's row in the pending list, or None if it has no row."""
+    for line in path.read_text().splitlines():
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0] == key:
+            return fields[1]
+    return None
+
+
+def named_sizes(text):
+    """Every size the row names, written as the size table writes it (pfet_01v8 w=2.02 l=0.18 nf=1)."""
+    return {str(Size(device, float(w), float(l), int(nf))) for device, w, l, nf in NAMED.findall(text)}
+
+
+def edge_problems(sizes, text):
+    """What keeps the sizes on a bin edge from matching the pending row's text (None: no row)."""
+    found = {str(size): edges for size in sizes if (edges := on_edge(size, model_bins(size.device)))}
+    if text is None:
+        return [f"{size}: {', '.join(edges)}" for size, edges in found.items()]
+    named = named_sizes(text)
+    if not named:
+        return [f"{KEY} names no size"]
+    problems = [f"{size}: {', '.join(found[size])}, not named by {KEY}" for size in sorted(set(found) - named)]
+    problems += [f"{size} is named by {KEY} but sits on no edge now" for size in sorted(named - set(found))]
+    return problems
+
+
+def check_edges(sizes, pending):
+    problems = edge_problems(sizes, pending_text(KEY, pending))
+    assert not problems, "sizes on a model bin edge against the pending list:\n" + "\n".join(problems)
+
+
 def test_no_table_size_on_a_bin_edge():
-    found = [f"{size}: {', '.join(edges)}" for size in SIZE_TABLE
-             if (edges := on_edge(size, model_bins(size.device)))]
-    hold("miss:size_on_bin_edge", not found, "sizes on a model bin edge:\n" + "\n".join(found))
+    # the pending row must name exactly the sizes on an edge, so a new one fails here
+    check_edges(SIZE_TABLE, PENDING)
+
+
+# two sizes on an edge and one off every edge, and a row naming the two
+SIZES = (Size("pfet_01v8", 2.02, 0.18), Size("nfet_01v8", 20.0, 0.5), Size("pfet_01v8", 1.82, 0.15))
+ROW = "the source finger pfet_01v8 w=2.02 l=0.18 nf=1 and the cascode nfet_01v8 w=20 l=0.50 nf=1; resize the cell"
+
+
+def test_sizes_read_from_the_row():
+    assert named_sizes(ROW) == {"pfet_01v8 w=2.02 l=0.18 nf=1", "nfet_01v8 w=20 l=0.5 nf=1"}
+    assert named_sizes("the source finger's L = 0.18 um") == set()
+
+
+def test_sizes_against_a_row_naming_them():
+    assert edge_problems(SIZES, ROW) == []
+
+
+@pytest.mark.parametrize("sizes, text, problem", [
+    (SIZES + (Size("nfet_01v8", 5.0, 0.5),), ROW, "nfet_01v8 w=5 l=0.5 nf=1: l=5e-07, w=5e-06, not named"),
+    (SIZES, ROW.replace("w=20 l=0.50", "w=20 l=0.55"), "nfet_01v8 w=20 l=0.5 nf=1: l=5e-07, not named"),
+    (SIZES, ROW + ", and pfet_01v8 w=1.82 l=0.15 nf=1", "pfet_01v8 w=1.82 l=0.15 nf=1 is named by"),
+    (SIZES, "the source finger's L = 0.18 um and the cascode's L = 0.5 um", "names no size"),
+    (SIZES, None, "pfet_01v8 w=2.02 l=0.18 nf=1: l=1.8e-07"),
+], ids=["extra_size", "size_left_out", "size_off_edge", "no_size_named", "no_row"])
+def test_edge_sizes_unlike_the_row_fail(sizes, text, problem):
+    problems = edge_problems(sizes, text)
+    assert any(problem in line for line in problems), problems
+
+
+def test_row_read_from_a_pending_file(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# open items\nmiss:other   the feed nfet_01v8 w=5 l=0.5 nf=1\n{KEY}   {ROW}\n")
+    assert pending_text(KEY, pending) == ROW
+    assert pending_text("miss:absent", pending) is None
+    check_edges(SIZES, pending)
+    with pytest.raises(AssertionError, match="nfet_01v8 w=5 l=0.5 nf=1: l=5e-07, w=5e-06, not named"):
+        check_edges(SIZES + (Size("nfet_01v8", 5.0, 0.5),), pending)
+    pending.write_text(f"miss:other   {ROW}\n")
+    with pytest.raises(AssertionError, match="pfet_01v8 w=2.02 l=0.18 nf=1: l=1.8e-07"):
+        check_edges(SIZES, pending)

@@ -4,6 +4,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from klomp.cells import ipg_bias  # noqa: E402
+
 OUT = Path(__file__).with_name("ipg_bias.sch")
 
 FET_PARAMETERS = """nf=1
@@ -30,10 +34,10 @@ GROUPS = (
         ("MNT", "nfet_01v8", 20, 2, 1, "tailn", "nmg", "VSS", "VSS"),
         ("MNTP", "nfet_01v8", 20, 2, 1, "tailp", "nmg", "VSS", "VSS"),
     )),
-    ("PMOS master and copies (20/2, 5 uA a finger)", (
-        ("MP0", "pfet_01v8", 20, 2, 4, "pm", "pm", "VDD", "VDD"),
-        ("MPFN", "pfet_01v8", 20, 2, 32, "nz", "pm", "VDD", "VDD"),
-        ("MPST", "pfet_01v8", 20, 2, 4, "VSTARVE", "pm", "VDD", "VDD"),
+    ("PMOS master and copies (20/1.05, 10 uA a finger)", (
+        ("MP0", "pfet_01v8", 20, 1.05, 2, "pm", "pm", "VDD", "VDD"),
+        ("MPFN", "pfet_01v8", 20, 1.05, 16, "nz", "pm", "VDD", "VDD"),
+        ("MPST", "pfet_01v8", 20, 1.05, 2, "VSTARVE", "pm", "VDD", "VDD"),
     )),
     ("PMOS diode, the cell's PMOS path with its drain pz held at VREF", (
         ("MDPS", "pfet_01v8", 2.02, 0.18, 8, "px", "vbpd", "VDD", "VDD"),
@@ -61,19 +65,34 @@ GROUPS = (
         ("RNB", "res_high_po_0p35", None, 4, 1, "vbnd", "VBN_BIG", "VSS"),
         ("RNS", "res_high_po_0p35", None, 4, 1, "vbnd", "VBN_SMALL", "VSS"),
     )),
-    ("MOS decoupling (20/3); VBP lines and the loop nodes under a gate on VDD", (
-        ("CPB", "nfet_01v8", 20, 3, 34, "VBP_BIG", "VDD", "VBP_BIG", "VSS"),
-        ("CPS", "nfet_01v8", 20, 3, 15, "VBP_SMALL", "VDD", "VBP_SMALL", "VSS"),
-        ("CNB", "nfet_01v8", 20, 3, 43, "VSS", "VBN_BIG", "VSS", "VSS"),
-        ("CNS", "nfet_01v8", 20, 3, 19, "VSS", "VBN_SMALL", "VSS", "VSS"),
-        ("CZ", "nfet_01v8", 20, 3, 5, "nz", "VDD", "nz", "VSS"),
-        ("CZP", "nfet_01v8", 20, 3, 5, "pz", "VDD", "pz", "VSS"),
-    )),
     ("starving diode", (
         ("MST", "nfet_01v8", 2, 1.5, 4, "VSTARVE", "VSTARVE", "VSS", "VSS"),
-        ("CST", "nfet_01v8", 20, 3, 3, "VSS", "VSTARVE", "VSS", "VSS"),
     )),
 )
+
+# decoupling instance names by net
+DECAP_NAMES = {"VBP_BIG": "CPB", "VBP_SMALL": "CPS", "VBN_BIG": "CNB", "VBN_SMALL": "CNS", "nz": "CZ", "pz": "CZP",
+               "VSTARVE": "CST"}
+MIM_NAMES = {"VBP_BIG": "MPB", "VBP_SMALL": "MPS", "VBN_BIG": "MNB", "VBN_SMALL": "MNS"}
+
+
+def decoupling():
+    """The MOS decoupling of the bias cell (20/3) and each line's two MIM plates, as the layout draws them."""
+    mos = []
+    for net, gate, fingers in ipg_bias.decoupling():
+        if gate == "VDD":
+            mos.append((DECAP_NAMES[net], "nfet_01v8", 20, 3, fingers, net, "VDD", net, "VSS"))
+        else:
+            mos.append((DECAP_NAMES[net], "nfet_01v8", 20, 3, fingers, "VSS", net, "VSS", "VSS"))
+    plates = []
+    supplies = {line: supply for row in ipg_bias.PLATED_ROWS for line, supply, _ in row}
+    for line, (width, length) in ipg_bias.mim_plates_um().items():
+        # the top plate comes first: capm's is the line on met4, capm2's the supply on met5
+        plates.append((f"{MIM_NAMES[line]}1", "cap_mim_m3_1", width, length, line, supplies[line]))
+        plates.append((f"{MIM_NAMES[line]}2", "cap_mim_m3_2", width, length, supplies[line], line))
+    return (("MOS decoupling (20/3); VBP lines and the loop nodes under a gate on VDD", tuple(mos)),
+            ("MIM over the decoupling, capm and capm2 of each line", tuple(plates)))
+
 
 PINS = (("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IBIAS"), ("ipin", "VREF"), ("opin", "VBP_BIG"),
         ("opin", "VBP_SMALL"), ("opin", "VBN_BIG"), ("opin", "VBN_SMALL"), ("opin", "VSTARVE"))
@@ -95,6 +114,11 @@ def resistor(name, model, l, x, y):
     return f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={l:g}\nmodel={model}\nspiceprefix=X\nmult=1}}"
 
 
+def mim(name, model, w, l, x, y):
+    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\nW={w:g}\nL={l:g}\nMF=1\n"
+            f"spiceprefix=X\n}}")
+
+
 def schematic():
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {Drawn by xschem/draw_ipg_bias.py: edit the script, not this file} 0 -260 0 0 0.4 0.4 {}"]
@@ -104,11 +128,18 @@ def schematic():
                      f"{{name=p{index + 1} lab={net}}}")
         labels += 1
         lines.append(label(0, -200 + 40 * index, net, labels, kind == "opin"))
-    for column, (title, parts) in enumerate(GROUPS):
+    for column, (title, parts) in enumerate(GROUPS + decoupling()):
         x = 400 + COLUMN * column
         lines.append(f"T {{{title}}} {x - 120} -200 0 0 0.3 0.3 {{}}")
         for row, part in enumerate(parts):
             y = -100 + ROW * row
+            if len(part) == 6:
+                name, model, w, l, top, bottom = part
+                lines.append(mim(name, model, w, l, x, y))
+                for py, net in ((y - 30, top), (y + 30, bottom)):
+                    labels += 1
+                    lines.append(label(x, py, net, labels, True))
+                continue
             if part[2] is None:
                 name, model, _, length, _, plus, minus, body = part
                 lines.append(resistor(name, model, length, x, y))

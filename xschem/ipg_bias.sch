@@ -177,10 +177,10 @@ C {devices/lab_pin.sym} 940 10 0 1 {name=l41 sig_type=std_logic lab=tailp}
 C {devices/lab_pin.sym} 900 40 0 0 {name=l42 sig_type=std_logic lab=nmg}
 C {devices/lab_pin.sym} 940 70 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 940 40 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {PMOS master and copies (20/2, 5 uA a finger)} 1320 -200 0 0 0.3 0.3 {}
+T {PMOS master and copies (20/1.05, 10 uA a finger)} 1320 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -100 0 0 {name=MP0
 W=20
-L=2
+L=1.05
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +188,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=4
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 1460 -130 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 -100 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 40 0 0 {name=MPFN
 W=20
-L=2
+L=1.05
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,7 +206,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=32
+mult=16
 model=pfet_01v8
 spiceprefix=X
 }
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1460 10 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1460 40 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 180 0 0 {name=MPST
 W=20
-L=2
+L=1.05
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,7 +224,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=4
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
@@ -485,117 +485,8 @@ mult=1}
 C {devices/lab_pin.sym} 4040 290 0 1 {name=l114 sig_type=std_logic lab=vbnd}
 C {devices/lab_pin.sym} 4040 350 0 1 {name=l115 sig_type=std_logic lab=VBN_SMALL}
 C {devices/lab_pin.sym} 4020 320 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {MOS decoupling (20/3); VBP lines and the loop nodes under a gate on VDD} 4440 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 -100 0 0 {name=CPB
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=34
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 -130 0 1 {name=l117 sig_type=std_logic lab=VBP_BIG}
-C {devices/lab_pin.sym} 4540 -100 0 0 {name=l118 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4580 -70 0 1 {name=l119 sig_type=std_logic lab=VBP_BIG}
-C {devices/lab_pin.sym} 4580 -100 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 40 0 0 {name=CPS
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=15
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 10 0 1 {name=l121 sig_type=std_logic lab=VBP_SMALL}
-C {devices/lab_pin.sym} 4540 40 0 0 {name=l122 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4580 70 0 1 {name=l123 sig_type=std_logic lab=VBP_SMALL}
-C {devices/lab_pin.sym} 4580 40 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 180 0 0 {name=CNB
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=43
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 150 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4540 180 0 0 {name=l126 sig_type=std_logic lab=VBN_BIG}
-C {devices/lab_pin.sym} 4580 210 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4580 180 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 320 0 0 {name=CNS
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=19
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 290 0 1 {name=l129 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4540 320 0 0 {name=l130 sig_type=std_logic lab=VBN_SMALL}
-C {devices/lab_pin.sym} 4580 350 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4580 320 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 460 0 0 {name=CZ
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=5
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 430 0 1 {name=l133 sig_type=std_logic lab=nz}
-C {devices/lab_pin.sym} 4540 460 0 0 {name=l134 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4580 490 0 1 {name=l135 sig_type=std_logic lab=nz}
-C {devices/lab_pin.sym} 4580 460 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 600 0 0 {name=CZP
-W=20
-L=3
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=5
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4580 570 0 1 {name=l137 sig_type=std_logic lab=pz}
-C {devices/lab_pin.sym} 4540 600 0 0 {name=l138 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4580 630 0 1 {name=l139 sig_type=std_logic lab=pz}
-C {devices/lab_pin.sym} 4580 600 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {starving diode} 4960 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5080 -100 0 0 {name=MST
+T {starving diode} 4440 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 -100 0 0 {name=MST
 W=2
 L=1.5
 nf=1
@@ -609,11 +500,12 @@ mult=4
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5100 -130 0 1 {name=l141 sig_type=std_logic lab=VSTARVE}
-C {devices/lab_pin.sym} 5060 -100 0 0 {name=l142 sig_type=std_logic lab=VSTARVE}
-C {devices/lab_pin.sym} 5100 -70 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5100 -100 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5080 40 0 0 {name=CST
+C {devices/lab_pin.sym} 4580 -130 0 1 {name=l117 sig_type=std_logic lab=VSTARVE}
+C {devices/lab_pin.sym} 4540 -100 0 0 {name=l118 sig_type=std_logic lab=VSTARVE}
+C {devices/lab_pin.sym} 4580 -70 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4580 -100 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {MOS decoupling (20/3); VBP lines and the loop nodes under a gate on VDD} 4960 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 -100 0 0 {name=CST
 W=20
 L=3
 nf=1
@@ -627,7 +519,188 @@ mult=3
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5100 10 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5060 40 0 0 {name=l146 sig_type=std_logic lab=VSTARVE}
-C {devices/lab_pin.sym} 5100 70 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5100 40 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 -130 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5060 -100 0 0 {name=l122 sig_type=std_logic lab=VSTARVE}
+C {devices/lab_pin.sym} 5100 -70 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 -100 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 40 0 0 {name=CNS
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=10
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 10 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5060 40 0 0 {name=l126 sig_type=std_logic lab=VBN_SMALL}
+C {devices/lab_pin.sym} 5100 70 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 40 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 180 0 0 {name=CNB
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=27
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 150 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5060 180 0 0 {name=l130 sig_type=std_logic lab=VBN_BIG}
+C {devices/lab_pin.sym} 5100 210 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5100 180 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 320 0 0 {name=CPS
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=9
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 290 0 1 {name=l133 sig_type=std_logic lab=VBP_SMALL}
+C {devices/lab_pin.sym} 5060 320 0 0 {name=l134 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5100 350 0 1 {name=l135 sig_type=std_logic lab=VBP_SMALL}
+C {devices/lab_pin.sym} 5100 320 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 460 0 0 {name=CPB
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=17
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 430 0 1 {name=l137 sig_type=std_logic lab=VBP_BIG}
+C {devices/lab_pin.sym} 5060 460 0 0 {name=l138 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5100 490 0 1 {name=l139 sig_type=std_logic lab=VBP_BIG}
+C {devices/lab_pin.sym} 5100 460 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 600 0 0 {name=CZ
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=5
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 570 0 1 {name=l141 sig_type=std_logic lab=nz}
+C {devices/lab_pin.sym} 5060 600 0 0 {name=l142 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5100 630 0 1 {name=l143 sig_type=std_logic lab=nz}
+C {devices/lab_pin.sym} 5100 600 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5080 740 0 0 {name=CZP
+W=20
+L=3
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=5
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5100 710 0 1 {name=l145 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 5060 740 0 0 {name=l146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5100 770 0 1 {name=l147 sig_type=std_logic lab=pz}
+C {devices/lab_pin.sym} 5100 740 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {MIM over the decoupling, capm and capm2 of each line} 5480 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 -100 0 0 {name=MNS1
+model=cap_mim_m3_1
+W=45.39
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 -130 0 1 {name=l149 sig_type=std_logic lab=VBN_SMALL}
+C {devices/lab_pin.sym} 5600 -70 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5600 40 0 0 {name=MNS2
+model=cap_mim_m3_2
+W=45.39
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 10 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5600 70 0 1 {name=l152 sig_type=std_logic lab=VBN_SMALL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 180 0 0 {name=MNB1
+model=cap_mim_m3_1
+W=89.67
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 150 0 1 {name=l153 sig_type=std_logic lab=VBN_BIG}
+C {devices/lab_pin.sym} 5600 210 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5600 320 0 0 {name=MNB2
+model=cap_mim_m3_2
+W=89.67
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 290 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5600 350 0 1 {name=l156 sig_type=std_logic lab=VBN_BIG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 460 0 0 {name=MPS1
+model=cap_mim_m3_1
+W=30.45
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 430 0 1 {name=l157 sig_type=std_logic lab=VBP_SMALL}
+C {devices/lab_pin.sym} 5600 490 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5600 600 0 0 {name=MPS2
+model=cap_mim_m3_2
+W=30.45
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 570 0 1 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5600 630 0 1 {name=l160 sig_type=std_logic lab=VBP_SMALL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 740 0 0 {name=MPB1
+model=cap_mim_m3_1
+W=93.23
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 710 0 1 {name=l161 sig_type=std_logic lab=VBP_BIG}
+C {devices/lab_pin.sym} 5600 770 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 5600 880 0 0 {name=MPB2
+model=cap_mim_m3_2
+W=93.23
+L=22.62
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5600 850 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5600 910 0 1 {name=l164 sig_type=std_logic lab=VBP_BIG}

@@ -3,15 +3,15 @@
 import klayout.db as db
 
 from .. import devices
-from ..kit import DEFAULT_KIT, oxide_capacitance
-from ..layout import blocks, dense
+from ..kit import DEFAULT_KIT, KlompError, mim_constants, oxide_capacitance
+from ..layout import blocks, dense, mim
 from ..layout.draw import Canvas, box
 
 PORTS = ("VDD", "VSS", "IBIAS", "VREF", "VBP_BIG", "VBP_SMALL", "VBN_BIG", "VBN_SMALL", "VSTARVE")
 
 # drain stripes of the two mirrors, two fingers each, centre outwards alike
 NMOS_DRAINS = ("ncf",) * 4 + ("nc0", "ncp") + ("ncf",) * 4
-PMOS_DRAINS = ("nz",) * 8 + ("pm", "VSTARVE", "VSTARVE", "pm") + ("nz",) * 8
+PMOS_DRAINS = ("nz",) * 4 + ("pm", "VSTARVE") + ("nz",) * 4
 
 # the cascodes over the NMOS mirror: (source, drain stripes), two fingers a stripe
 CASCODES = (("nc0", ("nmg",)), ("ncf", ("pz",) * 8), ("ncp", ("pm",)))
@@ -23,16 +23,28 @@ LOOPS = {"n": {"sense": "nz", "o": "o1", "out": "vbnd", "tail": "tailn"},
 
 DIODE_FINGERS = 8
 
-# decoupling of the 20 um / 3 um unit: (net, gate on the net or on VDD, fingers of each row)
-DECOUPLING = (
-    ("VBP_BIG", "VDD", (34,)),
-    ("VBP_SMALL", "VDD", (15,)),
-    ("VBN_BIG", "line", (43,)),
-    ("VBN_SMALL", "line", (19,)),
-    ("nz", "VDD", (5,)),
-    ("pz", "VDD", (5,)),
-    ("VSTARVE", "line", (3,)),
+# Decoupling, in two rows of MIM plates over 20 um / 3 um MOS fingers. Each
+# plate pair is one line's MIM to its supply; the MOS blocks under a plate
+# may belong to other nets. A block is (net, gate on VDD or on the net, fingers).
+PLATED_ROWS = (
+    (("VBN_SMALL", "VSS", (("VSTARVE", "line", 3), ("VBN_SMALL", "line", 10))),
+     ("VBN_BIG", "VSS", (("VBN_BIG", "line", 27),))),
+    (("VBP_SMALL", "VDD", (("VBP_SMALL", "VDD", 9),)),
+     ("VBP_BIG", "VDD", (("VBP_BIG", "VDD", 17), ("nz", "VDD", 5), ("pz", "VDD", 5)))),
 )
+
+# met2 buses under each plated row: (net, centre above the row's bottom, width). The
+# supply of a row runs on its blocks' own straps (the VSS stripes of the VBN blocks at
+# the top of the diffusion, the VDD gates of the VBP blocks along the bottom).
+ROW_BUSES = (
+    (("VSS", 21.39, 0.96), ("VBN_SMALL", 4.25, 1.5), ("VBN_BIG", 6.25, 1.0), ("VSTARVE", 9.0, 0.6)),
+    (("VDD", 1.21, 1.0), ("VBP_SMALL", 19.25, 1.5), ("VBP_BIG", 17.25, 1.0), ("nz", 13.0, 0.6),
+     ("pz", 15.0, 0.6)),
+)
+
+DECAP_PITCH = 3.29      # um a finger of the 20 / 3 unit, as Magic draws it
+DECAP_ENDS = 0.54       # its end stripes
+PLATE_LENGTH = 22.62    # plate height, the block less its tap strips and half of each gap
 
 # The lines run wide from their pins to every decoupling finger, so that the
 # wiring's resistance times the line capacitance stays well under a slot.
@@ -46,15 +58,51 @@ LINE_RESISTORS = (("vbpd", "VBP_BIG"), ("vbpd", "VBP_SMALL"), ("vbnd", "VBN_BIG"
 MASTER_RESISTOR = (("IBIAS", "nmg"),)
 
 
+def decoupling():
+    """(net, gate kind, fingers) of every MOS decoupling block, in rows."""
+    return [block for row in PLATED_ROWS for _, _, blocks in row for block in blocks]
+
+
 def decoupling_fingers():
     """Unit fingers on each decoupled net."""
-    return {net: sum(rows) for net, _, rows in DECOUPLING}
+    return {net: fingers for net, _, fingers in decoupling()}
+
+
+def _jog_columns(gate, supply):
+    """Jogs a block needs past its right end: its own net, and its other net unless that is its row's supply."""
+    return 1 if (gate == "VDD") == (supply == "VDD") else 2
+
+
+def mim_plates_um():
+    """{line: (w, l)} of each line's capm and capm2, from the pitch of the blocks under it."""
+    from ..layout import mim
+    plates = {}
+    for row in PLATED_ROWS:
+        supply = row[0][1]
+        for line, _, blocks in row:
+            width = 0.0
+            for index, (net, gate, fingers) in enumerate(blocks):
+                width += DECAP_PITCH * fingers + DECAP_ENDS
+                if index < len(blocks) - 1:
+                    width += mim.jog_gap(_jog_columns(gate, supply))
+            plates[line] = (round(width + 2 * mim.PLATE_MARGIN, 3), PLATE_LENGTH)
+    return plates
+
+
+def mim_capacitance_pf(kit=DEFAULT_KIT, corner="nom"):
+    """Both MIM plates of each line at the kit's nominal or low MIM corner."""
+    area, delta = mim_constants(kit, corner)
+    return {line: 2 * area * (w + delta) * (length + delta) / 1000
+            for line, (w, length) in mim_plates_um().items()}
 
 
 def drawn_capacitance_pf(kit=DEFAULT_KIT):
-    """Oxide capacitance of each decoupled net's drawn gate area."""
+    """Oxide capacitance of each decoupled net's drawn gate area, with its MIM plates at nominal."""
     unit = devices.DECAP.w * devices.DECAP.l * oxide_capacitance(devices.DECAP.device, kit) / 1000
-    return {net: fingers * unit for net, fingers in decoupling_fingers().items()}
+    drawn = {net: fingers * unit for net, fingers in decoupling_fingers().items()}
+    for line, value in mim_capacitance_pf(kit).items():
+        drawn[line] += value
+    return drawn
 
 
 BENCH_NAMES = {"VBP_BIG": "cpb", "VBP_SMALL": "cps", "VBN_BIG": "cnb", "VBN_SMALL": "cns"}
@@ -121,23 +169,22 @@ def layout_plan():
 
 
 def decoupling_plan():
-    """{net: [(name, variant, stripe nets, gate nets) of each row]}."""
+    """{net: (name, variant, stripe nets, gate nets)} of each MOS decoupling block."""
     plan = {}
-    for net, gate, rows in DECOUPLING:
-        for index, fingers in enumerate(rows):
-            variant = _variant(devices.DECAP, fingers)
-            if gate == "VDD":
-                stripes, gates = [net] * (fingers + 1), ["VDD"] * fingers
-            else:
-                stripes, gates = ["VSS"] * (fingers + 1), [net] * fingers
-            plan.setdefault(net, []).append((f"decap {net} {index}", variant, stripes, gates))
+    for net, gate, fingers in decoupling():
+        variant = _variant(devices.DECAP, fingers)
+        if gate == "VDD":
+            stripes, gates = [net] * (fingers + 1), ["VDD"] * fingers
+        else:
+            stripes, gates = ["VSS"] * (fingers + 1), [net] * fingers
+        plan[net] = (f"decap {net}", variant, stripes, gates)
     return plan
 
 
 def variants():
     """Every device the cell places."""
     found = [item[1] for item in layout_plan()]
-    found += [row[1] for rows in decoupling_plan().values() for row in rows]
+    found += [item[1] for item in decoupling_plan().values()]
     found += [_variant(devices.LINE_RESISTOR, 1), _variant(devices.MASTER_RESISTOR, 1)]
     return list(dict.fromkeys(found))
 
@@ -147,22 +194,26 @@ def variants():
 SENSED = {"pz": "pswitch", "nz": "nswitch"}
 LOOP_PAIRS = {"pz": "pair p", "nz": "pair n"}
 
-# met3 lanes, met4 tracks and risers in um; the supplies and lines get a lane every few um, but
-# the supplies only every 30 um over the decoupling, which carries no DC, to keep the extraction small
+# met3 lanes, met4 tracks and risers in um; the supplies and lines get a lane every few um.
+# The plated rows' nets land in a narrow margin beside their last junction, so lanes
+# over those rows are narrow; they are short and carry no DC.
 WIDTHS = dense.Widths(
     lanes={"VDD": 1.0, "VSS": 1.0, "ncf": 0.6, **{feed: 0.6 for feed in FEEDS}, **{line: 1.0 for line in LINES}},
     tracks={"VDD": 2.0, "VSS": 2.0, "ncf": 1.0, **{feed: 1.0 for feed in FEEDS},
-            ("VBN_BIG", 0): 2.0, ("VBP_BIG", 1): 2.0, ("VBP_SMALL", 1): 2.0, ("VBN_SMALL", 1): 2.0},
+            ("VBN_BIG", 0): 2.0, ("VBN_SMALL", 0): 2.0, ("VBP_BIG", 2): 2.0, ("VBP_SMALL", 2): 2.0},
     every={"VDD": 12.0, "VSS": 12.0, **{line: 10.0 for line in LINES}},
-    risers={"VDD": 2.0, "VSS": 2.0},
-    quiet={"VDD": (0.6, 30.0), "VSS": (0.6, 30.0)},
-    quiet_blocks=("decap",),
+    risers={"VDD": 1.0, "VSS": 1.0},
+    quiet={"VDD": (0.6, 30.0), "VSS": (0.6, 30.0), **{line: (1.0, None) for line in LINES},
+           **{net: (dense.NARROW, None) for net in FEEDS + ("VSTARVE",)}},
+    quiet_blocks=("plated",),
 )
 
 # rows bottom up, and the row of each port's pin
-PIN_ROWS = {"IBIAS": 0, "VBN_BIG": 0, "VBP_BIG": 1, "VBP_SMALL": 1, "VBN_SMALL": 1,
-            "VDD": 2, "VSS": 2, "VREF": 2, "VSTARVE": 2}
-ROW_GAP = 1.0       # between the NMOS rows and the row with the n-wells
+PIN_ROWS = {"IBIAS": 0, "VBN_BIG": 0, "VBN_SMALL": 0, "VBP_BIG": 2, "VBP_SMALL": 2,
+            "VDD": 1, "VSS": 1, "VREF": 1, "VSTARVE": 1}
+ROW_GAP = 0.8       # keeps lanes at the tap straps one keep-out from the plates of the next row
+LINE_RESISTORS_N = LINE_RESISTORS[2:]
+LINE_RESISTORS_P = LINE_RESISTORS[:2]
 
 
 def _routes(block, net):
@@ -171,6 +222,13 @@ def _routes(block, net):
     if net in SENSED and block == LOOP_PAIRS[net]:
         return (f"{net}:sense",)
     return (net,)
+
+
+def _margin(buses):
+    """Width of the landing margin for a plated row's buses and its tap straps."""
+    nets = {net for net, _, _ in buses} | {"VSS"}
+    group = dense.Group([blocks.Block("plated", db.DBox(), [])])
+    return sum(WIDTHS.group_lane(net, group)[0] + dense.SPACE3 for net in nets) + 0.2
 
 
 def build(out, kit=DEFAULT_KIT):
@@ -185,10 +243,10 @@ def build(out, kit=DEFAULT_KIT):
                                              pmos=pmos, gate_sides=sides, gate_height=gate_height, reach=reach,
                                              sparse=sparse)
 
-    def decap(net, bottom_tap=True):
-        (name, variant, stripes, gates), = decaps[net]
-        return lambda x, y: blocks.fet_block(canvas, name, paths[variant], variant.fingers, stripes, gates, x, y,
-                                             sparse=True, gate_height=LINE_STRAP, bottom_tap=bottom_tap)
+    def decap(net):
+        name, variant, stripes, gates = decaps[net]
+        return name, lambda x, y: blocks.fet_block(canvas, name, paths[variant], variant.fingers, stripes, gates,
+                                                   x, y, sparse=True, gate_height=LINE_STRAP)
 
     def resistors(name, size, ends, reach):
         path = paths[_variant(size, 1)]
@@ -200,32 +258,74 @@ def build(out, kit=DEFAULT_KIT):
         return [fet(name, gate_height=blocks.PORT, reach=widest - _device_width(paths[plan[name][1]]) + extra)
                 for name in names]
 
-    # Three rows of 20 um devices, about 72 um in all. The lower two are
-    # NMOS only and share the tap strip between them; the top one holds the
-    # PMOS mirror, the loops and the diodes at the right, next to the pins.
-    mirrors = [fet("nmirror"), fet("cascode nc0"), fet("cascode ncf"), fet("cascode ncp"),
-               resistors("master resistor", devices.MASTER_RESISTOR, MASTER_RESISTOR, 1.5)]
-    lower = dense.place_row(canvas, [decap("VBN_BIG")] + mirrors, 0.0, 0.0)
-    tap_pitch = lower[0].blocks[0].bbox.height() - blocks.TAP
-    middle = dense.place_row(canvas, [decap(net, bottom_tap=False) for net in ("VBP_SMALL", "VBN_SMALL", "VBP_BIG")],
-                             0.0, tap_pitch)
-    top_y = max(group.blocks[0].bbox.top for group in middle) + ROW_GAP
-    upper = dense.place_row(canvas, [
-        decap("nz"), decap("pz"), decap("VSTARVE"), fet("pmirror"),
-        [fet("pair n", gate_height=blocks.PORT), fet("pair p", gate_height=blocks.PORT),
-         fet("starve", gate_height=blocks.PORT)],
-        flush(("nsink", "nswitch", "pswitch", "psource"), 1.5),
+    def plated(index, y):
+        segments = [mim.Segment(line, supply, [decap(net) for net, _, _ in under])
+                    for line, supply, under in PLATED_ROWS[index]]
+        buses = [mim.Bus(*bus) for bus in ROW_BUSES[index]]
+        row = mim.plated_row(canvas, f"plated {index}", segments, buses, 0.0, y, lanes=_margin(ROW_BUSES[index]))
+        return row, dense.Group([row.block])
+
+    def loops(x, y):
+        """The two loop pairs stacked, with the starving diode and both diodes side by side over them."""
+        placed = []
+        for name in ("pair n", "pair p"):
+            block = fet(name, gate_height=blocks.PORT)(x, y)
+            placed.append(block)
+            y = block.bbox.top + 0.6
+        cursor = x
+        for name in ("starve", "nsink", "nswitch", "pswitch", "psource"):
+            block = fet(name, gate_height=blocks.PORT)(cursor, y)
+            placed.append(block)
+            cursor = block.bbox.right + 0.6
+
+        # one n-well over the PMOS diode's two blocks
+        pmos = [block for block in placed if block.pmos]
+        canvas.rect("nwell", box(min(block.well.left for block in pmos),
+                                 min(min(block.well.bottom, block.bbox.bottom) for block in pmos),
+                                 max(block.well.right for block in pmos), max(block.well.top for block in pmos)),
+                    what="PMOS diode n-well")
+        return dense.Group(placed)
+
+    # Three rows of 20 um devices. The decoupling of the VBN lines fills the bottom
+    # row under their plates and that of the VBP lines the top one, so no net
+    # crosses a plated row. The middle row holds the mirrors, loops and diodes,
+    # with the NMOS mirror at its right end under the short groups of the plated
+    # rows, where its few lanes leave room for the risers.
+    lower_row, lower_group = plated(0, 0.0)
+    lower = [lower_group] + dense.place_row(canvas, [
+        resistors("line resistors n", devices.LINE_RESISTOR, LINE_RESISTORS_N, 4.0),
+        fet("cascode ncp"),
+    ], lower_row.block.bbox.right + 0.6, 0.0)
+    middle_y = max(block.bbox.top for group in lower for block in group.blocks) + ROW_GAP
+    middle = dense.place_row(canvas, [fet("pmirror")], 0.0, middle_y)
+    middle.append(loops(middle[-1].right + 0.6, middle_y))
+    middle += dense.place_row(canvas, [
+        fet("cascode ncf"), fet("cascode nc0"), fet("nmirror"),
+    ], middle[-1].right + 0.6, middle_y)
+    upper_y = max(block.bbox.top for group in middle for block in group.blocks) + ROW_GAP
+    upper_row, upper_group = plated(1, upper_y)
+    upper = [upper_group] + dense.place_row(canvas, [
+        resistors("line resistors p", devices.LINE_RESISTOR, LINE_RESISTORS_P, 4.0),
         flush(("load n", "load p"), 0.5),
-        [resistors("line resistors", devices.LINE_RESISTOR, LINE_RESISTORS, 4.0)],
-    ], 0.0, top_y)
+        resistors("master resistor", devices.MASTER_RESISTOR, MASTER_RESISTOR, 1.5),
+    ], upper_row.block.bbox.right + 0.6, upper_y)
     rows = dense.rows_of([lower, middle, upper])
+    plates = lower_row.plates + upper_row.plates
+    sized = mim_plates_um()
+    for record in plates:
+        drawn = (round(record.box.width(), 3), round(record.box.height(), 3))
+        if drawn != sized[record.line]:
+            raise KlompError(f"the {record.line} plate is drawn {drawn[0]} by {drawn[1]} um, "
+                             f"but the schematic gives {sized[record.line][0]} by {sized[record.line][1]}")
 
     groups = [group for row in rows for group in row.groups]
-    left = min(group.left for group in groups) - 0.5
-    right = max(group.right for group in groups) + 0.5
-    bottom = min(row.bottom for row in rows) - 0.5
-    top = max(row.top for row in rows) + 0.5
-    dense.route(canvas, rows, WIDTHS, _routes, pins=PORTS, pin_rows=PIN_ROWS, right=right)
+    left = min(group.left for group in groups) - MARGIN
+    right = max(group.right for group in groups) + MARGIN
+    bottom = min(row.bottom for row in rows) - MARGIN
+    top = max(row.top for row in rows) + MARGIN
+    keep_out = {0: mim.keep_outs(lower_row), 2: mim.keep_outs(upper_row)}
+    dense.route(canvas, rows, WIDTHS, _routes, pins=PORTS, pin_rows=PIN_ROWS, right=right, keep_out=keep_out)
+    mim.check_clearance(canvas, plates)
 
     outline = box(left, bottom, right, top)
     canvas.rect("prBoundary", outline, purpose="boundary", what="cell boundary")
@@ -238,10 +338,15 @@ def build(out, kit=DEFAULT_KIT):
         "height_um": round(outline.height(), 3),
         "pins": {name: canvas.pin_record(name) for name in PORTS},
         "decoupling_fingers": decoupling_fingers(),
+        "mim_plates_um": {record.line: [round(record.box.width(), 3), round(record.box.height(), 3)]
+                          for record in plates},
         "group_area_um2": {" + ".join(block.name for block in group.blocks):
                            round((group.right - group.left + 0.6) * (row.top - row.bottom), 1)
                            for row in rows for group in row.groups},
     }
+
+
+MARGIN = 0.5    # group boxes to the cell's outline
 
 
 def _device_width(path):

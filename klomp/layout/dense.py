@@ -23,6 +23,7 @@ SPACE3 = WIRES["met3"]["space"]
 SPACE4 = WIRES["met4"]["space"]
 NARROW = 0.36          # met3 lane and met4 track, enclosing a via pad
 MARGIN = 0.5           # row edge to its outer tracks
+KEEP_OUT_REACH = 1.0   # a row's keep-out holds this far past its edges
 
 
 @dataclass
@@ -137,6 +138,25 @@ def _spread(requests, low, high, name):
     return placed
 
 
+def _clusters(found, width, name, net):
+    """The (block, port) pairs of one net split, left to right, into sets whose straps share a span for a lane.
+
+    Blocks side by side in one group give a net straps that no single lane
+    can reach; each set then gets lanes of its own, joined on the track.
+    """
+    clusters = []
+    for block, port in sorted(found, key=lambda item: (item[1].left, item[1].right)):
+        if port.right - port.left < width + 0.2 - 1e-9:
+            raise KlompError(f"{name}: the {net} straps share no span for a lane")
+        if clusters:
+            low, high, members = clusters[-1]
+            if min(high, port.right) - max(low, port.left) >= width + 0.2 - 1e-9:
+                clusters[-1] = (max(low, port.left), min(high, port.right), members + [(block, port)])
+                continue
+        clusters.append((port.left, port.right, [(block, port)]))
+    return [members for _, _, members in clusters]
+
+
 def _lanes(group, routes_of, widths):
     """Lanes over one group: per net, one or more, each joined to the ports of that net."""
     by_net = {}
@@ -144,33 +164,59 @@ def _lanes(group, routes_of, widths):
         for port in block.ports:
             by_net.setdefault(port.net, []).append((block, port))
     requests = []
-    for net, found in by_net.items():
+    for net, everywhere in by_net.items():
         width, every = widths.group_lane(net, group)
-        low = max(port.left for _, port in found) + width / 2 + 0.1
-        high = min(port.right for _, port in found) - width / 2 - 0.1
-        if high < low:
-            raise KlompError(f"{group.blocks[0].name}: the {net} straps share no span for a lane")
-        count = 1
-        if every:
-            count = max(1, int((high - low) // every) + 1)
-        routes = set()
-        for block, port in found:
-            routes.update(routes_of(block.name, port.net))
-        for index in range(count):
-            wanted = low + (high - low) * (index + 0.5) / count if count > 1 else (low + high) / 2
-            requests.append((wanted, width, net, tuple(sorted(routes)), [port for _, port in found], low, high))
+        for found in _clusters(everywhere, width, group.blocks[0].name, net):
+            low = max(port.left for _, port in found) + width / 2 + 0.1
+            high = min(port.right for _, port in found) - width / 2 - 0.1
+            count = 1
+            if every:
+                count = max(1, int((high - low) // every) + 1)
+            routes = set()
+            for block, port in found:
+                routes.update(routes_of(block.name, port.net))
+            for index in range(count):
+                wanted = low + (high - low) * (index + 0.5) / count if count > 1 else (low + high) / 2
+                share = (low + (high - low) * index / count, low + (high - low) * (index + 1) / count)
+                requests.append((wanted, width, net, tuple(sorted(routes)), [port for _, port in found],
+                                 *share))
     requests.sort(key=lambda item: item[0])
     left = group.left + 0.1
     right = group.right - 0.1
     xs = _spread([(width, wanted) for wanted, width, *_ in requests], left, right, group.blocks[0].name)
 
-    # spacing can push a lane off its straps, where its vias would land on nothing
-    for x, (_, _, net, _, _, low, high) in zip(xs, requests):
-        if not low - 1e-9 <= x <= high + 1e-9:
+    # spacing can push a lane off its straps, where its vias would land on nothing; then
+    # the lanes are packed from the left, those whose straps end first placed first
+    off = [(x, net, low, high) for x, (_, _, net, _, _, low, high) in zip(xs, requests)
+           if not low - 1e-9 <= x <= high + 1e-9]
+    if off:
+        packed = _pack([(width, low, high) for _, width, _, _, _, low, high in requests], left)
+        if packed is None:
+            x, net, low, high = off[0]
             raise KlompError(f"{group.blocks[0].name}: a {net} lane was pushed to x = {x:.3f}, "
                              f"off its straps ({low:.3f} to {high:.3f})")
+        order = sorted(range(len(requests)), key=lambda index: packed[index])
+        requests = [requests[index] for index in order]
+        xs = [packed[index] for index in order]
     return [Lane(net, routes, x, width, ports, group.row)
             for x, (_, width, net, routes, ports, _, _) in zip(xs, requests)]
+
+
+def _pack(windows, left):
+    """x centres for (width, low, high) lanes, each inside its window at met3 spacing, or None.
+
+    Earliest window end first, each at the leftmost place it can take.
+    """
+    placed = [None] * len(windows)
+    edge = left - SPACE3
+    for index in sorted(range(len(windows)), key=lambda index: (windows[index][2], windows[index][1])):
+        width, low, high = windows[index]
+        centre = _up(max(low, edge + SPACE3 + width / 2))
+        if centre > high + 1e-9:
+            return None
+        placed[index] = centre
+        edge = centre + width / 2
+    return placed
 
 
 def _up(value, grid=0.005):
@@ -212,14 +258,18 @@ def _via3(canvas, x, lane_width, y, track_width, what):
                enclose_x=VIA3["enc_below"])
 
 
-def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pin_rows=None, right=None):
+def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pin_rows=None, right=None,
+          keep_out=None):
     """Lanes, tracks and risers for every route; pins labelled on met4 at the right edge.
 
     routes_of(block name, net) gives the routes a block's port of that net
     joins. pins are the nets labelled as ports, each on its track in
     pin_rows[net] (or the highest row it has), run out to x = right.
+    keep_out gives, for a row, x intervals that no riser crosses and no
+    track of that row enters (MIM plates with their keep-outs).
     """
     pin_rows = pin_rows or {}
+    keep_out = keep_out or {}
     for net, index in pin_rows.items():
         if net not in pins or not 0 <= index < len(rows):
             raise KlompError(f"pin row {index} of {net} is not a row of a pin")
@@ -243,27 +293,49 @@ def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pi
     for index, row in enumerate(rows):
         for route_name, y in _tracks(row, index, needed[index], widths, f"row {index}").items():
             tracks[(index, route_name)] = y
+    for net in pins:
+        if net in pin_rows and (pin_rows[net], net) not in tracks:
+            raise KlompError(f"pin {net} is to be labelled in row {pin_rows[net]}, where it has no track")
 
-    # risers where no lane of the rows they cross lies
-    taken = {index: [] for index in range(len(rows))}
-    for lane in lanes:
-        taken[lane.row].append((lane.x - lane.width / 2, lane.x + lane.width / 2))
+    # Risers go where no lane lies over the height they span, nor a row's keep-out;
+    # one riser joins each two rows in turn that hold the route's tracks.
+    def lane_span(lane):
+        reach = [tracks[(lane.row, name)] + sign * (widths.track(name, lane.row) / 2 + 0.1)
+                 for name in lane.routes if (lane.row, name) in tracks for sign in (1, -1)]
+        return (min([port.bottom for port in lane.ports] + reach), max([port.top for port in lane.ports] + reach))
+
+    obstacles = [(lane.x - lane.width / 2, lane.x + lane.width / 2, *lane_span(lane), lane)
+                 for lane in lanes]
+    for index, intervals in keep_out.items():
+        row = rows[index]
+        obstacles += [(low, high, row.bottom - KEEP_OUT_REACH, row.top + KEEP_OUT_REACH, None)
+                      for low, high in intervals]
     cell_left = min(group.left for row in rows for group in row.groups)
     cell_right = max(group.right for row in rows for group in row.groups)
     risers = []
     for route_name in sorted(present, key=lambda name: (-widths.riser(name), name)):
         found = sorted(index for index in present[route_name] if (index, route_name) in tracks)
-        if len(found) < 2:
-            continue
         width = widths.riser(route_name)
-        span = range(found[0], found[-1] + 1)
-        busy = sorted(interval for index in span for interval in taken[index])
-        x = _free_x(busy, width, cell_right - width / 2 - 0.1, cell_left + width / 2 + 0.1)
-        if x is None:
-            raise KlompError(f"no room for a riser of {route_name} across rows {found[0]} to {found[-1]}")
-        for index in span:
-            taken[index].append((x - width / 2, x + width / 2))
-        risers.append((route_name, x, width, found))
+        for lower, upper in zip(found, found[1:]):
+            bottom = tracks[(lower, route_name)] - widths.track(route_name, lower) / 2 - 0.1
+            top = tracks[(upper, route_name)] + widths.track(route_name, upper) / 2 + 0.1
+            near = [(low, high, owner) for low, high, y0, y1, owner in obstacles
+                    if y0 < top + SPACE3 and y1 > bottom - SPACE3]
+
+            # a lane of the route itself may run on as its riser
+            x = None
+            for lane in sorted(lanes, key=lambda lane: -lane.x):
+                if route_name in lane.routes and lane.row in (lower, upper) and \
+                        _clear([(low, high) for low, high, owner in near if owner is not lane], lane.x, width):
+                    x = lane.x
+                    break
+            if x is None:
+                x = _free_x(sorted((low, high) for low, high, _ in near), width, cell_right - width / 2 - 0.1,
+                            cell_left + width / 2 + 0.1)
+            if x is None:
+                raise KlompError(f"no room for a riser of {route_name} across rows {lower} to {upper}")
+            obstacles.append((x - width / 2, x + width / 2, bottom, top, None))
+            risers.append((route_name, x, width, [lower, upper]))
 
     # met3 lanes with their vias
     for lane in lanes:
@@ -286,6 +358,9 @@ def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pi
         high = tracks[(found[-1], route_name)] + widths.track(route_name, found[-1]) / 2 + 0.1
         canvas.rect("met3", box(x - width / 2, low, x + width / 2, high), what=f"{route_name} riser")
         for index in found:
+            # where the riser runs on from a lane of its own, the lane's via joins the track
+            if any(lane.row == index and route_name in lane.routes and abs(lane.x - x) < 1e-6 for lane in lanes):
+                continue
             _via3(canvas, x, width, tracks[(index, route_name)], widths.track(route_name, index),
                   f"{route_name} riser via")
 
@@ -302,10 +377,18 @@ def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pi
         is_pin = net in pins and route_name == net and index == pin_row
         if is_pin:
             end = right if right is not None else end
+        for low, high in keep_out.get(index, ()):
+            if left < high and end > low:
+                raise KlompError(f"the {route_name} track of row {index} ({left:.2f} to {end:.2f}) enters a "
+                                 f"keep-out ({low:.2f} to {high:.2f})")
         canvas.rect("met4", box(left, y - width / 2, end, y + width / 2), what=f"{route_name} track")
         if is_pin:
             canvas.label("met4", net, box(end - 0.6, y - width / 2, end, y + width / 2))
     return {"tracks": tracks, "lanes": lanes, "risers": risers}
+
+
+def _clear(busy, x, width):
+    return all(x + width / 2 + SPACE3 <= low + 1e-9 or x - width / 2 - SPACE3 >= high - 1e-9 for low, high in busy)
 
 
 def _free_x(busy, width, start, stop):

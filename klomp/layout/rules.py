@@ -12,6 +12,8 @@ CUTS = {
                  enc_above=0.065, enc_above_end=0.065),
     "via3": dict(below="met3", above="met4", size=0.20, space=0.20, enc_below=0.06, enc_below_end=0.09,
                  enc_above=0.065, enc_above_end=0.065),
+    "via4": dict(below="met4", above="met5", size=0.80, space=0.80, enc_below=0.19, enc_below_end=0.19,
+                 enc_above=0.31, enc_above_end=0.31),
 }
 
 # wire layers: minimum width and spacing
@@ -21,11 +23,12 @@ WIRES = {
     "met2": dict(width=0.14, space=0.14),
     "met3": dict(width=0.30, space=0.30),
     "met4": dict(width=0.30, space=0.30),
+    "met5": dict(width=1.60, space=1.60),
 }
 
 # the stack from li up, and the cut that joins each layer to the next
-STACK = ("li", "met1", "met2", "met3", "met4")
-CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+STACK = ("li", "met1", "met2", "met3", "met4", "met5")
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 # taps, wells and implants
 TAP_LICON_ENCLOSURE = 0.12     # tap around licon
@@ -33,3 +36,13 @@ IMPLANT_ENCLOSURE = 0.125      # nsdm/psdm around tap or diff
 NWELL_ENCLOSE_PDIFF = 0.18
 NWELL_ENCLOSE_NTAP = 0.18
 NWELL_SPACE_NDIFF = 0.34
+
+# MIM capacitors: capm over met3 and capm2 over met4
+MIM = dict(
+    width=1.0,              # capm.1, cap2m.1
+    bottom_enclose=0.14,    # capm.3, cap2m.3
+    via3_enclose=0.14,      # capm.4
+    via4_enclose=0.20,      # cap2m.4
+    plate_space=1.20,       # capm.2b, cap2m.2b, between bottom plates
+    keep_out=1.34,          # capm.11, cap2m.11, unrelated met3 or met4 to the plate
+)
