@@ -103,8 +103,10 @@ def mim_constants(kit=DEFAULT_KIT, corner="nom"):
         found = re.findall(_MIM_PARAMETER.format(name=name), text, re.M)
         if len(found) != 1:
             raise KlompError(f"{path} gives {name} {len(found)} times in the form base + corner_factor*step")
-        base, step = found[0]
-        values[name] = float(base) + float(step)
+        try:
+            values[name] = sum(float(value) for value in found[0])
+        except ValueError:
+            raise KlompError(f"{path}: {name} has a garbled number in {found[0]}") from None
     area = values["sw_cap_mim_ca"] * 1e15
     delta = values["sw_cap_mim_dw"] * 1e6
     if not (0 < area < 100 and -1 < delta < 1):

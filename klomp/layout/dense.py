@@ -179,7 +179,7 @@ def _lanes(group, routes_of, widths):
                 wanted = low + (high - low) * (index + 0.5) / count if count > 1 else (low + high) / 2
                 share = (low + (high - low) * index / count, low + (high - low) * (index + 1) / count)
                 requests.append((wanted, width, net, tuple(sorted(routes)), [port for _, port in found],
-                                 *share))
+                                 low, high, share))
     requests.sort(key=lambda item: item[0])
     left = group.left + 0.1
     right = group.right - 0.1
@@ -187,10 +187,12 @@ def _lanes(group, routes_of, widths):
 
     # spacing can push a lane off its straps, where its vias would land on nothing; then
     # the lanes are packed from the left, those whose straps end first placed first
-    off = [(x, net, low, high) for x, (_, _, net, _, _, low, high) in zip(xs, requests)
+    off = [(x, net, low, high) for x, (_, _, net, _, _, low, high, _) in zip(xs, requests)
            if not low - 1e-9 <= x <= high + 1e-9]
     if off:
-        packed = _pack([(width, low, high) for _, width, _, _, _, low, high in requests], left)
+        packed = _pack([(width, *share) for _, width, _, _, _, _, _, share in requests], left)
+        if packed is None:
+            packed = _pack([(width, low, high) for _, width, _, _, _, low, high, _ in requests], left)
         if packed is None:
             x, net, low, high = off[0]
             raise KlompError(f"{group.blocks[0].name}: a {net} lane was pushed to x = {x:.3f}, "
@@ -199,24 +201,44 @@ def _lanes(group, routes_of, widths):
         requests = [requests[index] for index in order]
         xs = [packed[index] for index in order]
     return [Lane(net, routes, x, width, ports, group.row)
-            for x, (_, width, net, routes, ports, _, _) in zip(xs, requests)]
+            for x, (_, width, net, routes, ports, _, _, _) in zip(xs, requests)]
+
+
+PACK_TRIES = 20000     # placements tried by the search before it gives up
 
 
 def _pack(windows, left):
     """x centres for (width, low, high) lanes, each inside its window at met3 spacing, or None.
 
-    Earliest window end first, each at the leftmost place it can take.
+    Each step places, at the leftmost spot it can take, one of the lanes still
+    open, earliest window end first; the search backs up when a lane left open
+    can no longer fit, and gives up after PACK_TRIES placements.
     """
+    order = sorted(range(len(windows)), key=lambda index: (windows[index][2], windows[index][1]))
     placed = [None] * len(windows)
-    edge = left - SPACE3
-    for index in sorted(range(len(windows)), key=lambda index: (windows[index][2], windows[index][1])):
-        width, low, high = windows[index]
-        centre = _up(max(low, edge + SPACE3 + width / 2))
-        if centre > high + 1e-9:
-            return None
-        placed[index] = centre
-        edge = centre + width / 2
-    return placed
+    tries = [0]
+
+    def place(open_lanes, edge):
+        if not open_lanes:
+            return True
+        for index in open_lanes:
+            width, _, high = windows[index]
+            if edge + SPACE3 + width / 2 > high + 1e-9:
+                return False
+        for index in open_lanes:
+            tries[0] += 1
+            if tries[0] > PACK_TRIES:
+                return False
+            width, low, high = windows[index]
+            centre = _up(max(low, edge + SPACE3 + width / 2))
+            if centre > high + 1e-9:
+                continue
+            placed[index] = centre
+            if place([other for other in open_lanes if other != index], centre + width / 2):
+                return True
+        return False
+
+    return placed if place(order, left - SPACE3) else None
 
 
 def _up(value, grid=0.005):
@@ -270,6 +292,9 @@ def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pi
     """
     pin_rows = pin_rows or {}
     keep_out = keep_out or {}
+    for index in keep_out:
+        if not 0 <= index < len(rows):
+            raise KlompError(f"a keep-out is given for row {index}, which is not a row")
     for net, index in pin_rows.items():
         if net not in pins or not 0 <= index < len(rows):
             raise KlompError(f"pin row {index} of {net} is not a row of a pin")

@@ -23,6 +23,7 @@ ISLAND = 1.6           # met4 island under the met5 pad, square
 LINE_ISLAND = 1.0      # met3 island of the line
 JUNCTION = KEEP + ISLAND   # plate edge to the junction's last metal
 MET5_ROOM = 0.4        # added to the keep-out after a junction, for the met5 spacing
+SMALLEST_PLATE = 2.0   # one via4 inside its enclosure, with a met5 pad of met5's width
 COLUMN = 0.60          # met1 jog width, two vias across
 COLUMN_PITCH = 0.80
 COLUMN_START = 0.50    # device box to the first jog's centre
@@ -63,9 +64,9 @@ class PlatedRow:
 
 def plate(canvas, region, line, supply, name):
     """capm and capm2 over region, line on met4 and supply on met3 and met5."""
-    if min(region.width(), region.height()) < MIM["width"]:
+    if min(region.width(), region.height()) < SMALLEST_PLATE - 1e-9:
         raise KlompError(f"{name}: a plate of {region.width():.2f} by {region.height():.2f} um is under "
-                         f"the {MIM['width']} um width")
+                         f"the {SMALLEST_PLATE} um that holds a via4 with its met5")
     grow = MIM["bottom_enclose"]
     outer = box(region.left - grow, region.bottom - grow, region.right + grow, region.top + grow)
     canvas.rect("met3", outer, what=f"{name} plate {supply} met3")
@@ -82,7 +83,9 @@ def plate(canvas, region, line, supply, name):
     for cut in cuts:
         bound += cut
     pad = CUTS["via4"]["enc_above"]
-    canvas.rect("met5", box(bound.left - pad, bound.bottom - pad, bound.right + pad, bound.top + pad),
+    grow_x = max(pad, (WIRES["met5"]["width"] - bound.width()) / 2)
+    grow_y = max(pad, (WIRES["met5"]["width"] - bound.height()) / 2)
+    canvas.rect("met5", box(bound.left - grow_x, bound.bottom - grow_y, bound.right + grow_x, bound.top + grow_y),
                 what=f"{name} plate {supply} met5")
     return Plate(name, line, supply, region)
 
@@ -102,7 +105,7 @@ def junction(canvas, plate, supply_bus, line_bus, bounds):
     # supply: met3 out to its bus and to the island, met5 down through it
     middle = (supply_bus[0] + supply_bus[1]) / 2
     low, high = middle - ISLAND / 2, middle + ISLAND / 2
-    if not (bounds[0] <= low and high <= bounds[1]):
+    if not (bounds[0] - 1e-6 <= low and high <= bounds[1] + 1e-6):
         raise KlompError(f"{name}: the {plate.supply} bus at {middle:.2f} leaves no room for its island")
     canvas.rect("met3", box(edge, low, right, high), what=f"{name} plate {plate.supply} met3")
     canvas.via("via2", box(island_left + 0.15, supply_bus[0] + 0.1, right - 0.15, supply_bus[1] - 0.1),
@@ -118,9 +121,10 @@ def junction(canvas, plate, supply_bus, line_bus, bounds):
     canvas.rect("met5", box(edge - 2.0, low, right, high), what=f"{name} plate {plate.supply} met5")
 
     # line: met4 out to its island, down to its bus
-    if abs((line_bus[0] + line_bus[1]) / 2 - middle) < ISLAND / 2 + 1.0:
+    space = WIRES["met3"]["space"]
+    if not (line_bus[1] <= low - space + 1e-6 or line_bus[0] >= high + space - 1e-6):
         raise KlompError(f"{name}: the {plate.line} and {plate.supply} buses are too close for a junction")
-    if not (bounds[0] <= line_bus[0] and line_bus[1] <= bounds[1]):
+    if not (bounds[0] - 1e-6 <= line_bus[0] and line_bus[1] <= bounds[1] + 1e-6):
         raise KlompError(f"{name}: the {plate.line} bus is outside its plate")
     canvas.rect("met4", box(edge, line_bus[0], island_left + LINE_ISLAND, line_bus[1]),
                 what=f"{name} plate {plate.line} met4")
@@ -213,6 +217,9 @@ def plated_row(canvas, name, segments, buses, x, y, lanes=0.0):
             raise KlompError(f"{name}: the jogs of {segment.line} reach into its junction's islands")
         record = plate(canvas, region, segment.line, segment.supply, f"{name} {segment.line}")
         plates.append(record)
+        for net in (segment.supply, segment.line):
+            if net not in buses:
+                raise KlompError(f"{name}: the plate of {segment.line} needs a {net} bus")
         supply, line = buses[segment.supply], buses[segment.line]
         end = junction(canvas, record,
                        (y + supply.centre - supply.width / 2, y + supply.centre + supply.width / 2),
@@ -238,6 +245,12 @@ def plated_row(canvas, name, segments, buses, x, y, lanes=0.0):
         if net not in starts:
             raise KlompError(f"{name}: no block has the {net} bus's net")
         bottom, top = y + bus.centre - bus.width / 2, y + bus.centre + bus.width / 2
+        for block, _ in placed:
+            if block.bbox.right <= starts[net] - 1e-6:
+                continue
+            for port in block.ports:
+                if port.net != net and port.bottom < top + SPACE2 - 1e-6 and port.top > bottom - SPACE2 + 1e-6:
+                    raise KlompError(f"{name}: the {net} bus runs through the {port.net} strap of {block.name}")
         canvas.rect("met2", box(starts[net] - EDGE, bottom, right, top), what=f"{name} {net} bus")
         ports.append(Port(net, bottom, top, right, margin_left))
     taps = {}
@@ -270,7 +283,7 @@ def check_clearance(canvas, plates):
         shape = drawn.box
         for record in plates:
             grown = record.box.enlarged(KEEP - 1e-6, KEEP - 1e-6)
-            if shape.overlaps(grown) and not shape.touches(grown) or shape.inside(grown):
+            if shape.overlaps(grown):
                 near.append(f"{drawn.what} ({layer} at {shape}) within {KEEP} um of {record.name}")
     if near:
         raise KlompError("met3 or met4 too near a plate: " + "; ".join(near[:5]))
