@@ -233,59 +233,67 @@ def test_least_fingers_match_readme():
     assert min(row[column] for row in rows for column in range(3, 6)) == decap.LEAST_FF["vbn_ff"]
 
 
-@pytest.mark.parametrize("section, density", [
-    ("ll", (1.78, 0.055)), ("hl", (1.78, 0.055)), ("lh", (2.23, 0.245)), ("hh", (2.23, 0.245)),
-    *((process, (2.0, 0.15)) for process in ("tt", "ss", "ff", "sf", "fs")),
-])
-def test_mim_density_of_kit(section, density):
-    assert decap.mim_density(section) == pytest.approx(density, rel=1e-9)
-
-
-CAP_LINES = (".param sw_cap_mim_ca = {2e-15+corner_factor*-2.2e-16} "
-             "+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.027,1)\n"
-             ".param sw_cap_mim_dw = {1.5e-07+corner_factor*-9.5e-08} "
-             "+ process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)\n")
-SECTION = (".lib ll\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
-           ".include continuous/parameters_cap_low.spice\n.include continuous/models_capacitors.spice\n.endl ll\n")
-
-
-def small_library(folder, section=SECTION, cap=CAP_LINES):
-    (folder / "continuous").mkdir(exist_ok=True)
-    (folder / "continuous/parameters_cap_low.spice").write_text(".param sw_fox_cap = {1.0}\n" + cap)
-    (folder / "sky130.lib.spice").write_text(".lib tt\n.endl tt\n" + section)
-    return folder / "sky130.lib.spice"
-
-
-def test_mim_density_of_small_library(tmp_path):
-    assert decap.mim_density("ll", small_library(tmp_path)) == pytest.approx((1.78, 0.055))
-    half = small_library(tmp_path, SECTION.replace("corner_factor=1", "corner_factor=0.5"))
-    assert decap.mim_density("ll", half) == pytest.approx((1.89, 0.1025))
-
-
-@pytest.mark.parametrize("section, cap, message", [
-    (SECTION, CAP_LINES.replace("-2.2e-16}", "-2.2e-16x}"), "cannot read '.param sw_cap_mim_ca"),
-    (SECTION, CAP_LINES.replace("{1.5e-07", "1.5e-07"), "cannot read '.param sw_cap_mim_dw"),
-    (SECTION, CAP_LINES.replace("*MC_PR_SWITCH*AGAUSS", "*AGAUSS"), "cannot read '.param sw_cap_mim_dw"),
-    (SECTION, CAP_LINES.split("\n")[1] + "\n", "sets sw_cap_mim_ca 0 times"),
-    (SECTION, CAP_LINES + CAP_LINES.split("\n")[0] + "\n", "sets sw_cap_mim_ca 2 times"),
-    (SECTION, CAP_LINES.replace("2e-15+", "-2e-15+"), "gives -2.22"),
-    (SECTION.replace("ll\n", "lx\n"), CAP_LINES, "has no section ll"),
-    (SECTION.replace("MC_PR_SWITCH=0", "MC_PR_SWITCH=1"), CAP_LINES, "MC_PR_SWITCH to 1"),
-    (SECTION.replace(".param corner_factor=1\n", ""), CAP_LINES, "no corner_factor"),
-    (SECTION.replace("corner_factor=1", "corner_factor=one"), CAP_LINES, "no corner_factor"),
-    (SECTION.replace("cap_low", "cap_lo"), CAP_LINES, "which is missing"),
-    (SECTION.replace(".include continuous/parameters_cap_low.spice\n", ""), CAP_LINES, "includes 0 capacitor"),
-], ids=["garbled_number", "no_brace", "no_switch", "missing", "twice", "negative", "no_section",
-        "monte_carlo", "no_corner_factor", "garbled_corner_factor", "missing_file", "no_include"])
-def test_bad_mim_parameters_fail(tmp_path, section, cap, message):
-    with pytest.raises(RuntimeError, match=message):
-        decap.mim_density("ll", small_library(tmp_path, section, cap))
+def low_rows(least_ff=None):
+    return decap.mim_rows(least_ff or decap.LEAST_FF, decap.mim_constants(corner="low"))
 
 
 def test_mim_by_hand():
     # 2.0 fF/um2 x 10.15 um x 20.15 um
     assert decap.mim_ff((10.0, 20.0), (2.0, 0.15)) == pytest.approx(409.045)
-    assert decap.mim_plate_um(21) == pytest.approx((69.93, 22.62))
+
+    # VBN_SMALL's plate of 45.39 um over 3 + 10 fingers, one finger of its own fewer and more
+    assert decap.plate_at((45.39, 22.62), 10, 9) == pytest.approx((42.10, 22.62))
+    assert decap.plate_at((45.39, 22.62), 10, 11) == pytest.approx((48.68, 22.62))
+    assert decap.plate_at((45.39, 22.62), 10, 10) == (45.39, 22.62)
+
+
+@pytest.mark.parametrize("line", ["VBN_SMALL", "VBN_BIG", "VBP_SMALL", "VBP_BIG"])
+@pytest.mark.parametrize("step", [-1, 1], ids=["fewer", "more"])
+def test_plate_at_follows_the_cell(monkeypatch, line, step):
+    drawn = decap.ipg_bias.mim_plates_um()[line]
+    fingers = decap.ipg_bias.decoupling_fingers()[line]
+    rows = tuple(tuple((name, supply, tuple((net, gate, count + step if net == line else count)
+                                              for net, gate, count in blocks)) for name, supply, blocks in row)
+                 for row in decap.ipg_bias.PLATED_ROWS)
+    monkeypatch.setattr(decap.ipg_bias, "PLATED_ROWS", rows)
+    assert decap.plate_at(drawn, fingers, fingers + step) == pytest.approx(decap.ipg_bias.mim_plates_um()[line],
+                                                                             abs=1e-9)
+
+
+@pytest.mark.parametrize("fingers", [0, -1])
+def test_plate_without_fingers_fails(fingers):
+    with pytest.raises(ValueError, match=f"a block of {fingers} fingers"):
+        decap.plate_at((45.39, 22.62), 10, fingers)
+
+
+def test_blocks_under_the_plates():
+    assert decap.plate_blocks("VBN_SMALL") == [("VSTARVE", 3), ("VBN_SMALL", 10)]
+    assert decap.plate_blocks("VBN_BIG") == [("VBN_BIG", 27)]
+    assert decap.plate_blocks("VBP_SMALL") == [("VBP_SMALL", 9)]
+    assert decap.plate_blocks("VBP_BIG") == [("VBP_BIG", 17), ("nz", 5), ("pz", 5)]
+
+
+PAIR = ("VBN_BIG", "VSS", (("VBN_BIG", "line", 27),))
+
+
+@pytest.mark.parametrize("line, rows, message", [
+    ("VSTARVE", None, "draws 0 plate pairs for VSTARVE"),
+    ("VBN_BIG", ((PAIR,), (PAIR,)), "draws 2 plate pairs for VBN_BIG"),
+    ("VBN_BIG", ((("VBN_BIG", "VSS", (("nz", "VDD", 5),)),),), "over 0 blocks of its own"),
+    ("VBN_BIG", ((("VBN_BIG", "VSS", (("VBN_BIG", "line", 20), ("VBN_BIG", "line", 7))),),),
+     "over 2 blocks of its own"),
+], ids=["no_plate", "two_plates", "no_own_block", "two_own_blocks"])
+def test_odd_plates_fail(line, rows, message):
+    with pytest.raises(RuntimeError, match=message):
+        decap.plate_blocks(line, rows)
+
+
+@pytest.mark.parametrize("corner", ["low", "nom"])
+def test_mim_of_drawn_plates_matches_cell(corner):
+    constants = decap.mim_constants(corner=corner)
+    cell = decap.ipg_bias.mim_capacitance_pf(corner=corner)
+    for line, plate in decap.ipg_bias.mim_plates_um().items():
+        assert 2 * decap.mim_ff(plate, constants) / 1e3 == pytest.approx(cell[line], rel=1e-12)
 
 
 def test_mim_fingers_by_hand():
@@ -293,9 +301,14 @@ def test_mim_fingers_by_hand():
     # the margin needs 9450 fF, so 11 fingers
     assert decap.fingers_with_mim(9.0, 500.0, (2.0, 0.0), lambda fingers: (10.0 * fingers, 10.0)) == 11
 
-    # VBP_BIG: 21 fingers give 9391.2 + 2 x 1.78 x 69.985 x 22.675 = 15041 fF against 14847 fF, and
-    # 20 give 8944 + 2 x 1.78 x 66.695 x 22.675 = 14328 fF
-    assert decap.fingers_with_mim(14.14, 447.2, (1.78, 0.055)) == 21
+    # VBP_BIG: 17 fingers give 7602.4 + 2 x 1.78 x 93.285 x 22.675 = 15133 fF against 1.05 x 14140 = 14847 fF,
+    # and 16 give 7155.2 + 2 x 1.78 x 89.995 x 22.675 = 14420 fF
+    def plate(count):
+        return decap.plate_at((93.23, 22.62), 17, count)
+
+    assert decap.total_ff(17, 447.2, (1.78, 0.055), plate) == pytest.approx(15132.645)
+    assert decap.total_ff(16, 447.2, (1.78, 0.055), plate) == pytest.approx(14419.866)
+    assert decap.fingers_with_mim(14.14, 447.2, (1.78, 0.055), plate) == 17
 
 
 @pytest.mark.parametrize("scale, fingers", [(1 - 1e-9, 10), (1 + 1e-9, 11)], ids=["at", "past"])
@@ -324,13 +337,84 @@ def test_mim_fingers_of_bad_input_fail(needed_pf, least_ff, density, plate, mess
         decap.fingers_with_mim(needed_pf, least_ff, density, lambda fingers: plate)
 
 
+def test_drawn_lines_hold_the_rule():
+    rows = low_rows()
+    assert [(row["line"], row["fingers"], row["least"]) for row in rows] == [
+        ("VBP_BIG", 17, 17), ("VBP_SMALL", 9, 9), ("VBN_BIG", 27, 27), ("VBN_SMALL", 10, 10)]
+    for row in rows:
+        assert row["fewer"] < 1.05 * row["need"] <= row["total"], row["line"]
+    assert decap.drawn_misses(rows) == []
+
+
+def vbn_small_boundary(fingers):
+    """The VBN finger (fF) at which exactly that many VBN_SMALL fingers meet the rule with its drawn plate."""
+    plate = decap.plate_at(decap.ipg_bias.mim_plates_um()["VBN_SMALL"], 10, fingers)
+    return (1.05 * 6 * 6.44 / 5 * 1e3 - 2 * decap.mim_ff(plate, decap.mim_constants(corner="low"))) / fingers
+
+
+@pytest.mark.parametrize("fingers, scale, miss", [
+    (10, 1 + 1e-9, None),
+    (10, 1 - 1e-9, "VBN_SMALL is drawn with 10 fingers, but the rule gives 11"),
+    (9, 1 - 1e-9, None),
+    (9, 1 + 1e-9, "VBN_SMALL is drawn with 10 fingers, but the rule gives 9"),
+], ids=["ten_hold", "ten_short", "nine_short", "nine_hold"])
+def test_drawn_count_just_past_the_rule(fingers, scale, miss):
+    least_ff = {"vbp_ff": decap.LEAST_FF["vbp_ff"], "vbn_ff": vbn_small_boundary(fingers) * scale}
+    misses = [text for text in decap.drawn_misses(low_rows(least_ff)) if text.startswith("VBN_SMALL")]
+    assert misses == ([miss] if miss else [])
+
+
+def test_mim_share_lists_every_miss(capsys):
+    # At 400 fF a finger, VBN_BIG needs 1.05 x 18032 = 18934 fF, which 28 fingers miss
+    # (11200 + 2 x 1.78 x 93.015 x 22.675 = 18708 fF) and 29 meet (11600 + 7774 = 19374 fF).
+    with pytest.raises(RuntimeError) as failure:
+        decap.mim_share({"vbp_ff": 400.0, "vbn_ff": 400.0})
+    assert str(failure.value).splitlines() == [
+        "VBP_BIG is drawn with 17 fingers, but the rule gives 18",
+        "VBP_SMALL is drawn with 9 fingers, but the rule gives 10",
+        "VBN_BIG is drawn with 27 fingers, but the rule gives 29",
+        "VBN_SMALL is drawn with 10 fingers, but the rule gives 11",
+    ]
+    printed = capsys.readouterr().out
+    assert "VBN_SMALL" in printed and "ngspice" not in printed
+
+
+@pytest.mark.parametrize("least_ff, error", [
+    ({"vbp_ff": 447.2}, KeyError),
+    ({"vbp_ff": 447.2, "vbn_ff": math.nan}, ValueError),
+    ({"vbp_ff": 447.2, "vbn_ff": -448.4}, ValueError),
+], ids=["missing", "nan", "negative"])
+def test_mim_rows_of_bad_finger_fail(least_ff, error):
+    with pytest.raises(error):
+        low_rows(least_ff)
+
+
+MIM_TABLE = ("| line | need (pF) | 1.05 x need (pF) | fingers | blocks under the plate | plate w x l (um) "
+             "| MOS at the least finger (pF) | MIM at cap_low (pF) | total (pF) | margin (%) | n - 1 fingers (pF) |")
+
+
+def test_mim_table_matches_readme():
+    lines = (ROOT / "studies/decap_cv/README.md").read_text().splitlines()
+    start = lines.index(MIM_TABLE)
+    table = lines[start + 2:start + 6]
+    expected = []
+    for row in low_rows():
+        under = " + ".join(f"{net} {fingers}" for net, fingers in row["under"])
+        expected.append(f"| {row['line']} | {row['need']:.2f} | {1.05 * row['need']:.2f} | {row['fingers']} | "
+                        f"{under} | {row['plate'][0]:.2f} x {row['plate'][1]:.2f} | {row['mos']:.2f} | "
+                        f"{row['mim']:.2f} | {row['total']:.2f} | {(row['total'] / row['need'] - 1) * 100:.1f} | "
+                        f"{row['fewer']:.2f} |")
+    assert table == expected
+
+
 def test_mim_in_ngspice(tmp_path):
-    # the plate over VBN_BIG's 27 fingers, by AC at 100 MHz at the kit's low and nominal MIM
-    plate = decap.mim_plate_um(27)
+    # VBN_BIG's drawn plate, by AC at 100 MHz at the kit's low and nominal MIM
+    plate = decap.ipg_bias.mim_plates_um()["VBN_BIG"]
+    assert plate == (89.67, 22.62)
     simulated = {}
-    for section in ("ll", "tt"):
+    for section, corner in decap.MIM_SECTIONS.items():
         simulated[section] = decap.mim_simulated_ff(section, plate, tmp_path)
-        expected = decap.mim_ff(plate, decap.mim_density(section))
+        expected = decap.mim_ff(plate, decap.mim_constants(corner=corner))
         assert simulated[section] == pytest.approx([expected, expected], rel=0.01)
     assert simulated["tt"][0] / simulated["ll"][0] == pytest.approx(1.1295, abs=0.001)
 

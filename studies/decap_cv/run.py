@@ -3,12 +3,12 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from itertools import product
 from pathlib import Path
 
@@ -17,8 +17,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from klomp.cells import ipg_bias  # noqa: E402
 from klomp.devices import DECAP, PROCESS_CORNERS  # noqa: E402
-from klomp.kit import oxide_capacitance, spice_lib  # noqa: E402
+from klomp.kit import mim_constants, oxide_capacitance, spice_lib  # noqa: E402
 
 TEMPERATURES = (-40, 27, 85)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -65,12 +66,11 @@ WORKERS = 3
 # least fingers of the grid in README.md, which --mim-only sizes with
 LEAST_FF = {"vbp_ff": 447.2, "vbn_ff": 448.4}
 
-# The process corners all load the nominal MIM, and the kit's low MIM comes only
-# with the ll and hl sections, so the MIM share is sized at ll.
-MIM_LOW = "ll"
-MIM_NOMINAL = "tt"
+# The MIM share is sized at cap_low, which the kit loads only in its ll and hl
+# sections. ngspice runs the plate at ll and tt against the kit's constants of
+# each, so a section that loaded another parameter file would fail the check.
+MIM_SECTIONS = {"ll": "low", "tt": "nom"}
 MIM_DEVICES = ("cap_mim_m3_1", "cap_mim_m3_2")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def ngspice(deck, work, name):
@@ -229,53 +229,24 @@ def finger_count(cells, row_pf, kick_fc, least_ff):
     return needed_pf, math.ceil(MARGIN * needed_pf * 1e3 / least_ff)
 
 
-# Stand-in for the layout's plate size until klomp.cells.ipg_bias gives its own.
-def mim_plate_um(fingers):
-    """Width and length (um) of each of the two MIM plates over a block of fingers."""
-    return 3.29 * fingers + 0.84, 22.62
+def plate_blocks(line, rows=None):
+    """(net, fingers) of every MOS block under a line's plates, in the order ipg_bias draws them."""
+    found = [blocks for row in (rows or ipg_bias.PLATED_ROWS) for name, _, blocks in row if name == line]
+    if len(found) != 1:
+        raise RuntimeError(f"ipg_bias draws {len(found)} plate pairs for {line}, not one")
+    under = [(net, fingers) for net, _, fingers in found[0]]
+    own = [net for net, _ in under].count(line)
+    if own != 1:
+        raise RuntimeError(f"the plates of {line} lie over {own} blocks of its own, not one")
+    return under
 
 
-def library_section(section, library):
-    """The .param values of one section of the kit's combined library, and its MIM parameter file."""
-    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl\s+{section}\s*$", library.read_text(), re.M | re.S)
-    if not match:
-        raise RuntimeError(f"{library} has no section {section}")
-    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", match.group(1), re.M))
-    files = re.findall(r"^\.include\s+(\S*parameters_cap_\w+\.spice)\s*$", match.group(1), re.M)
-    if len(files) != 1:
-        raise RuntimeError(f"section {section} of {library} includes {len(files)} capacitor parameter files, not one")
-    return params, library.parent / files[0]
-
-
-def mim_parameter(text, name, corner_factor, where):
-    """A MIM parameter of the form {base+corner_factor*shift} + a Monte Carlo term, at the corner factor."""
-    lines = re.findall(rf"^\.param\s+{name}\s*=.*$", text, re.M)
-    if len(lines) != 1:
-        raise RuntimeError(f"{where} sets {name} {len(lines)} times, not once")
-    match = re.fullmatch(rf"\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*({NUMBER})\s*\}}"
-                         r"\s*\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*\s*A?GAUSS\([^()]*\)\s*", lines[0])
-    if not match:
-        raise RuntimeError(f"{where}: cannot read '{lines[0]}'")
-    return float(match.group(1)) + corner_factor * float(match.group(2))
-
-
-def mim_density(section, library=None):
-    """MIM capacitance per area (fF/um2) and the plate's edge growth dw (um) at one section of the library."""
-    params, parameter_file = library_section(section, library or spice_lib())
-    if params.get("MC_PR_SWITCH") != "0":
-        raise RuntimeError(f"section {section} sets MC_PR_SWITCH to {params.get('MC_PR_SWITCH')}, not 0")
-    try:
-        corner_factor = float(params["corner_factor"])
-    except (KeyError, ValueError):
-        raise RuntimeError(f"section {section} sets no corner_factor") from None
-    if not parameter_file.is_file():
-        raise RuntimeError(f"section {section} includes {parameter_file}, which is missing")
-    text = parameter_file.read_text()
-    area = mim_parameter(text, "sw_cap_mim_ca", corner_factor, parameter_file.name) * 1e15
-    edge = mim_parameter(text, "sw_cap_mim_dw", corner_factor, parameter_file.name) * 1e6
-    if not (area > 0 and math.isfinite(area) and math.isfinite(edge)):
-        raise RuntimeError(f"{parameter_file.name} gives {area} fF/um2 and dw {edge} um")
-    return area, edge
+def plate_at(drawn, drawn_fingers, fingers):
+    """Plate (w, l) in um with the line's own block at fingers, the other blocks under it as drawn."""
+    if fingers < 1:
+        raise ValueError(f"a block of {fingers} fingers")
+    width, length = drawn
+    return width + (fingers - drawn_fingers) * ipg_bias.DECAP_PITCH, length
 
 
 def mim_ff(plate, density):
@@ -286,16 +257,49 @@ def mim_ff(plate, density):
     return area * (width + edge) * (length + edge)
 
 
-def fingers_with_mim(needed_pf, least_ff, density, plate=mim_plate_um):
-    """Least fingers n with n x least finger + 2 x C_mim(plate(n)) at or over the margin on the need."""
+def total_ff(fingers, least_ff, density, plate):
+    """n x least finger + 2 x C_mim(plate(n)) in fF."""
+    return fingers * least_ff + 2 * mim_ff(plate(fingers), density)
+
+
+def fingers_with_mim(needed_pf, least_ff, density, plate):
+    """Least fingers n whose total is at or over the margin on the need."""
     if not least_ff > 0:
         raise ValueError(f"a finger capacitance of {least_ff} fF")
     if not (needed_pf > 0 and math.isfinite(needed_pf)):
         raise ValueError(f"a need of {needed_pf} pF")
     fingers = 1
-    while fingers * least_ff + 2 * mim_ff(plate(fingers), density) < MARGIN * needed_pf * 1e3:
+    while total_ff(fingers, least_ff, density, plate) < MARGIN * needed_pf * 1e3:
         fingers += 1
     return fingers
+
+
+def mim_rows(least_ff, density):
+    """Each line with its plate and fingers as drawn, and the least fingers the rule gives at the density."""
+    plates, drawn = ipg_bias.mim_plates_um(), ipg_bias.decoupling_fingers()
+    rows = []
+    for line, kind, cells, row_pf in LINES:
+        finger = least_ff[f"{kind}_ff"]
+        needed_pf, _ = finger_count(cells, row_pf, KICK_FC[kind], finger)
+        under = plate_blocks(line)
+        fingers = drawn[line]
+        if dict(under)[line] != fingers:
+            raise RuntimeError(f"{line} has {fingers} fingers, but {dict(under)[line]} under its plates")
+        plate = partial(plate_at, plates[line], fingers)
+        mos_pf, mim_pf = fingers * finger / 1e3, 2 * mim_ff(plates[line], density) / 1e3
+        rows.append({
+            "line": line, "need": needed_pf, "fingers": fingers, "under": under, "plate": plates[line],
+            "mos": mos_pf, "mim": mim_pf, "total": mos_pf + mim_pf,
+            "fewer": total_ff(fingers - 1, finger, density, plate) / 1e3 if fingers > 1 else 0.0,
+            "least": fingers_with_mim(needed_pf, finger, density, plate),
+        })
+    return rows
+
+
+def drawn_misses(rows):
+    """A line for every line drawn with other than the least fingers the rule gives."""
+    return [f"{row['line']} is drawn with {row['fingers']} fingers, but the rule gives {row['least']}"
+            for row in rows if row["fingers"] != row["least"]]
 
 
 def mim_simulated_ff(section, plate, work):
@@ -402,38 +406,38 @@ def grid(workers):
 
 
 def mim_share(least_ff):
-    """Print the MIM density, the finger counts with two MIM plates over each block, and the MIM check."""
-    low, nominal = mim_density(MIM_LOW), mim_density(MIM_NOMINAL)
-    for name, section, (area, edge) in (("cap_low", MIM_LOW, low), ("nominal", MIM_NOMINAL, nominal)):
-        print(f"MIM {name} (section {section}): {area:.4f} fF/um2, dw {edge:.4f} um")
+    """Print the MIM constants and the lines as drawn, check the drawn fingers, and check the MIM in ngspice."""
+    constants = {corner: mim_constants(corner=corner) for corner in ("low", "nom")}
+    for corner, (area, edge) in constants.items():
+        print(f"MIM cap_{corner}: {area:.4f} fF/um2, dw {edge:.4f} um")
+    low = constants["low"]
 
-    # finger counts with the MIM
+    # lines as drawn, at cap_low and the least finger
     print()
-    print(f"{'line':10} {'cells':>5} {'need pF':>8} {'least fF':>8} {'fingers':>7} {'plate um':>13} "
-          f"{'low fF':>7} {'nom fF':>7} {'MOS pF':>7} {'MIM pF':>7} {'total pF':>8} {'MOS only':>8}")
-    plates = []
-    for line, kind, cells, row_pf in LINES:
-        finger = least_ff[f"{kind}_ff"]
-        needed_pf, mos_only = finger_count(cells, row_pf, KICK_FC[kind], finger)
-        fingers = fingers_with_mim(needed_pf, finger, low)
-        plate = mim_plate_um(fingers)
-        plates.append(plate)
-        mos_pf, mim_pf = fingers * finger / 1e3, 2 * mim_ff(plate, low) / 1e3
-        print(f"{line:10} {cells:5d} {needed_pf:8.3f} {finger:8.1f} {fingers:7d} "
-              f"{plate[0]:6.2f} x{plate[1]:6.2f} {mim_ff(plate, low):7.1f} {mim_ff(plate, nominal):7.1f} "
-              f"{mos_pf:7.2f} {mim_pf:7.2f} {mos_pf + mim_pf:8.2f} {mos_only:8d}")
+    print(f"{'line':10} {'need pF':>8} {'1.05x pF':>8} {'fingers':>7} {'blocks under the plate':28} "
+          f"{'plate um':>15} {'MOS pF':>7} {'MIM pF':>7} {'total pF':>8} {'margin %':>8} {'n-1 pF':>7}")
+    rows = mim_rows(least_ff, low)
+    for row in rows:
+        under = " + ".join(f"{net} {fingers}" for net, fingers in row["under"])
+        print(f"{row['line']:10} {row['need']:8.3f} {MARGIN * row['need']:8.3f} {row['fingers']:7d} {under:28} "
+              f"{row['plate'][0]:6.2f} x {row['plate'][1]:6.2f} {row['mos']:7.2f} {row['mim']:7.2f} "
+              f"{row['total']:8.2f} {(row['total'] / row['need'] - 1) * 100:8.2f} {row['fewer']:7.2f}")
+    misses = drawn_misses(rows)
+    if misses:
+        raise RuntimeError("\n".join(misses))
+    print("every line is drawn with the least fingers the rule gives")
 
-    # MIM of the largest plate in ngspice
-    plate = max(plates)
+    # drawn VBN_BIG plate in ngspice
+    plate = ipg_bias.mim_plates_um()["VBN_BIG"]
     print()
     with tempfile.TemporaryDirectory(prefix="klomp-decap-mim-") as work:
-        for section, density in ((MIM_LOW, low), (MIM_NOMINAL, nominal)):
-            expected = mim_ff(plate, density)
+        for section, corner in MIM_SECTIONS.items():
+            expected = mim_ff(plate, constants[corner])
             for device, simulated in zip(MIM_DEVICES, mim_simulated_ff(section, plate, work)):
                 print(f"{device} {plate[0]:.2f} x {plate[1]:.2f} um at {section}: ngspice {simulated:.2f} fF, "
-                      f"parameters {expected:.2f} fF ({(simulated / expected - 1) * 100:+.4f}%)")
+                      f"cap_{corner} {expected:.2f} fF ({(simulated / expected - 1) * 100:+.4f}%)")
                 if abs(simulated / expected - 1) > 0.01:
-                    raise RuntimeError(f"{device} at {section}: ngspice and the parameter files differ by over 1%")
+                    raise RuntimeError(f"{device} at {section}: ngspice and cap_{corner} differ by over 1%")
 
 
 def main():

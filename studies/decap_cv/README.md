@@ -1,6 +1,6 @@
 # Decoupling finger at its line's bias
 
-`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um (nf=1). The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line. The VBP lines use it with its gate on VDD and its channel (drain and source) on the line, body on VSS. This study gives one finger's capacitance at 100 MHz at each line's own level over the whole PVT grid, 45 points of processes tt, ss, ff, sf and fs, -40, 27 and 85 C, and 1.62, 1.8 and 1.98 V, and sizes the four lines from the least value, together with the two MIM plates stacked over each line's block of fingers.
+`ipg_bias` decouples its gate lines with nfet_01v8 fingers of 20 um by 3 um (nf=1). The VBN lines use the finger as a MOS capacitor to VSS with its gate on the line. The VBP lines use it with its gate on VDD and its channel (drain and source) on the line, body on VSS. This study gives one finger's capacitance at 100 MHz at each line's own level over the whole PVT grid, 45 points of processes tt, ss, ff, sf and fs, -40, 27 and 85 C, and 1.62, 1.8 and 1.98 V, and sizes the four lines from the least value. It then checks each line as the layout draws it, with two MIM plates stacked over MOS fingers, against the same least value.
 
     build/venv/bin/python studies/decap_cv/run.py
 
@@ -85,34 +85,38 @@ A line of N cells needs C >= N x kick / 5 mV. The first capacitance rows of the 
 | VBN_BIG | 14 | 16.8 | 18.03 | 448.4 | 43 | 19.28 |
 | VBN_SMALL | 6 | 7.2 | 7.73 | 448.4 | 19 | 8.52 |
 
-These are the MOS-only counts, which the layout drew before the MIM plates were stacked over the blocks. The counts with the plates are in the table of the next section.
+These are the MOS-only counts, which the layout drew before the MIM plates were stacked over the blocks. The counts it draws now, with the plates, are in the table of the next section.
 
 ## MIM share
 
-Two MIM capacitors are stacked over each line's block of fingers, sky130_fd_pr__cap_mim_m3_1 (capm over met3) and sky130_fd_pr__cap_mim_m3_2 (cap2m over met4). Both plates have the same width w and length l, and both sit in parallel with the fingers between the line and its supply. The kit models each plate as C = ca (w + dw)(l + dw) with w and l in um. The script reads ca (sw_cap_mim_ca) and dw (sw_cap_mim_dw) from the capacitor parameter file that a section of the kit's combined library includes, evaluated at that section's corner_factor, and it raises if a parameter is missing, set twice or not of the expected form, or if the section turns on the Monte Carlo switch.
+Each line has two MIM capacitors of the same width w and length l stacked over MOS decoupling, sky130_fd_pr__cap_mim_m3_1 (capm over met3) and sky130_fd_pr__cap_mim_m3_2 (cap2m over met4). Both sit in parallel with the fingers between the line and its supply. ipg_bias draws them in two plated rows (``PLATED_ROWS`` in klomp/cells/ipg_bias.py), and a plate may lie over other nets' blocks as well as the line's own. Only the line's own fingers count toward it. The fingers of nz, pz and VSTARVE under a plate add nothing to that line, but they widen its plate and so add to its MIM.
 
-| library sections | parameter file | ca (fF/um2) | dw (um) |
+The kit models each plate as C = ca (w + dw)(l + dw) with w and l in um. The script takes ca and dw from ``klomp.kit.mim_constants``, which reads sw_cap_mim_ca and sw_cap_mim_dw from the kit's parameters_cap_nom, _low and _high files.
+
+| MIM corner | library sections | ca (fF/um2) | dw (um) |
 |---|---|---|---|
-| tt, ss, ff, sf, fs | parameters_cap_nom.spice | 2.00 | 0.150 |
-| ll, hl | parameters_cap_low.spice | 1.78 | 0.055 |
-| lh, hh | parameters_cap_high.spice | 2.23 | 0.245 |
+| cap_nom | tt, ss, ff, sf, fs | 2.00 | 0.150 |
+| cap_low | ll, hl | 1.78 | 0.055 |
+| cap_high | lh, hh | 2.23 | 0.245 |
 
-The process corners of the grid all load the nominal MIM, so the MIM does not move with them, and its low value comes only with ll and hl. We size the MIM share at cap_low together with the least MOS finger of the grid. No single section of the library holds both, and the pair is a low bound rather than a corner that can be simulated.
+The process corners of the grid all load cap_nom, so the MIM does not move with them, and cap_low comes only with ll and hl. We size the MIM share at cap_low together with the least MOS finger of the grid. No single section of the library holds both, and the pair is a low bound rather than a corner that can be simulated.
 
-Until the layout gives its own plate size, the script takes w = 3.29 n + 0.84 um and l = 22.62 um over a block of n fingers (``mim_plate_um`` in run.py, which the count rule takes as an argument). A line gets the least n for which
+The plate of each line at its drawn fingers is ``ipg_bias.mim_plates_um()``. With the line's own block at n fingers the plate is wider by 3.29 um (``DECAP_PITCH``) for each finger over the drawn count and narrower for each finger under it, while the other blocks under the plate and the length of 22.62 um stay as drawn. A line must be drawn with exactly the least n for which
 
-    n x least finger + 2 x C_mim(w, l at cap_low) >= 1.05 x needed
+    n x least finger + 2 x C_mim(w(n), l at cap_low) >= 1.05 x need
 
-with the need of the MOS-only table above.
+with the need of the MOS-only table above. The script prints the table below and checks that n meets the rule and n - 1 does not. If a line fails, the script raises and lists every line that is drawn with other than its least n. The last column is the total with one finger fewer.
 
-| line | cells | need (pF) | least finger (fF) | fingers | plate w x l (um) | one plate, cap_low (fF) | one plate, nominal (fF) | MOS (pF) | MIM at cap_low (pF) | total (pF) | MOS-only fingers |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| VBP_BIG | 14 | 14.14 | 447.2 | 21 | 69.93 x 22.62 | 2824.7 | 3191.4 | 9.39 | 5.65 | 15.04 | 34 |
-| VBP_SMALL | 6 | 6.06 | 447.2 | 9 | 30.45 x 22.62 | 1231.2 | 1393.5 | 4.02 | 2.46 | 6.49 | 15 |
-| VBN_BIG | 14 | 18.03 | 448.4 | 27 | 89.67 x 22.62 | 3621.4 | 4090.4 | 12.11 | 7.24 | 19.35 | 43 |
-| VBN_SMALL | 6 | 7.73 | 448.4 | 12 | 40.32 x 22.62 | 1629.6 | 1843.0 | 5.38 | 3.26 | 8.64 | 19 |
+| line | need (pF) | 1.05 x need (pF) | fingers | blocks under the plate | plate w x l (um) | MOS at the least finger (pF) | MIM at cap_low (pF) | total (pF) | margin (%) | n - 1 fingers (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VBP_BIG | 14.14 | 14.85 | 17 | VBP_BIG 17 + nz 5 + pz 5 | 93.23 x 22.62 | 7.60 | 7.53 | 15.13 | 7.0 | 14.42 |
+| VBP_SMALL | 6.06 | 6.36 | 9 | VBP_SMALL 9 | 30.45 x 22.62 | 4.02 | 2.46 | 6.49 | 7.1 | 5.77 |
+| VBN_BIG | 18.03 | 18.93 | 27 | VBN_BIG 27 | 89.67 x 22.62 | 12.11 | 7.24 | 19.35 | 7.3 | 18.64 |
+| VBN_SMALL | 7.73 | 8.11 | 10 | VSTARVE 3 + VBN_SMALL 10 | 45.39 x 22.62 | 4.48 | 3.67 | 8.15 | 5.5 | 7.44 |
 
-For VBP_BIG, 21 fingers give 9.39 pF and two plates of 1.78 x 69.985 x 22.675 = 2825 fF, 15.04 pF in all against 1.05 x 14.14 = 14.85 pF, and 20 fingers would give 14.33 pF. The MIM figure was also checked in ngspice. The plates of the largest block (89.67 um x 22.62 um) were run as both devices at sections ll and tt, with C taken from the AC current at 100 MHz, and came out at 3621.44 fF and 4090.40 fF, equal to the parameter-file figures to the printed digit. Note that ngspice evaluates the same parameter files, and this checks the reader and the formula rather than the kit's data.
+Every line is drawn with its least n. The margin is the total over the need itself, so 5% is the least the rule allows. VBN_SMALL has the least to spare. Its plates lie over 3 VSTARVE fingers and 10 of its own, and they are 45.39 um wide. Its 10 fingers give 4.48 pF and the two plates 2 x 1.78 x 45.445 x 22.675 = 3668 fF, 8.15 pF in all against 1.05 x 7.728 = 8.11 pF. With 9 fingers the plate would be 42.10 um wide and the total 7.44 pF.
+
+The MIM figure was also checked in ngspice. VBN_BIG's drawn plates (89.67 um x 22.62 um) were run as both devices at sections ll and tt, with C taken from the AC current at 100 MHz. They came out at 3621.44 fF and 4090.40 fF, equal to the cap_low and cap_nom figures to the printed digit. Note that ngspice evaluates the same parameter files. The check shows that ll loads cap_low and tt loads cap_nom and that the formula matches the model, but not that the kit's data are right. The tests of the study also check that the formula on the drawn plates gives ``ipg_bias.mim_capacitance_pf`` at both corners, and that a plate one finger narrower or wider equals what ``mim_plates_um`` gives with that block changed by one finger.
 
 The MOS part comes from the least fingers of the grid run, which are kept in run.py (``LEAST_FF``, 447.2 and 448.4 fF), so the MIM share can be printed without the grid:
 
@@ -122,14 +126,16 @@ A full run prints the same section after the grid, and notes it if the grid's le
 
 ## Run and limits
 
-The finger figures come from a run at commit d91d3e6, whose klomp/devices.py and ipg_cell schematic had no local changes, and which took 167 s. The script was run once more after the kick changed to the grid's worst (the working tree after commit 635c7c1, whose DECAP size and ipg_cell schematic, the inputs of the study, were unchanged), and it gave the same finger figures and the counts above in 135 s. After the MIM share and the finite-value checks were added, the full script was run on the working tree with ``--workers 2``. It gave every figure of the grid tables and the MOS-only counts again, the MIM share table above and the same plot, in 245 s. The ``--mim-only`` run gives the same MIM section in 7 to 11 s.
+The finger figures come from a run at commit d91d3e6, whose klomp/devices.py and ipg_cell schematic had no local changes, and which took 167 s. The script was run once more after the kick changed to the grid's worst (the working tree after commit 635c7c1, whose DECAP size and ipg_cell schematic, the inputs of the study, were unchanged), and it gave the same finger figures and the counts above in 135 s. After the finite-value checks and a first MIM share (on a stand-in plate) were added, the full script was run on the working tree with ``--workers 2``. It gave every figure of the grid tables, the MOS-only counts and the plot again in 245 s.
+
+The MIM share table comes from the ``--mim-only`` run named above, on the drawn plates, at commit fee6994 with the study's changes to run.py uncommitted, and it took 9 s. That commit follows 5d521ea, which drew the plates, and leaves ipg_bias.py and the plate sizes as they were. The full grid was not rerun for it, because the finger's size and the ipg_cell schematic have not changed since the grid run. The cell test that ties ``mim_plates_um`` to the capm and capm2 of the built cell (test_plates_drawn_as_the_schematic_sizes_them in tests/test_ipg_bias.py) passed on the same tree.
 
 The following was not run or not covered:
 
 - the extracted unit cell or the extracted bias cell, so the levels are the schematic cell's 220 uA levels and not the bias cell's own line levels, which differ by up to 9 mV at the CI corners
-- the line's wiring and its series resistance, which the bias bench measures on the extracted block
-- the bias bench, sign-off and the tests outside tests/test_bias_studies.py (the kicks come from the switching bench run named above)
+- the line's wiring and its series resistance, which the bias bench measures on the extracted cell
+- the GDS itself, since the drawn plate comes from ``mim_plates_um``, which the cell test above ties to the GDS
+- the bias bench, sign-off and the tests outside tests/test_bias_studies.py other than that cell test (the kicks come from the switching bench run named above)
 - mismatch and the kit's other process sections (ll, hh, hl, lh) for the MOS finger
-- the layout's own MIM plates, since the plate size is the stand-in formula above
 - the parasitic capacitance of the MIM's bottom plate and the series resistance of the plates and their vias
 - the MIM's Monte Carlo and mismatch terms, which the sections used here switch off
