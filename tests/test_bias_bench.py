@@ -9,8 +9,8 @@ import pytest
 
 from benchrun import ROOT, SIZES, assert_void, run_bench
 from klomp import devices
-from klomp.cells.ipg_bias import decoupling_fingers
-from klomp.kit import kit_dir
+from klomp.cells.ipg_bias import decoupling_fingers, mim_plates_um
+from klomp.kit import kit_dir, mim_constants
 
 BIAS = "benches/bias.sp"
 RAMP = "benches/bias_ramp.sp"
@@ -48,6 +48,9 @@ LINE_HZ = 100e6
 # decoupling of the lines in unit fingers
 DECAP_FINGERS = {line: decoupling_fingers()[line.upper()] for line in LINES}
 DECAP_AREA_M2 = devices.DECAP.w * devices.DECAP.l * 1e-12
+
+# each line's pair of MIM plates, (w, l) in um
+PLATES_UM = {line: mim_plates_um()[line.upper()] for line in LINES}
 
 # branch currents of the bias cell in uA
 BRANCHES_UA = {"reference": 20, "pmos master": 20, "pmos diode": 160, "nmos diode": 160,
@@ -471,8 +474,9 @@ def case_vdsat(runs, case):
     return runs[("vdsat", "cases" if case in CASES else "feeds")].result()[case]
 
 
-KIT_DECK = """* one decoupling finger at each line's bias
+KIT_DECK = """* one decoupling finger and both MIM plates of each line at the line's bias
 .param vsup={vdd}
+PLATE_SIZES
 Vdd vdd 0 {vsup}
 Vpb pb 0 dc VBP_BIG ac 1
 Vps ps 0 dc VBP_SMALL ac 1
@@ -482,13 +486,33 @@ XCpb pb vdd pb 0 sky130_fd_pr__nfet_01v8 w=DECAP_W l=DECAP_L nf=1
 XCps ps vdd ps 0 sky130_fd_pr__nfet_01v8 w=DECAP_W l=DECAP_L nf=1
 XCnb 0 nb 0 0 sky130_fd_pr__nfet_01v8 w=DECAP_W l=DECAP_L nf=1
 XCns 0 ns 0 0 sky130_fd_pr__nfet_01v8 w=DECAP_W l=DECAP_L nf=1
+
+* the plates on sources of their own, to the supply each line has in the cell
+Vmpb mpb 0 dc VBP_BIG ac 1
+Vmps mps 0 dc VBP_SMALL ac 1
+Vmnb mnb 0 dc VBN_BIG ac 1
+Vmns mns 0 dc VBN_SMALL ac 1
+XMpb1 mpb vdd sky130_fd_pr__cap_mim_m3_1 w={pb_w} l={pb_l}
+XMpb2 vdd mpb sky130_fd_pr__cap_mim_m3_2 w={pb_w} l={pb_l}
+XMps1 mps vdd sky130_fd_pr__cap_mim_m3_1 w={ps_w} l={ps_l}
+XMps2 vdd mps sky130_fd_pr__cap_mim_m3_2 w={ps_w} l={ps_l}
+XMnb1 mnb 0 sky130_fd_pr__cap_mim_m3_1 w={nb_w} l={nb_l}
+XMnb2 0 mnb sky130_fd_pr__cap_mim_m3_2 w={nb_w} l={nb_l}
+XMns1 mns 0 sky130_fd_pr__cap_mim_m3_1 w={ns_w} l={ns_l}
+XMns2 0 mns sky130_fd_pr__cap_mim_m3_2 w={ns_w} l={ns_l}
+
 .control
 ac lin 1 LINE_HZ LINE_HZ
 let finger_vbp_big_ff = imag(-i(vpb)) / (2 * pi * LINE_HZ) * 1e15
 let finger_vbp_small_ff = imag(-i(vps)) / (2 * pi * LINE_HZ) * 1e15
 let finger_vbn_big_ff = imag(-i(vnb)) / (2 * pi * LINE_HZ) * 1e15
 let finger_vbn_small_ff = imag(-i(vns)) / (2 * pi * LINE_HZ) * 1e15
+let plates_vbp_big_ff = imag(-i(vmpb)) / (2 * pi * LINE_HZ) * 1e15
+let plates_vbp_small_ff = imag(-i(vmps)) / (2 * pi * LINE_HZ) * 1e15
+let plates_vbn_big_ff = imag(-i(vmnb)) / (2 * pi * LINE_HZ) * 1e15
+let plates_vbn_small_ff = imag(-i(vmns)) / (2 * pi * LINE_HZ) * 1e15
 print finger_vbp_big_ff finger_vbp_small_ff finger_vbn_big_ff finger_vbn_small_ff
+print plates_vbp_big_ff plates_vbp_small_ff plates_vbn_big_ff plates_vbn_small_ff
 .endc
 .end
 """
@@ -499,6 +523,9 @@ def kit_run(netlist_bias, folder):
     lines = ran(netlist_bias.result())
     deck = KIT_DECK.replace("DECAP_W", f"{devices.DECAP.w:g}").replace("DECAP_L", f"{devices.DECAP.l:g}")
     deck = deck.replace("LINE_HZ", f"{LINE_HZ:g}")
+    sizes = [f"{CAPS[line][1:]}_w={width:g} {CAPS[line][1:]}_l={length:g}"
+             for line, (width, length) in PLATES_UM.items()]
+    deck = deck.replace("PLATE_SIZES", ".param " + " ".join(sizes))
     for line in LINES:
         deck = deck.replace(line.upper(), f"{lines[f'{line}_v']:.6f}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -756,14 +783,21 @@ def test_supply_current_against_its_branches(runs):
 
 
 @pytest.mark.parametrize("line", LINES)
-def test_line_capacitance_against_its_fingers(runs, line):
-    finger_f = ran(runs["kit"].result())[f"finger_{line}_ff"] * 1e-15
-    hand_pf = finger_f * DECAP_FINGERS[line] * 1e12
+def test_line_capacitance_against_its_fingers_and_plates(runs, line):
+    kit = ran(runs["kit"].result())
+    finger_f = kit[f"finger_{line}_ff"] * 1e-15
+    plates_f = kit[f"plates_{line}_ff"] * 1e-15
+    hand_pf = (finger_f * DECAP_FINGERS[line] + plates_f) * 1e12
     assert ran(runs[("netlist", BIAS)].result())[f"c_{line}_pf"] == pytest.approx(hand_pf, rel=0.05)
 
     # per area against the oxide alone, within a factor that a doubling cannot meet
     oxide = 3.9 * 8.854e-12 / nfet_oxide_thickness()
     assert 0.7 < finger_f / DECAP_AREA_M2 / oxide < 1.4
+
+    # both plates against the kit's MIM constant, which a missing plate cannot meet
+    width, length = PLATES_UM[line]
+    area_ff, _ = mim_constants()
+    assert 0.7 < plates_f * 1e15 / (2 * area_ff * width * length) < 1.4
 
 
 OVERRIDE_DECK = """* a deck with a default of its own
