@@ -266,7 +266,7 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
    * - E5
      - MIM stacked in the bias is not moved by the process corners, adds little, and blocks routing over the decoupling.
      - MOS-only decoupling.
-     - Holds in the dense bias layout (dab3037), which has no MIM. ``tests/test_ipg_bias.py`` counts every gate of the cell against the schematic's fingers, and checks that the layout draws nothing on the MIM layers (capm, capm2).
+     - Reversed by G1 below. The MOS-only dense layout (dab3037) could not meet the area row, so both MIM layers now stand over the decoupling, sized at the MIM's low corner, with their contacts at the block ends.
 
 The unit bench at ff_hot_high also misses ``unit_pn`` (4.32% against 4%). Its NMOS diode still carries the fitted level resistor of C1, and the row is listed until the unit bench moves onto the extracted ``ipg_bias``. The stretch rows ``unit_kick_p`` (4.53 fC) and ``unit_kick_n`` (6.20 fC) miss there too and are listed.
 
@@ -309,10 +309,83 @@ The repaired bias cell (commits 175720d and b3738a8) was read once more in a rev
      - Open, low. The input-margin rows measure the tails only.
    * - F7
      - ``doc/ipg.rst`` claimed an area row for the bias that did not exist.
-     - ``unbuilt:row:bias_area`` on the pending list, and the text corrected.
-     - Open until the dense floorplan.
+     - The row ``bias_area`` of ``signoff/ipg.toml``.
+     - Covered. The row is met at 11,742 um2 (G1 and J1 below).
    * - F8
      - The crossing table's caption claimed the worst over IBIAS and VREF for every column, and two of its rows are CI corners.
      - The caption names which columns run at those points and marks the CI corners.
      - Covered.
 
+Review of the dense bias cell and the next cells
+------------------------------------------------
+
+The dense bias cell was run again at its crossings, its code and tests were read, its area was studied on the schematic, and the output cell, OUT's MIM and a first cut of the decoder were studied on their schematics. The revised plan was then read once more. The findings and what covers each are below. Figures of the bias cell come from the runs named in ``doc/ipg_bias.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - G1
+     - The MOS-only decoupling filled 9,767 um2 of a 16,653 um2 cell, against the 12,000 um2 of ``bias_area``.
+     - Both MIM layers over each line's decoupling, line on met4 and supply on met3 and met5, sized with the MOS fingers at the MIM's low corner (``studies/decap_cv``); the rows ``bias_area`` and ``bias_*_hold``; the cell's DRC in sign-off; the hold rows at the low and high MIM corners in ``studies/bias_crossings``.
+     - Covered. The cell takes 11,742 um2, passes drc, lvs and pex with rc, and every hold row is met at the seven CI corners and at the crossings.
+   * - G2
+     - The PMOS mirror at 10 uA a finger of 20/2 kept 5.15 mV of feed headroom at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high.
+     - Fingers of 20/1.05 at 10 uA; ``bias_feed_headroom`` at the three IBIAS values and two VREF levels at the CI corners and at the resistor crossings of ``studies/bias_crossings``. The mirror's offset grows with the shorter finger, which the 8-sample lobe row and its 40-sample campaign must see.
+     - Covered for the headroom. The mismatch rows come with the unit cells on the real bias (``unbuilt:case:bias_diode_mismatch``).
+   * - G3
+     - Loop pairs of 16 fingers a side would leave the loops' inputs 40.3 and 46.0 mV at fs, -40 C, 1.62 V with IBIAS 10% high.
+     - The pairs keep 32 fingers a side; ``bias_nloop_input`` and ``bias_ploop_input`` at the CI corners and the crossings.
+     - Covered.
+   * - G4
+     - A MIM plate straddling nwell, diff, tap, poly, li1 or met1 breaks the foundry's capm.10, which the sign-off decks may not check.
+     - Each plate covers whole blocks with its edges in the gaps beside the tap strips. ``tests/test_ipg_bias.py``: ``test_no_plate_edge_crosses_a_device_layer`` on the cell; ``tests/test_mim.py``: ``test_decap_row_plate_edges_cross_no_device_layer``.
+     - Covered by our own geometry test.
+   * - H1
+     - ``dense.route`` drew no pin when ``pin_rows`` named a row where the net has no track.
+     - The router refuses it. ``tests/test_dense.py``: ``test_pin_row_without_a_track_is_refused``.
+     - Covered.
+   * - H2
+     - ``studies/decap_cv`` picked its least point with ``min()`` over values that may be NaN, and a NaN unit current passed its check.
+     - Non-finite values are refused where they are read. ``tests/test_bias_studies.py``: ``test_least_finger_of_nan_fails`` in both places of the grid, and ``test_least_finger_in_both_orders``.
+     - Covered.
+   * - H3
+     - Three copies decided which end of a row is worst, and a row with a ``min`` was judged only at its largest value in the crossings study.
+     - One reader of each row's bars and worst end from ``signoff/ipg.toml``, used by the crossings, floorplan and loops studies. ``tests/test_bias_studies.py``: ``test_row_judged_at_the_end_of_its_bar`` (370 and 400 uA against a min of 380 now miss), ``test_row_with_both_bars_judged_at_both_ends`` and ``test_missing_or_garbled_bars_fail``.
+     - Covered.
+   * - H4
+     - ``sidelobe_margin_db`` ended the main lobe at its first 0.1 dB ripple, so a rippled skirt gave 0.20 dB where the sidelobe gives 4.0 dB.
+     - The main lobe ends at its lowest line before a rise of more than 1 dB. ``tests/test_measure.py``: ``test_rippled_skirt_is_no_sidelobe`` and ``test_skirt_rise_either_side_of_one_db``. The plan's margins are unchanged to four digits.
+     - Covered.
+   * - H5
+     - The bin-edge test was held by its pending row and still passed when a new size (the cascode's 20/0.5) sat on an edge.
+     - The test compares the sizes it finds with those its row names (``tests/test_size_bins.py``: ``test_no_table_size_on_a_bin_edge`` and ``test_edge_sizes_unlike_the_row_fail``), and ``miss:size_on_bin_edge`` names the four sizes on an edge, the cascode's among them.
+     - Covered. The four sizes stay a listed miss.
+   * - I1
+     - The first cut of the decoder and drivers made the big lobes up to 210 ps long or short at ss, -40 C, 1.62 V.
+     - Balanced stages and the decoder bench's width, gap and spread rows.
+     - Not covered yet. The decoder comes with its own issue (``unbuilt:cell:slot_decoder``).
+   * - I2
+     - VREF cannot start fast, because OUT itself settles through the divider on the off-chip 1 nF in about 12 us.
+     - No fast start; the block's start-up run with OUT's network, a row of our own at 100 us.
+     - Not covered yet (``unbuilt:case:vref_start_up``).
+   * - I3
+     - OUT's pole moves with the switches' state and the capacitor corners, so no MIM value holds every lobe at 75 to 85 ps.
+     - A 0.5 pF MIM on OUT, and the pulse bench's sidelobe figure as the judge.
+     - Not covered yet (``unbuilt:cell:output_bias``, ``unbuilt:ipg:sidelobe_margin``).
+   * - J1
+     - The MIM plan left its own area row failing by estimate once the plates' keep-outs and a channel were counted, and a single supply on both MIM plates would short capm2.
+     - The electrodes alternate (line on met4, supply on met3 and met5), met5 only on the plates, and the estimate of ``doc/ipg_bias.rst`` counts the junctions and keep-outs; the plated rows are the outer ones, so no net crosses them and no channel is needed.
+     - Covered. The drawn cell takes 11,742 um2, and ``tests/test_ipg_bias.py`` (``test_met5_only_on_the_plates``, ``test_no_via2_under_capm_and_no_plain_via3_under_capm2``) checks the plates.
+   * - J2
+     - The counted CI table added to 54 minutes against its own 50-minute rule and left out the decoder and start-up benches.
+     - The recounted table of the plan, and the measured time of ``.ci/run``.
+     - Open until the block. ``.ci/run`` takes about 8 minutes today, with the bias, unit and switching benches only.
+   * - J3
+     - No slot holds both groups, so a same-slot big against small skew cannot be measured.
+     - The spread of every drive's delay on the decoder bench.
+     - Not covered yet (``unbuilt:cell:slot_decoder``).

@@ -6,11 +6,15 @@ ipg_bias, the gate-line bias
 .. image:: img/ipg_bias.png
    :width: 100%
 
-The layout above is drawn by ``klomp/cells/ipg_bias.py`` (``klomp cell ipg_bias``), 228.4 um by 72.9 um (16,653 um2), in three rows of 20 um devices. The bottom row holds the VBN_BIG decoupling, the NMOS mirror with its two tails, the three cascodes and RB. The middle row holds the decoupling of VBP_SMALL, VBN_SMALL and VBP_BIG and shares its lower tap strip with the bottom row. The top row holds the decoupling of nz, pz and VSTARVE, the PMOS mirror, the two loop pairs over the starving diode, the two diodes, the loop loads and the line resistors. The right edge faces the DAC, and every port is labelled there on met4.
+The layout above is drawn by ``klomp/cells/ipg_bias.py`` (``klomp cell ipg_bias``), 158.9 um by 73.9 um (11,742 um2), in three rows of 20 um devices. The bottom and top rows hold the decoupling under MIM plates, the VBN lines at the bottom and the VBP lines at the top. The middle row holds the PMOS mirror, the two loop pairs with the starving diode and both diodes side by side over them, the cascodes of the pz feed and of the master, and the NMOS mirror. The short right ends of the plated rows hold the line resistors of their polarity, with the cascode of the PMOS master's feed at the bottom and the loop loads and RB at the top. The right edge faces the DAC, and every port is labelled there on met4.
 
-Each net leaves its device on met2 straps and climbs on met3 lanes drawn over the device itself to met4 tracks that run along the row. A net used in more than one row is joined by a met3 riser, placed where no lane of the rows it crosses lies, which in practice is over the decoupling. The supplies and the lines get a 1 um lane every 10 to 12 um over their devices and 2 um tracks, and the feeds pz and nz 0.6 um lanes and 1 um tracks. Over the decoupling, which carries no DC, the supplies get a 0.6 um lane every 30 um, to keep the extraction small. ``klomp/layout/dense.py`` does the placement and routing, and ``tests/test_dense.py`` holds its spacing and the refusals for a row or block too full.
+Each line has a pair of plates of one size over a run of MOS decoupling: a capm over met3 and a capm2 over met4, in parallel between the line and its supply. met4 is both capm's top contact and capm2's bottom plate, so the line is the middle electrode on met4, and the supply (VSS for the VBN lines, VDD for the VBP lines) is on met3 and met5. The MOS fingers under a plate need not be the line's own. VBN_SMALL's plates also cover the VSTARVE fingers, and VBP_BIG's the fingers of nz and pz, so those three small blocks add plate area to a line at no cost in row length. The plates cover whole blocks, with their upper and lower edges in the gaps beside the tap strips, so no plate edge crosses diffusion, poly, li1 or met1 (``tests/test_ipg_bias.py`` reads the drawn shapes).
 
-The loops must read each diode's drain at the diode, not at the end of the feed that carries its 160 uA. pz and nz are therefore drawn as two branches each. The feed branch joins the cascode's (or the PMOS mirror's) drains to the diode, the sense branch joins the diode to its loop pair's gates, and the two meet only on the diode's own lane. The diodes sit at the right end of the top row, next to the VDD and VSS pins, so their sources see the supplies at the pins. Both points came from the column floorplan before this one. With the diodes 60 um of met2 from their trunk, the extracted sinks' sources sat up to 8 mV over VSS and the PMOS diode's drain 7 mV over the point where its loop sensed it, and the lines read 2.06% (PMOS) and 2.94% (NMOS) high at ff_hot_high.
+No net crosses a plate on met3 or met4. The nets of the blocks under the plates leave on met2, which passes under a plate freely. A met1 jog past each block joins its straps to a met2 bus of its net (the row's supply runs on the blocks' own straps), and the buses run under the plates to a landing margin beyond the last plate, where the router's lanes take them up. Each plate is joined to its buses at its right end, at a junction outside the plate. There the supply's met3 runs out to a via2 on its bus and under a met4 island that carries the met5 plate down, and the line's met4 runs out to a met3 island with a via2 on its bus. Both islands lie 1.34 um from the plate (capm.11 and capm2.11), and the next plate starts 1.34 um (plus 0.4 um for the met5 spacing) beyond them. ``klomp/layout/mim.py`` draws the plated rows, and the cell's build refuses a plate whose drawn size differs from the one the schematic gives it.
+
+Everywhere else each net leaves its device on met2 straps and climbs on met3 lanes over the device itself to met4 tracks that run along the row. Two rows that share a net are joined by a met3 riser, placed where no lane lies over the height the riser spans and never inside a plate's keep-out. Because the plated rows are the outer ones, every riser joins the middle row to one of them, and the risers find their room over the NMOS mirror, whose few lanes leave most of it free, and over the short ends of the plated rows. The supplies and the lines get a 1 um lane every 10 to 12 um over their devices and 2 um tracks, and the feeds pz and nz 0.6 um lanes and 1 um tracks. ``klomp/layout/dense.py`` does the placement and routing, and ``tests/test_dense.py`` holds its spacing and the refusals for a row or block too full.
+
+The loops must read each diode's drain at the diode, not at the end of the feed that carries its 160 uA. pz and nz are therefore drawn as two branches each. The feed branch joins the cascode's (or the PMOS mirror's) drains to the diode, the sense branch joins the diode to its loop pair's gates, and the two meet only on the diode's own lane. The diodes sit over the loop pairs, so the sense branches are short, and their sources reach the supply pins on the 2 um VDD and VSS tracks of the middle row. Both points came from the column floorplan of the first bias cell. With the diodes 60 um of met2 from their trunk, the extracted sinks' sources sat up to 8 mV over VSS and the PMOS diode's drain 7 mV over the point where its loop sensed it, and the lines read 2.06% (PMOS) and 2.94% (NMOS) high at ff_hot_high.
 
 Ports
 -----
@@ -61,7 +65,7 @@ IBIAS flows through the poly resistor RB into a long-channel NMOS master with a 
      - res_high_po_0p35 of L = 10.5 um (about 11.4 kohm at 27 C)
      - 20 uA
    * - PMOS master and copies
-     - pfet_01v8 20 / 2 at 5 uA a finger: master 4, NMOS diode feed 32, starving feed 4
+     - pfet_01v8 20 / 1.05 at 10 uA a finger: master 2, NMOS diode feed 16, starving feed 2
      - 20, 160, 20 uA
    * - PMOS diode
      - pfet_01v8 2.02 / 0.18 source and pfet_01v8 1.82 / 0.15 switch, 8 each, switch gate on VSS
@@ -87,100 +91,121 @@ VREF comes from outside, because OUT's standby level is not 0.4 VDD exactly. At 
 
 Both loops sense near 0.65 V at 1.62 V and -40 C, too low for a standard-threshold pair with a useful tail voltage, so each pair is nfet_01v8_lvt in weak inversion. In this model the LVT threshold drops as the length grows from 0.3 um to 0.45 um, and the pair of 32 fingers of 6 um by 0.45 um a side keeps its tail in saturation with IBIAS 10% high at every point of the grid (58.4 mV at fs, -40 C, 1.62 V on the schematic, ``studies/bias_loops``). A loop's output is its diode's gate node. Its low-frequency pole is the line decoupling seen through the 5 kohm resistors, and five decoupling fingers (about 2.5 pF) on nz and on pz set the crossover between 9.8 and 27.4 MHz with at least 69.5 degrees of phase margin by the bench's reading on the schematic over the grid (``studies/bias_loops``), about 7 degrees less at worst by a broken loop (below). A cascode on the NMOS diode, the plan's other choice, was tried in the schematic of the first bias cell and dropped, because its source at nz lifts its threshold to about 0.7 V by body effect and its gate would need about 1.55 V from a 1.62 V supply.
 
-The PMOS mirror runs at 5 uA a finger of 20 um by 2 um, 0.4 times the current density of the first cell's (10 uA in 16 um). That keeps the PMOS master's gate, which is also the drain of its cascoded feed, high enough at the slow PMOS corners. With 24 um fingers at 10 uA and an RB of 9.5 um, the first repair of this cell, a review run on the schematic left the feed's cascode 37.6 mV over its Vdsat at sf, -40 C, 1.62 V with IBIAS 10% high and the resistors high, and the main devices under the cascodes about 40 mV at ss, 85 C, 1.62 V with IBIAS 10% low and the resistors low. The two corners pull RB in opposite directions, so only a higher pm helps both. With the present sizes the same two points keep 53.9 mV and 52.9 mV (scratch schematic runs, and the crossings below on the extracted cell). Fingers 40 um wide would do the same, but the middle of a 40 um p-diffusion lies 20 um from the taps on its two sides, over the 15 um of the latch-up rule LU.3, so the width comes as two 20 um fingers.
+The PMOS mirror runs at 10 uA a finger of 20 um by 1.05 um. Its master's gate pm is also the drain of the master's cascoded feed, and pm sits at VDD less the Vsg of the master, so a slow, cold PMOS pulls it down onto the cascode. With fingers of 20 um by 2 um at 10 uA, a review run on the schematic left that cascode 5.15 mV over its Vdsat at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high. The first repair ran the 20/2 fingers at 5 uA, which took 42 fingers and 2,329 um2. The 1.05 um finger carries the same current density at 10 uA with half the fingers, and keeps its length off the 1 um edge between two model bins. At the seven CI corners the least feed headroom is 77.3 mV, at ss_hot_low with IBIAS 10% low, and the crossings below hold it at the corners that bound it. The fingers stay 20 um wide, because the middle of a 40 um p-diffusion would lie 20 um from the taps on its two sides, over the 15 um of the latch-up rule LU.3.
 
 In the schematic study over the whole PVT grid, with IBIAS at 0.9, 1.0 and 1.1 times 20 uA and VREF at 0.4 VDD and 50 mV over it, both line errors and the P/N difference stay at or under 0.70% (``studies/bias_loops``, 270 points).
 
 Decoupling
 ----------
 
-A cell turning on kicks charge onto its gate line, and the line holds that kick for the whole lobe, so each line needs C >= cells x kick / 5 mV. The switching bench of the unit cell, on the extracted cell over the PVT grid at the CI corners' processes, gives the worst kick as 5.05 fC on VBP (at ss, 85 C, 1.98 V) and 6.44 fC on VBN (at fs, 85 C, 1.98 V), against 4.53 and 6.20 fC at the seven CI corners alone (both at ff_hot_high). That asks for 14.1 pF on VBP_BIG and 18.0 pF on VBN_BIG, and each line is sized for that, over the first rows of 12.0, 5.2, 16.8 and 7.2 pF, with 5% margin at the worst point of the whole PVT grid. The rows ``bias_vbp_big_hold`` and the three others hold each line to its need at every CI corner. The decoupling unit is an nfet_01v8 finger of 20 um / 3 um. The VBN lines use it as a plain MOS capacitor to VSS. A PMOS capacitor from VBP to VDD would sit only about 0.2 V past threshold, so the VBP lines use the NMOS finger with its gate on VDD and its channel on the line, which keeps it in strong inversion at every corner.
+A cell turning on kicks charge onto its gate line, and the line holds that kick for the whole lobe, so each line needs C >= cells x kick / 5 mV. The switching bench of the unit cell, on the extracted cell over the PVT grid at the CI corners' processes, gives the worst kick as 5.05 fC on VBP (at ss, 85 C, 1.98 V) and 6.44 fC on VBN (at fs, 85 C, 1.98 V), against 4.53 and 6.20 fC at the seven CI corners alone (both at ff_hot_high). That asks for 14.14 pF on VBP_BIG and 18.03 pF on VBN_BIG, over the first rows of 12.0, 5.2, 16.8 and 7.2 pF. The rows ``bias_vbp_big_hold`` and the three others hold each line to its need at every CI corner.
+
+Each line is decoupled by MOS fingers and by its two MIM plates. The MOS unit is an nfet_01v8 finger of 20 um / 3 um. The VBN lines use it as a plain MOS capacitor to VSS. A PMOS capacitor from VBP to VDD would sit only about 0.2 V past threshold, so the VBP lines use the NMOS finger with its gate on VDD and its channel on the line, which keeps it in strong inversion at every corner. The MIM gives 2.0 fF/um2 a plate at nominal and 1.78 fF/um2 at its low corner, and the process corners never move it. Each line keeps 5% over its need at its least point, which is the least MOS finger of the PVT grid (447.2 fF with the gate on VDD at fs, 85 C, 1.98 V, and 448.4 fF with the gate on the line at sf, 85 C, 1.98 V, from ``studies/decap_cv``) together with both plates at the MIM's low corner. A plate grows by one finger pitch (3.29 um) with every finger under it, and each line has the fewest fingers that hold. ``tests/test_ipg_bias.py`` keeps the counts to that rule, one finger fewer failing it.
 
 .. list-table::
    :header-rows: 1
 
    * - line
-     - cells
+     - need (pF)
+     - MOS fingers under the plates
+     - plate (um)
+     - MOS at the least finger (pF)
+     - MIM at its low corner (pF)
      - least C (pF)
-     - fingers
-     - C at the grid's worst point (pF)
-     - oxide C drawn (pF)
+     - over the need
+     - drawn, oxide and MIM at nominal (pF)
    * - VBP_BIG
-     - 14
      - 14.14
-     - 34
-     - 15.20
-     - 16.98
+     - VBP_BIG 17, nz 5, pz 5
+     - 93.23 x 22.62
+     - 7.60
+     - 7.53
+     - 15.13
+     - 7.0%
+     - 17.00
    * - VBP_SMALL
-     - 6
      - 6.06
-     - 15
-     - 6.71
-     - 7.49
+     - VBP_SMALL 9
+     - 30.45 x 22.62
+     - 4.02
+     - 2.46
+     - 6.49
+     - 7.1%
+     - 7.28
    * - VBN_BIG
-     - 14
      - 18.03
-     - 43
-     - 19.28
-     - 21.48
+     - VBN_BIG 27
+     - 89.67 x 22.62
+     - 12.11
+     - 7.24
+     - 19.35
+     - 7.3%
+     - 21.67
    * - VBN_SMALL
-     - 6
      - 7.73
-     - 19
-     - 8.52
-     - 9.49
+     - VSTARVE 3, VBN_SMALL 10
+     - 45.39 x 22.62
+     - 4.48
+     - 3.67
+     - 8.15
+     - 5.5%
+     - 9.14
 
-The finger counts come from a one-finger AC run at each line's own bias over the 45 points of the PVT grid (``studies/decap_cv``), which gives at least 447.2 fF a finger with the gate on VDD (at fs, 85 C, 1.98 V, where VBP reaches 1.14 V) and 448.4 fF with the gate on the line (at sf, 85 C, 1.98 V), and ``tests/test_ipg_bias.py`` keeps the counts against these values. The first cell was sized at the CI corners only (495.6 fF and 451.8 fF), and its VBP_SMALL read 5.15 pF at fs, 85 C, 1.98 V against the 5.2 pF row. The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn oxide value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz in the first layout. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling keeps every diffusion contact and one row of li-to-met1 contacts every 2 um.
+With MOS fingers alone the lines took 34, 15, 43 and 19 fingers. The plates save 44 line fingers, and the 13 fingers of nz, pz and VSTARVE, which stay for the loops' compensation and the starving line, sit under the plates of VBP_BIG and VBN_SMALL.
+
+The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz in the first layout. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling keeps every diffusion contact and one row of li-to-met1 contacts every 2 um. The plated rows add the path from a line's pin through its lane, its bus and the jogs to the fingers, and through its junction to the plates. A scratch AC run of the extracted cell alone (ff, 85 C, 1.98 V, only VBN_BIG driven) read VBN_BIG 20.66 pF at 56 MHz, 20.29 pF at 100 MHz and 19.16 pF at 178 MHz. With jogs of one via and 0.36 um lanes on the lines it read 20.08 pF at 100 MHz, so the jogs are two vias wide and the line lanes over the landing margin 1 um. The bench, which drives all four lines at once, reads 20.08 pF at ff_hot_high.
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 
-The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. In the dense floorplan the extracted cell of the bench holds 411 transistors, 12,933 resistors and 836 capacitors (the extraction in ``.ci/run`` at commit b13a90d), against 7,674 resistors and 683 capacitors in the column floorplan. The bias bench sets starting values for the operating point, fitted to the schematic's at the seven CI corners and the six IBIAS and VREF points as functions of the supply, ``ibias_scale`` and ``vref_lift`` (ngspice takes no temperature in a node set), and uses ngspice's KLU solver. No analysis at a CI corner then falls back on gmin stepping, which the slow and the cold fast corners did in all three analyses before, and a run takes about 8.5 s. The bench at the seven corners takes 0.80 times as long as in the column floorplan with its old starting values (58.7 s at dd2bd6a against 73.2 s at 59816c5, each corner run alone with studies/bias_floorplan/timing.sh). ``studies/bias_floorplan`` keeps the timing and ``tests/test_bias_bench.py`` runs the schematic at three cold corners and fails on any stepping.
+The decoupling carries no DC current, so its fingers drop the li-to-met1 contacts between those rows, and the tap strips are contacted in short groups. Without this, Magic's resistance extraction gave about 50,000 resistors and an operating point of three minutes. The extracted cell of the bench holds 338 transistors, 8 MIM capacitors, 12,947 resistors and 928 capacitors with the plates (``signoff run signoff/ipg.toml`` on the working tree of commit 5d521ea), against 411 transistors, 12,933 resistors and 836 capacitors in the MOS-only dense floorplan (the extraction in ``.ci/run`` at commit b13a90d) and 7,674 resistors and 683 capacitors in the column floorplan. The bias bench sets starting values for the operating point, fitted to the schematic's at the seven CI corners and the six IBIAS and VREF points as functions of the supply, ``ibias_scale`` and ``vref_lift`` (ngspice takes no temperature in a node set), and uses ngspice's KLU solver. No analysis at a CI corner then falls back on gmin stepping, which the slow and the cold fast corners did in all three analyses before, and a run takes about 8.5 s. The bench at the seven corners takes 0.80 times as long as in the column floorplan with its old starting values (58.7 s at dd2bd6a against 73.2 s at 59816c5, each corner run alone with studies/bias_floorplan/timing.sh). ``studies/bias_floorplan`` keeps the timing and ``tests/test_bias_bench.py`` runs the schematic at three cold corners and fails on any stepping.
 
 Area
 ----
 
-The cell takes 16,653 um2 against the 12,000 um2 of ``bias_area``, so that row stands on the pending list with the area reached. The rows are full of devices, as the table shows (each group's box with its 0.6 um gap in its row, from ``group_area_um2`` in the report of ``klomp cell ipg_bias`` at commit 8d3ceb5, the layout of dab3037). What is left is 674 um2 of margins and gaps, and about 470 um2 over the short groups at the right of the top row.
+The cell takes 11,742 um2 against the 12,000 um2 of ``bias_area``. It is the second floorplan drawn for that row, and no third was needed.
 
 .. list-table::
    :header-rows: 1
 
-   * - group
-     - um2
-   * - decoupling, 124 fingers
-     - 9,767
-   * - PMOS mirror, 42 fingers of 20/2
-     - 2,329
-   * - NMOS mirror, 24 fingers of 20/2
-     - 1,339
-   * - cascodes and RB
-     - 657
-   * - loop pairs and starving diode
-     - 1,198
-   * - diodes, loads and line resistors
-     - 690
+   * - attempt
+     - floorplan
+     - size (um)
+     - area (um2)
+     - run
+   * - 1
+     - three dense rows, MOS-only decoupling of 124 fingers, PMOS mirror of 42 fingers of 20/2
+     - 228.4 x 72.9
+     - 16,653
+     - ``signoff run signoff/ipg.toml`` in ``.ci/run`` at commit b13a90d, layout of commit dab3037
+   * - 2
+     - MIM plates over the decoupling of 77 fingers in the outer rows, PMOS mirror of 22 fingers of 20/1.05
+     - 158.9 x 73.9
+     - 11,742
+     - ``klomp cell ipg_bias`` and ``signoff run signoff/ipg.toml`` at commit 5d521ea
 
-The plan's 12,000 um2 counted 7,100 um2 of decoupling and the PMOS mirror at 10 uA a finger. The repairs grew both, for the kick over the whole PVT grid and for the feed headroom at the cold slow corners. No floorplan of this schematic meets the row, and these changes to it would approach it (estimates from the finger pitches above, none of them drawn or run):
+The second floorplan was estimated from the widths of its placed blocks and the rule widths of the junctions before its routing was closed. Each group's length in its row includes its 0.6 um gap.
 
 .. list-table::
    :header-rows: 1
 
-   * - change
-     - saves (um2)
-     - cost
-   * - lines decoupled to the capacitance rows alone, 99 fingers instead of 111
-     - 920
-     - the unit cell's kick must meet its own rows of 4.0 and 6.0 fC, which the grid's worst points (5.05 and 6.44 fC) miss by 26% and 7%
-   * - PMOS mirror at 10 uA a finger, 21 fingers
-     - 1,040
-     - the feed headroom at sf, -40 C, 1.62 V, which drove the mirror to 5 uA a finger
-   * - loop pairs of 16 fingers a side
-     - 570
-     - twice the loops' offset, which moves each diode's drain against VREF
-   * - MIM (capm) over the decoupling, about 11 pF
-     - 1,900
-     - what E5 of the design review found: MIM does not follow the process corners, reads 11% low at cap_low, and takes met4 over the decoupling from the routing
+   * - row
+     - groups
+     - length (um)
+   * - bottom
+     - plates of VBN_SMALL (45.4 um, over VSTARVE's 3 and VBN_SMALL's 10 fingers) and VBN_BIG (89.7 um, 27 fingers) with a junction between them (5.0 um), the last junction and the landing margin of four lanes (7.9 um); VBN line resistors (5.5 um); cascode of the PMOS master's feed (4.6 um)
+     - 157.6
+   * - middle
+     - PMOS mirror (31.0 um); loop pairs with the starving diode and both diodes side by side over them (50.3 um); cascodes of the pz feed and of the master (15.7 and 4.6 um); NMOS mirror (55.8 um)
+     - 157.4
+   * - top
+     - plates of VBP_SMALL (30.5 um, 9 fingers) and VBP_BIG (93.2 um, over VBP_BIG's 17 fingers and the 5 each of nz and pz) with their junctions and a landing margin of six lanes (14.3 um); VBP line resistors (5.5 um); loop loads (8.3 um); RB (2.8 um)
+     - 154.3
 
-All four together would bring the cell to about 12,200 um2. The project's aim of 10,000 um2 needs a smaller capacitance than the rows ask now, so it starts in the unit cell's switches, not in the bias. The block's own row of 30,000 um2 still holds with this cell: the plan's other parts come to 12,300 um2, which leaves about 1,000 um2.
+The rows are 23.7 to 23.8 um tall, with gaps of 0.8 um that keep the lanes at a row's tap straps one keep-out from the plates of the next row, and a 0.5 um margin round the cell, 73.9 um in all. The widest row, the plate's 0.29 um past the left edge of the first block and the margins give 158.9 um, and 11,742 um2. The keep-outs are in the junctions. Between two plates of a row they take 5.0 um: the islands of 1.6 um, one keep-out of 1.34 um on each side of them, 0.4 um more for met5's spacing, and the plates' 0.15 um margins over their blocks. After the last plate they take 2.9 um before the landing margin. No channel is needed, because no net crosses a plated row. The risers join the middle row to either outer row over the NMOS mirror, whose few lanes leave most of it free, and over the short ends of the plated rows.
+
+The first routing of this plan, with VSTARVE under VBP_SMALL's plate, the VBN line resistors, both short cascodes and RB in the bottom row and one-via jogs and 0.36 um lanes on the lines, came to 11,842 um2. Widening the line wiring for the series resistance described under Decoupling brought it to 12,015 um2, and moving VSTARVE under VBN_SMALL's plate, the master's cascode into the middle row and RB into the top row brought it to 11,742 um2. These were scratch builds between commits.
+
+The block's own row of 30,000 um2 holds with this cell. The plan's other parts come to about 12,900 um2 by the area row of its budget, which leaves about 5,300 um2.
 
 Bench and figures
 -----------------
@@ -252,9 +277,9 @@ The phase-margin rows are judged on the bench's reading, so a true margin can si
 Crossings
 ---------
 
-The bias bench ran once on the dense cell, extracted, at the crossings of the full form's ranges that the CI corners leave out, two of the CI corners included, and with the poly resistors (and the kit's capacitors with them) at their corners against ss and ff corners (``studies/bias_crossings``, 24 corners, each at the three IBIAS values and two VREF levels). Every row holds at every crossing. The tightest is ``bias_feed_headroom`` at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high, where the cascode of the PMOS master's feed keeps 50.07 mV over its Vdsat against the 50 mV bar. There pm is VDD less the Vsg of the cold, slow PMOS master, while the drop across RB, which sets the cascode's source, grows with IBIAS and with the resistor corner. The column floorplan kept 45.3 mV there (commit 703ca18), and the schematic 53.9 mV. Where the dense floorplan gains the 4.8 mV was not traced, and with 0.07 mV to spare the point is a watch item for any change to the mirrors. The same row keeps 52.9 mV at the other end, ss, 85 C, 1.62 V with the resistors low and IBIAS 10% low. The line errors and the P/N difference stay under 0.57% at every crossing. The least loop-input margin is the PMOS loop's, 57.8 mV at fs, -40 C, 1.62 V with IBIAS 10% high. The study's ``crossings.csv`` holds every row.
+The bias bench ran once on the cell with its plates, extracted, at the crossings of the full form's ranges that the CI corners leave out, two of the CI corners included, with the poly resistors (and the kit's capacitors with them) at their corners against ss and ff corners, and with the resistors and the MIM both low and both high at fs and sf, 85 C, 1.98 V, where the MOS decoupling is least (``studies/bias_crossings``, 28 corners, each at the three IBIAS values and two VREF levels). Every row holds at every crossing. With the MIM at its low corner the hold rows keep at least 6.4% (VBN_SMALL 8.23 pF against 7.73 pF at sf, 85 C, 1.98 V). The tightest feed headroom is 52.75 mV at ss, 85 C, 1.62 V with the resistors low and IBIAS 10% low, where the main devices under the cascodes have least room. At sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high, where the PMOS mirror of 20/2 fingers at 5 uA kept 50.07 mV in the dense layout (commit dab3037), the mirror of 20/1.05 fingers keeps 61.38 mV. The line errors and the P/N difference stay under 1.11% at every crossing, the least loop phase margin is the NMOS loop's 64.2 degrees at ss, 85 C, 1.62 V with the resistors low, and the least loop input the PMOS loop's 58.08 mV at fs, -40 C, 1.62 V with IBIAS 10% high. The study's ``crossings.csv`` holds every row.
 
-.. list-table:: ``build/venv/bin/python studies/bias_crossings/run.py``, commit dab3037; the line, P/N, feed and loop-input columns are the worst over the three IBIAS values and two VREF levels, the others are at 20 uA and 0.4 VDD
+.. list-table:: ``build/venv/bin/python studies/bias_crossings/run.py`` on the layout of commit 5d521ea; the line, P/N, feed and loop-input columns are the worst over the three IBIAS values and two VREF levels, the others are at 20 uA and 0.4 VDD
    :header-rows: 1
 
    * - crossing
@@ -268,267 +293,369 @@ The bias bench ran once on the dense cell, extracted, at the crossings of the fu
      - P phase (deg)
      - VBP_BIG (pF)
      - VBP_SMALL (pF)
+     - VBN_BIG (pF)
+     - VBN_SMALL (pF)
    * - ss, -40 C, 1.98 V
-     - 0.02511
-     - 0.07972
-     - 0.06631
-     - 97.36
-     - 193.6
-     - 191
-     - 72.49
-     - 73.31
-     - 18.89
-     - 8.366
+     - 0.4643
+     - 0.4339
+     - 0.156
+     - 97.19
+     - 193.9
+     - 191.2
+     - 67.81
+     - 73.82
+     - 17.37
+     - 7.694
+     - 20.34
+     - 8.769
    * - ff, 85 C, 1.62 V
-     - 0.088
-     - 0.1304
-     - 0.2124
-     - 91.79
-     - 179.3
-     - 176.7
-     - 74.33
-     - 77
-     - 17.56
-     - 7.781
+     - 0.4909
+     - 0.2222
+     - 0.4218
+     - 91.64
+     - 179.6
+     - 177
+     - 68.28
+     - 77.42
+     - 16.82
+     - 7.379
+     - 20.08
+     - 8.673
    * - tt, 85 C, 1.98 V
-     - 0.08107
-     - 0.4215
-     - 0.3592
-     - 85.66
-     - 278.6
-     - 280.1
-     - 73.36
-     - 75.07
-     - 17.14
-     - 7.595
+     - 0.4482
+     - 0.9741
+     - 0.5655
+     - 85.15
+     - 278.9
+     - 280.4
+     - 67.47
+     - 75.64
+     - 16.64
+     - 7.276
+     - 20.11
+     - 8.683
    * - tt, 85 C, 1.8 V
-     - 0.05552
-     - 0.2056
-     - 0.1686
-     - 85.07
-     - 217.7
-     - 216.6
-     - 73.57
-     - 74.65
-     - 17.65
-     - 7.821
+     - 0.4305
+     - 0.61
+     - 0.2296
+     - 84.92
+     - 218.1
+     - 216.8
+     - 67.54
+     - 75.06
+     - 16.85
+     - 7.398
+     - 20.11
+     - 8.684
    * - ss, 85 C, 1.98 V
-     - 0.04808
-     - 0.4012
-     - 0.3676
-     - 78.64
-     - 256.3
-     - 256.4
-     - 72.8
-     - 73.27
-     - 17.68
-     - 7.832
+     - 0.3994
+     - 0.9147
+     - 0.5515
+     - 78.34
+     - 256.6
+     - 256.7
+     - 66.85
+     - 73.68
+     - 16.85
+     - 7.402
+     - 20.14
+     - 8.695
    * - ss, 85 C, 1.8 V
-     - 0.02719
-     - 0.1817
-     - 0.1699
-     - 78.07
-     - 195.6
-     - 193.1
-     - 72.95
-     - 73.35
-     - 18.11
-     - 8.021
+     - 0.3863
+     - 0.5509
+     - 0.2124
+     - 77.91
+     - 195.9
+     - 193.3
+     - 66.89
+     - 73.59
+     - 17.03
+     - 7.506
+     - 20.15
+     - 8.696
    * - sf, 85 C, 1.98 V
-     - 0.07322
-     - 0.3826
-     - 0.323
-     - 87.48
-     - 309
-     - 310
-     - 73.62
-     - 74.93
-     - 17.97
-     - 7.96
+     - 0.4445
+     - 0.8714
+     - 0.4633
+     - 86.88
+     - 309.3
+     - 310.3
+     - 67.7
+     - 75.26
+     - 16.95
+     - 7.467
+     - 20.07
+     - 8.668
    * - sf, 85 C, 1.8 V
-     - 0.05351
-     - 0.1614
-     - 0.1221
-     - 87.08
-     - 248
-     - 246.2
-     - 73.89
-     - 75.04
-     - 18.35
-     - 8.125
-   * - fs, 85 C, 1.98 V
-     - 0.0941
-     - 0.4332
-     - 0.36
-     - 83.61
-     - 248.1
-     - 250
-     - 73.11
-     - 75.37
-     - 15.62
-     - 6.931
-   * - fs, 85 C, 1.8 V
-     - 0.06647
-     - 0.2261
-     - 0.1831
-     - 83.02
-     - 187.4
-     - 186.8
-     - 73.23
-     - 74.92
-     - 16.39
-     - 7.269
-   * - ff, 85 C, 1.98 V (the CI corner ff_hot_high)
-     - 0.1561
-     - 0.3754
-     - 0.2463
-     - 92.91
-     - 300.7
-     - 303.9
-     - 73.73
-     - 78.54
-     - 16.24
-     - 7.2
-   * - ff, 85 C, 1.8 V
-     - 0.1211
-     - 0.1769
-     - 0.08405
-     - 92.45
-     - 239.8
-     - 240.2
-     - 74.02
-     - 77.53
-     - 16.93
-     - 7.502
-   * - fs, -40 C, 1.62 V
-     - 0.02254
-     - 0.3551
-     - 0.3705
-     - 100.4
-     - 63.67
-     - 57.84
-     - 71.02
-     - 75.8
-     - 19.07
-     - 8.445
-   * - fs, -40 C, 1.98 V
-     - 0.04605
-     - 0.1642
-     - 0.1308
-     - 101.7
-     - 184.8
-     - 183.9
-     - 71.82
-     - 73.17
-     - 18.33
-     - 8.118
-   * - sf, -40 C, 1.62 V (the CI corner sf_cold_low)
-     - 0.03044
-     - 0.5215
-     - 0.5482
-     - 77.44
-     - 123.9
-     - 115.8
-     - 72.54
-     - 75.83
-     - 19.59
-     - 8.67
-   * - sf, -40 C, 1.98 V
-     - 0.05121
-     - 0.05874
-     - 0.05945
-     - 105.9
-     - 246
-     - 243.8
-     - 72.44
-     - 73.92
-     - 18.93
-     - 8.379
-   * - ff, 85 C, 1.98 V, res low
-     - 0.1683
-     - 0.4161
-     - 0.2799
-     - 66.64
-     - 300.1
-     - 303.2
-     - 72.65
-     - 77.45
-     - 16.24
-     - 7.2
-   * - ff, 85 C, 1.98 V, res high
-     - 0.1504
-     - 0.3559
-     - 0.23
-     - 117.7
-     - 301.2
-     - 304.3
-     - 73.65
-     - 78.02
-     - 16.24
-     - 7.2
-   * - ss, -40 C, 1.62 V, res low
-     - 0.03687
-     - 0.4873
-     - 0.4708
-     - 72.38
-     - 71.76
-     - 63.96
-     - 71.45
-     - 75.57
-     - 19.56
-     - 8.66
-   * - ss, -40 C, 1.62 V, res high
-     - 0.01425
-     - 0.4379
-     - 0.4456
-     - 87.49
-     - 72.51
-     - 64.71
-     - 71.01
-     - 74.65
-     - 19.57
-     - 8.661
-   * - ss, 85 C, 1.62 V, res low
-     - 0.02976
-     - 0.151
-     - 0.1492
-     - 52.9
-     - 134.5
-     - 129.2
-     - 70.73
-     - 71.47
-     - 18.55
-     - 8.216
-   * - ss, 85 C, 1.62 V, res high
-     - 0.01478
-     - 0.1405
-     - 0.1555
-     - 100.6
-     - 135.7
-     - 130.3
-     - 73.96
-     - 74.43
-     - 18.55
-     - 8.215
-   * - sf, -40 C, 1.62 V, res low
-     - 0.02227
-     - 0.5488
-     - 0.5657
-     - 79.61
-     - 123.5
-     - 115.4
-     - 72.95
-     - 76.43
-     - 19.59
+     - 0.4316
+     - 0.5021
+     - 0.1169
+     - 86.88
+     - 248.3
+     - 246.5
+     - 67.87
+     - 75.23
+     - 17.11
+     - 7.558
+     - 20.08
      - 8.669
-   * - sf, -40 C, 1.62 V, res high
-     - 0.03483
-     - 0.5092
-     - 0.5437
-     - 50.07
-     - 124.2
-     - 116.1
-     - 71.24
-     - 73.96
-     - 19.59
+   * - fs, 85 C, 1.98 V
+     - 0.4554
+     - 1.052
+     - 0.6357
+     - 83.36
+     - 248.5
+     - 250.3
+     - 67.29
+     - 76.52
+     - 16.04
+     - 6.921
+     - 20.15
+     - 8.697
+   * - fs, 85 C, 1.8 V
+     - 0.4354
+     - 0.6962
+     - 0.3141
+     - 82.87
+     - 187.8
+     - 187.1
+     - 67.22
+     - 75.76
+     - 16.36
+     - 7.106
+     - 20.15
+     - 8.698
+   * - ff, 85 C, 1.98 V (the CI corner ff_hot_high)
+     - 0.5414
+     - 0.9686
+     - 0.4713
+     - 92.32
+     - 301.1
+     - 304.1
+     - 68.14
+     - 79.41
+     - 16.28
+     - 7.063
+     - 20.08
+     - 8.67
+   * - ff, 85 C, 1.8 V
+     - 0.5145
+     - 0.6178
+     - 0.1597
+     - 92.29
+     - 240.2
+     - 240.5
+     - 68.21
+     - 78.14
+     - 16.56
+     - 7.227
+     - 20.08
      - 8.671
+   * - fs, -40 C, 1.62 V
+     - 0.4879
+     - 0.3136
+     - 0.7616
+     - 99.96
+     - 63.95
+     - 58.08
+     - 65.53
+     - 76.28
+     - 17.47
+     - 7.745
+     - 20.36
+     - 8.778
+   * - fs, -40 C, 1.98 V
+     - 0.5084
+     - 0.6057
+     - 0.1491
+     - 101.5
+     - 185.1
+     - 184.1
+     - 67.59
+     - 73.81
+     - 17.15
+     - 7.563
+     - 20.35
+     - 8.774
+   * - sf, -40 C, 1.62 V (the CI corner sf_cold_low)
+     - 0.5055
+     - 0.5976
+     - 1.069
+     - 88.85
+     - 124.2
+     - 116
+     - 67.81
+     - 76.19
+     - 17.67
+     - 7.863
+     - 20.29
+     - 8.75
+   * - sf, -40 C, 1.98 V
+     - 0.5167
+     - 0.3894
+     - 0.2556
+     - 105.7
+     - 246.3
+     - 244.1
+     - 68.28
+     - 74.45
+     - 17.38
+     - 7.699
+     - 20.28
+     - 8.747
+   * - ff, 85 C, 1.98 V, resistors and capacitors low
+     - 0.5439
+     - 1.012
+     - 0.5085
+     - 66.04
+     - 300.5
+     - 303.5
+     - 66.28
+     - 77.31
+     - 15.41
+     - 6.763
+     - 19.21
+     - 8.228
+   * - ff, 85 C, 1.98 V, resistors and capacitors high
+     - 0.5407
+     - 0.9475
+     - 0.4531
+     - 117.1
+     - 301.5
+     - 304.6
+     - 68.97
+     - 79.48
+     - 17.19
+     - 7.378
+     - 20.99
+     - 9.133
+   * - ss, -40 C, 1.62 V, resistors and capacitors low
+     - 0.4418
+     - 0.5231
+     - 0.9099
+     - 71.94
+     - 72.05
+     - 64.2
+     - 64.64
+     - 74.9
+     - 16.8
+     - 7.563
+     - 19.48
+     - 8.331
+   * - ss, -40 C, 1.62 V, resistors and capacitors high
+     - 0.4615
+     - 0.4781
+     - 0.9063
+     - 100.6
+     - 72.79
+     - 64.94
+     - 66.4
+     - 75.48
+     - 18.55
+     - 8.169
+     - 21.26
+     - 9.235
+   * - ss, 85 C, 1.62 V, resistors and capacitors low
+     - 0.3639
+     - 0.1449
+     - 0.3733
+     - 52.75
+     - 134.8
+     - 129.4
+     - 64.2
+     - 70.45
+     - 16.35
+     - 7.316
+     - 19.29
+     - 8.256
+   * - ss, 85 C, 1.62 V, resistors and capacitors high
+     - 0.3822
+     - 0.1504
+     - 0.3848
+     - 100.5
+     - 136
+     - 130.6
+     - 68.16
+     - 75.28
+     - 18.1
+     - 7.922
+     - 21.06
+     - 9.159
+   * - sf, -40 C, 1.62 V, resistors and capacitors low
+     - 0.4965
+     - 0.6225
+     - 1.073
+     - 79.17
+     - 123.8
+     - 115.6
+     - 66.89
+     - 75.9
+     - 16.81
+     - 7.566
+     - 19.42
+     - 8.307
+   * - sf, -40 C, 1.62 V, resistors and capacitors high
+     - 0.5104
+     - 0.5864
+     - 1.074
+     - 61.38
+     - 124.5
+     - 116.3
+     - 67.76
+     - 74.79
+     - 18.56
+     - 8.173
+     - 21.2
+     - 9.213
+   * - fs, 85 C, 1.98 V, resistors and capacitors low
+     - 0.4547
+     - 1.101
+     - 0.6847
+     - 57.99
+     - 247.8
+     - 249.6
+     - 65.07
+     - 73.77
+     - 15.16
+     - 6.62
+     - 19.28
+     - 8.255
+   * - fs, 85 C, 1.98 V, resistors and capacitors high
+     - 0.4562
+     - 1.028
+     - 0.6121
+     - 107.3
+     - 248.9
+     - 250.8
+     - 68.46
+     - 77.23
+     - 16.96
+     - 7.237
+     - 21.05
+     - 9.159
+   * - sf, 85 C, 1.98 V, resistors and capacitors low
+     - 0.4477
+     - 0.9146
+     - 0.4987
+     - 61.5
+     - 308.6
+     - 309.6
+     - 65.5
+     - 72.8
+     - 16.09
+     - 7.17
+     - 19.21
+     - 8.226
+   * - sf, 85 C, 1.98 V, resistors and capacitors high
+     - 0.4436
+     - 0.8504
+     - 0.4459
+     - 110.8
+     - 309.7
+     - 310.7
+     - 68.87
+     - 75.69
+     - 17.85
+     - 7.779
+     - 20.98
+     - 9.13
