@@ -384,7 +384,7 @@ The dense bias cell was run again at its crossings, its code and tests were read
    * - J2
      - The counted CI table added to 54 minutes against its own 50-minute rule and left out the decoder and start-up benches.
      - The recounted table of the plan, and the measured time of ``.ci/run``.
-     - Open until the block. ``.ci/run`` takes about 8 minutes today, with the bias, unit and switching benches only.
+     - Open until the block. ``.ci/run`` on a clean clone at commit 6e1d4ab took 563 s on an 8-core machine, with the bias, unit and switching benches only.
    * - J3
      - No slot holds both groups, so a same-slot big against small skew cannot be measured.
      - The spread of every drive's delay on the decoder bench.

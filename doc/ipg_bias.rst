@@ -216,15 +216,15 @@ The figures on this page come from the runs named with them, with three kinds of
 
 The line, P/N, feed-headroom and loop-input rows run at every combination of ``ibias_scale`` 0.9, 1.0 and 1.1 and ``vref_lift`` 0 and 50 mV, and the table gives the worst of the six. Beside the rows at 5% and 4%, the rows ``bias_p_budget``, ``bias_n_budget`` and ``bias_pn_budget`` hold the same three figures at 2%, the P/N share of the lobe budget.
 
-The table gives every bias row at the seven CI corners, in the column floorplan (commit 59816c5) and in the dense one (commit b13a90d), each from ``signoff run signoff/ipg.toml`` in ``.ci/run`` on a clean clone. Where a row runs at the six IBIAS and VREF points, the table gives the worst of the six. The 2% rows and the ``*_hold`` rows read the same figures as the rows above them. ``studies/bias_floorplan/table.py`` writes the table from the two runs' values, which are kept beside it.
+The table gives every bias row at the seven CI corners, in the MOS-only dense floorplan (commit b13a90d) and with the MIM plates (commit 6e1d4ab), each from ``signoff run signoff/ipg.toml`` in ``.ci/run`` on a clean clone. Where a row runs at the six IBIAS and VREF points, the table gives the worst of the six. The 2% rows and the ``*_hold`` rows read the same figures as the rows above them. ``studies/bias_floorplan/table.py`` writes the table from the two runs' values, which are kept beside it, and the same script gives the earlier table of the column floorplan against the dense one.
 
-.. include:: ../studies/bias_floorplan/table.rst
+.. include:: ../studies/bias_floorplan/table_plates.rst
 
-In the dense floorplan every row holds at every CI corner and every IBIAS and VREF point, and the line errors and the P/N difference stay under 0.55%. Corner by corner, the PMOS line error fell by 0.07 to 0.15 points, and the NMOS line error and P/N moved by at most 0.21 points either way, against budgets of 2%. Of the headrooms that make up ``bias_feed_headroom``, the main devices under the cascodes are the tightest at the hot slow corner with IBIAS 10% low (77.4 to 78.9 mV at ss_hot_low), and the cascode of the PMOS master's feed at the cold corner with the slow PMOS and IBIAS 10% high (77.4 mV at sf_cold_low). The reference keeps at least 688 mV across it (``ibias_headroom_mv`` at ss_cold_low with IBIAS 10% high), the headroom that the platform's bias generator has at 1.62 V. The first cell read ``bias_p_line`` 17.18% and ``bias_pn`` 12.68% at ff_hot_high, and 5.74% and 3.32% at ff_cold_high. The tightest rows are now the PMOS loop's input margin, 64.4 mV at ss_cold_low with IBIAS 10% high, and the feed headroom.
+With the plates every row holds at every CI corner and every IBIAS and VREF point. The line errors stay under 0.97% and the P/N difference under 1.07% (at sf_cold_low with IBIAS 10% high), against budgets of 2%. The NMOS line error and P/N grew against the dense floorplan by up to 0.6 points. The schematic with the PMOS mirror of 20/1.05 shows the same growth (1.16% and 1.18% at sf, -40 C, 1.62 V, against at most 0.70% over the whole grid with the 20/2 mirror in ``studies/bias_loops``), so it comes with the mirror and not with the layout; why the shorter finger moves the NMOS line was not traced. The least feed headroom is 77.3 mV, at ss_hot_low with IBIAS 10% low, where the main devices under the cascodes have least room. The reference keeps at least 688 mV across it (``ibias_headroom_mv`` at ss_cold_low with IBIAS 10% high), the headroom that the platform's bias generator has at 1.62 V. The first cell read ``bias_p_line`` 17.18% and ``bias_pn`` 12.68% at ff_hot_high, and 5.74% and 3.32% at ff_cold_high. The tightest rows are now the PMOS loop's input margin, 64.6 mV at ss_cold_low with IBIAS 10% high, and the NMOS loop's phase margin, 66.0 degrees at ss_cold_low. The hold rows keep 15 to 17% over their needs at the CI corners, where the MIM is at nominal, and the crossings give them at the MIM's low corner. ``.ci/run`` on the clean clone took 563 s on an 8-core machine, 439 s of it in pytest.
 
 A loop's input margin is its tail's headroom, the Vds of the tail less the Vdsat of its replica: how far the pair's inputs at VREF can fall before the tail leaves saturation. The sink-level and source-level rows are each diode's drain inside the cell path (ny and px) against a cell's. Note that on the rc-extracted cell a net is many pieces joined by resistors, and the bench reads the one piece that carries the net's name. Which piece that is follows the extractor's numbering, which changed between two extractions of one layout: ``bias_source_level`` at ff, 85 C, 1.98 V read 5.63 mV in one and 8.92 mV in the other, with every current figure the same to four digits. The level figures are therefore good to a few millivolts, against rows of 20 mV.
 
-Three checks against a second method keep the figures honest. ``tests/test_bias_bench.py`` holds the supply current on the schematic at tt, 400.2 uA, against the sum of the branches, 400 uA, and each line's capacitance within 5% of its finger count times one finger at the line's bias, and that per-area value within a factor that catches 2 of the oxide capacitance of 3.9 e0 / 4.148 nm. ``tests/test_bias_loops.py`` breaks each loop at the gate that senses its diode, with a 1 GH choke and an AC source on 1 F, and holds the bench's phase margin within 8 degrees and its unity-gain frequency within 20% of the broken loop's, at three points on the schematic. The bench's reading from VREF skips the pair's mirror pole, which the broken loop keeps, and the two differ by -1.1 to +6.8 degrees.
+Three checks against a second method keep the figures honest. ``tests/test_bias_bench.py`` holds the supply current on the schematic at tt, 400.2 uA, against the sum of the branches, 400 uA, and each line's capacitance within 5% of its finger count times one finger at the line's bias plus its two MIM plates in the kit's model, with that per-area value within a factor that catches 2 of the oxide capacitance of 3.9 e0 / 4.148 nm and the plates against the kit's MIM constant. ``tests/test_bias_loops.py`` breaks each loop at the gate that senses its diode, with a 1 GH choke and an AC source on 1 F, and holds the bench's phase margin within 8 degrees and its unity-gain frequency within 20% of the broken loop's, at three points on the schematic. The bench's reading from VREF skips the pair's mirror pole, which the broken loop keeps, and the two differ by -1.1 to +6.8 degrees.
 
 .. list-table:: phase margin (deg) and unity-gain frequency (MHz), bench reading against the broken loop, schematic, ``tests/test_bias_loops.py`` at commit 472ab64
    :header-rows: 1

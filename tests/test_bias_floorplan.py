@@ -98,3 +98,21 @@ def test_command_line_reports_a_bad_file(tmp_path, capsys):
     assert table.main(["table.py", str(tmp_path / "none.csv"), str(tmp_path / "none.csv")]) == 1
     assert "no values file" in capsys.readouterr().err
     assert table.main(["table.py"]) == 2
+
+
+def test_labels_name_the_layouts(tmp_path):
+    rows = tmp_path / "rows.toml"
+    rows.write_text('[[spec]]\nname = "bias_low"\nfigure = "bias.low_mv"\nmin = 50\nunit = "mV"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "\n".join(
+        f"bias_low,{corner},60,mV,layout" for corner in table.CORNERS) + "\n")
+    made = table.table(values, values, rows, labels=("dense", "plates"))
+    assert "     - dense" in made and "     - plates" in made and "columns" not in made
+    for labels in (("dense", "dense"), ("dense", ""), ("dense",)):
+        with pytest.raises(table.TableError, match="two different layout labels"):
+            table.table(values, values, rows, labels=labels)
+
+
+def test_committed_plates_table_is_current():
+    made = table.table(STUDY / "dense.csv", STUDY / "plates_6e1d4ab.csv", labels=("dense", "plates"))
+    assert (STUDY / "table_plates.rst").read_text() == made

@@ -76,29 +76,32 @@ def cell(value):
     return f"{value:.4g}"
 
 
-def table(old_path, new_path, config=ROOT / "signoff/ipg.toml"):
+def table(old_path, new_path, config=ROOT / "signoff/ipg.toml", labels=("columns", "dense")):
     old, new = read(old_path), read(new_path)
+    if len(labels) != 2 or not all(labels) or labels[0] == labels[1]:
+        raise TableError(f"two different layout labels are needed, not {labels}")
     lines = [f".. Written by studies/bias_floorplan/table.py from {Path(old_path).name} and {Path(new_path).name}.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - layout"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for name, unit, largest, limit in rows(config):
-        for label, values in (("columns", old), ("dense", new)):
+        for label, values in zip(labels, (old, new)):
             missing = [corner for corner in CORNERS if (name, corner) not in values]
             if missing:
                 raise TableError(f"{name} has no value at {', '.join(missing)} in the {label} run")
-            lines.append(f"   * - {name} ({unit})" if label == "columns" else "   * -")
-            lines.append(f"     - {limit}" if label == "columns" else "     -")
+            lines.append(f"   * - {name} ({unit})" if label == labels[0] else "   * -")
+            lines.append(f"     - {limit}" if label == labels[0] else "     -")
             lines.append(f"     - {label}")
             lines += [f"     - {cell(worst(values[(name, corner)], largest))}" for corner in CORNERS]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: table.py OLD_VALUES.csv NEW_VALUES.csv", file=sys.stderr)
+    if len(argv) not in (3, 5):
+        print("usage: table.py OLD_VALUES.csv NEW_VALUES.csv [OLD_LABEL NEW_LABEL]", file=sys.stderr)
         return 2
     try:
-        sys.stdout.write(table(argv[1], argv[2]))
+        labels = tuple(argv[3:5]) if len(argv) == 5 else ("columns", "dense")
+        sys.stdout.write(table(argv[1], argv[2], labels=labels))
     except TableError as error:
         print(f"table.py: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,11 @@
-# Column against dense floorplan of the bias cell
+# Floorplans of the bias cell compared
 
-The bias cell was redrawn from columns with routing channels (50,104 um2) into three dense rows (16,653 um2), with the same schematic. This folder keeps what compares the two.
+The bias cell was redrawn from columns with routing channels (50,104 um2) into three dense rows (16,653 um2), with the same schematic, and then into three rows with MIM plates over the decoupling (11,742 um2), with the PMOS mirror at 10 uA a finger. This folder keeps what compares them.
 
-`columns_59816c5.csv` and `dense.csv` are the `build/signoff/ipg/spec/values.csv` of `.ci/run` on a clean clone at commits 59816c5 (columns) and b13a90d (dense). `table.py` writes `table.rst`, every bias row at the seven CI corners in both layouts, which the bias page of the documentation includes:
+`columns_59816c5.csv`, `dense.csv` and `plates_6e1d4ab.csv` are the `build/signoff/ipg/spec/values.csv` of `.ci/run` on a clean clone at commits 59816c5 (columns), b13a90d (dense) and 6e1d4ab (plates). `table.py` writes a table of every bias row at the seven CI corners in two layouts. `table.rst` compares the columns with the dense rows, and `table_plates.rst`, which the bias page of the documentation includes, the dense rows with the plates:
 
     build/venv/bin/python studies/bias_floorplan/table.py studies/bias_floorplan/columns_59816c5.csv studies/bias_floorplan/dense.csv > studies/bias_floorplan/table.rst
+    build/venv/bin/python studies/bias_floorplan/table.py studies/bias_floorplan/dense.csv studies/bias_floorplan/plates_6e1d4ab.csv dense plates > studies/bias_floorplan/table_plates.rst
 
 ## Simulation time
 
