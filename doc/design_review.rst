@@ -242,7 +242,7 @@ The landed bias cell was simulated at the crossings of the full form outside CI,
    * - D7
      - ``ipg_bias`` is 19,806 um2, 48% of it devices.
      - A dense floorplan with nets over the devices, and a row ``bias_area`` of at most 12,000 um2.
-     - The dense floorplan is built (dab3037) and ``bias_area`` judges it in ``signoff run signoff/ipg.toml``. The row misses at 16,653 um2 and is listed on the pending list, because the repaired circuit's devices alone fill about 16,000 um2 of rows (the decoupling grew to 124 fingers for the kick over the PVT grid, and the PMOS mirror to 42 fingers). The bias section of the documentation lists what would reach the row.
+     - The dense floorplan is built (dab3037) and ``bias_area`` judges it in ``signoff run signoff/ipg.toml``. The row misses at 16,653 um2 and is listed on the pending list, because the repaired circuit's devices alone fill about 16,000 um2 of rows (the decoupling grew to 124 fingers for the kick over the PVT grid, and the PMOS mirror to 42 fingers). The bias section of the documentation lists what would reach the row. The second floorplan, with MIM over the decoupling (G1 and J1 below), meets the row at 11,742 um2.
    * - D8
      - Devices were staged in the system temporary folder and renamed into ``build/devices``, which fails across file systems.
      - ``devices.draw`` stages in a hidden folder inside the cache folder. ``tests/test_devices.py``: ``test_draw_stages_inside_the_cache`` moves the system temporary folder elsewhere and makes every rename from outside the cache fail as a rename across file systems does. It failed before the change.

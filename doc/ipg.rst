@@ -56,9 +56,9 @@ Off cells on OUT
 Budget of the bias
 ------------------
 
-The bias carries two 160 uA diodes, the 20 uA reference, 20 uA into the PMOS master, two 10 uA loop tails and the 20 uA starving branch, 400 uA in all, and ``ipg_bias`` draws 399.7 to 401.9 uA over the seven CI corners with its reference included (row ``bias_current``, table in ``doc/ipg_bias.rst``). The replica divider of the first cell is gone, because the diodes take VREF from outside.
+The bias carries two 160 uA diodes, the 20 uA reference, 20 uA into the PMOS master, two 10 uA loop tails and the 20 uA starving branch, 400 uA in all, and ``ipg_bias`` draws 398.3 to 401.8 uA over the seven CI corners with its reference included (row ``bias_current`` in ``.ci/run`` at commit 6e1d4ab, table in ``doc/ipg_bias.rst``). The replica divider of the first cell is gone, because the diodes take VREF from outside.
 
-The plan puts the bias at most at 12,000 um2, of which its devices take about 9,500 um2 and the decoupling about 7,100 um2. ``ipg_bias`` is 16,653 um2 in its dense floorplan of three 20 um rows with the nets on met3 and met4 over the devices, because the second loop, the cascodes, the wider PMOS mirror and the larger decoupling (111 fingers of 20 um by 3 um on the four lines, 55.4 pF of oxide) came after the plan. Its own row ``bias_area`` stands on the pending list with that figure. With it the plan's other parts still leave about 1,000 um2 under the block's 30,000 um2.
+The plan puts the bias at most at 12,000 um2. ``ipg_bias`` takes 11,742 um2 in three 20 um rows, the outer two holding the decoupling of the four lines under both MIM layers and the middle one the mirrors, loops and diodes (row ``bias_area``, ``doc/ipg_bias.rst``). Its first dense floorplan with MOS-only decoupling took 16,653 um2. With the plan's other parts, about 12,900 um2 by the area row of its budget, the block keeps about 5,300 um2 under its 30,000 um2.
 
 Adding the bias cell and its two benches to CI took ``.ci/run`` on a clean clone from 426 s (commit 2874046) to 567 s (commit 01dfb15), of which pytest took 384 s and the sign-off run about 3 minutes.
 
