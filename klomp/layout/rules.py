@@ -39,10 +39,8 @@ NWELL_SPACE_NDIFF = 0.34
 
 # MIM capacitors: capm over met3 and capm2 over met4
 MIM = dict(
-    width=1.0,              # capm.1, cap2m.1
     bottom_enclose=0.14,    # capm.3, cap2m.3
     via3_enclose=0.14,      # capm.4
     via4_enclose=0.20,      # cap2m.4
-    plate_space=1.20,       # capm.2b, cap2m.2b, between bottom plates
     keep_out=1.34,          # capm.11, cap2m.11, unrelated met3 or met4 to the plate
 )
