@@ -421,3 +421,16 @@ def test_decap_row_has_no_via2_under_capm_nor_via3_under_capm2_alone(decap_row):
     assert (region(canvas, "via2") & region(canvas, "capm")).is_empty()
     assert (region(canvas, "via3") & (region(canvas, "capm2") - region(canvas, "capm"))).is_empty()
     assert not (region(canvas, "via2")).is_empty()
+
+
+@pytest.mark.parametrize("gap, flagged", [(1.33, True), (1.35, False)])
+def test_clearance_checks_a_junction_against_the_next_plate(gap, flagged):
+    canvas = Canvas("t")
+    first = mim.plate(canvas, box(0, 0.56, 7, 23.18), "L", "S", "a")
+    end = mim.junction(canvas, first, (20.91, 21.87), (3.5, 4.5), BOUNDS)
+    second = mim.plate(canvas, box(end + gap, 0.56, end + gap + 7, 23.18), "M", "S", "b")
+    if flagged:
+        with pytest.raises(KlompError, match="a plate S island .* within 1.34 um of b"):
+            mim.check_clearance(canvas, [first, second])
+    else:
+        mim.check_clearance(canvas, [first, second])

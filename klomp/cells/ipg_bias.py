@@ -75,7 +75,6 @@ def _jog_columns(gate, supply):
 
 def mim_plates_um():
     """{line: (w, l)} of each line's capm and capm2, from the pitch of the blocks under it."""
-    from ..layout import mim
     plates = {}
     for row in PLATED_ROWS:
         supply = row[0][1]
@@ -195,8 +194,8 @@ SENSED = {"pz": "pswitch", "nz": "nswitch"}
 LOOP_PAIRS = {"pz": "pair p", "nz": "pair n"}
 
 # met3 lanes, met4 tracks and risers in um; the supplies and lines get a lane every few um.
-# The plated rows' nets land in a narrow margin beside their last junction, so lanes
-# over those rows are narrow; they are short and carry no DC.
+# The plated rows' nets land in a narrow margin beside their last junction, which takes
+# one lane a net: 1 um for the lines and narrow ones for the rest, which carry no DC.
 WIDTHS = dense.Widths(
     lanes={"VDD": 1.0, "VSS": 1.0, "ncf": 0.6, **{feed: 0.6 for feed in FEEDS}, **{line: 1.0 for line in LINES}},
     tracks={"VDD": 2.0, "VSS": 2.0, "ncf": 1.0, **{feed: 1.0 for feed in FEEDS},
@@ -227,8 +226,7 @@ def _routes(block, net):
 def _margin(buses):
     """Width of the landing margin for a plated row's buses and its tap straps."""
     nets = {net for net, _, _ in buses} | {"VSS"}
-    group = dense.Group([blocks.Block("plated", db.DBox(), [])])
-    return sum(WIDTHS.group_lane(net, group)[0] + dense.SPACE3 for net in nets) + 0.2
+    return sum(WIDTHS.block_lane(net, "plated")[0] + dense.SPACE3 for net in nets) + 0.2
 
 
 def build(out, kit=DEFAULT_KIT):

@@ -77,7 +77,11 @@ class Widths:
 
     def group_lane(self, net, group):
         """(width, um between lanes or None) of a net's lanes over one group."""
-        if net in self.quiet and group.blocks[0].name.startswith(self.quiet_blocks or ("\0",)):
+        return self.block_lane(net, group.blocks[0].name)
+
+    def block_lane(self, net, name):
+        """(width, um between lanes or None) of a net's lanes over a group led by the block called name."""
+        if net in self.quiet and name.startswith(self.quiet_blocks or ("\0",)):
             return self.quiet[net]
         return self.lane(net), self.every.get(net)
 
@@ -364,10 +368,7 @@ def route(canvas, rows, widths, routes_of=lambda block, net: (net,), pins=(), pi
 
     # met3 lanes with their vias
     for lane in lanes:
-        reach = [tracks[(lane.row, name)] + sign * (widths.track(name, lane.row) / 2 + 0.1)
-                 for name in lane.routes if (lane.row, name) in tracks for sign in (1, -1)]
-        low = min([port.bottom for port in lane.ports] + reach)
-        high = max([port.top for port in lane.ports] + reach)
+        low, high = lane_span(lane)
         canvas.rect("met3", box(lane.x - lane.width / 2, low, lane.x + lane.width / 2, high),
                     what=f"{lane.net} lane")
         for port in lane.ports:

@@ -200,7 +200,7 @@ def plated_row(canvas, name, segments, buses, x, y, lanes=0.0):
     height = None
     for index, segment in enumerate(segments):
         first = None
-        for position, (block_name, build) in enumerate(segment.blocks):
+        for block_name, build in segment.blocks:
             block = build(cursor, y)
             if height is None:
                 height = block.bbox.height()
@@ -274,14 +274,20 @@ def keep_outs(row):
 
 
 def check_clearance(canvas, plates):
-    """Raise if any met3 or met4 drawn by something other than a plate comes within the keep-out of one."""
+    """Raise if any met3 or met4 not drawn as part of a plate comes within that plate's keep-out.
+
+    A plate's own metal, its junction included, is left out for that plate only,
+    so the junctions of one plate are checked against its neighbours.
+    """
     near = []
     for drawn in canvas.drawn:
         layer = drawn.layer.split(".")[0]
-        if layer not in ("met3", "met4") or " plate " in drawn.what:
+        if layer not in ("met3", "met4"):
             continue
         shape = drawn.box
         for record in plates:
+            if drawn.what.startswith(f"{record.name} plate "):
+                continue
             grown = record.box.enlarged(KEEP - 1e-6, KEEP - 1e-6)
             if shape.overlaps(grown):
                 near.append(f"{drawn.what} ({layer} at {shape}) within {KEEP} um of {record.name}")
