@@ -91,7 +91,7 @@ VREF comes from outside, because OUT's standby level is not 0.4 VDD exactly. At 
 
 Both loops sense near 0.65 V at 1.62 V and -40 C, too low for a standard-threshold pair with a useful tail voltage, so each pair is nfet_01v8_lvt in weak inversion. In this model the LVT threshold drops as the length grows from 0.3 um to 0.45 um, and the pair of 32 fingers of 6 um by 0.45 um a side keeps its tail in saturation with IBIAS 10% high at every point of the grid (58.4 mV at fs, -40 C, 1.62 V on the schematic, ``studies/bias_loops``). A loop's output is its diode's gate node. Its low-frequency pole is the line decoupling seen through the 5 kohm resistors, and five decoupling fingers (about 2.5 pF) on nz and on pz set the crossover between 9.8 and 27.4 MHz with at least 69.5 degrees of phase margin by the bench's reading on the schematic over the grid (``studies/bias_loops``), about 7 degrees less at worst by a broken loop (below). A cascode on the NMOS diode, the plan's other choice, was tried in the schematic of the first bias cell and dropped, because its source at nz lifts its threshold to about 0.7 V by body effect and its gate would need about 1.55 V from a 1.62 V supply.
 
-The PMOS mirror runs at 10 uA a finger of 20 um by 1.05 um. Its master's gate pm is also the drain of the master's cascoded feed, and pm sits at VDD less the Vsg of the master, so a slow, cold PMOS pulls it down onto the cascode. With fingers of 20 um by 2 um at 10 uA, a review run on the schematic left that cascode 5.15 mV over its Vdsat at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high. The first repair ran the 20/2 fingers at 5 uA, which took 42 fingers and 2,329 um2. The 1.05 um finger carries the same current density at 10 uA with half the fingers, and keeps its length off the 1 um edge between two model bins. At the seven CI corners the least feed headroom is 77.3 mV, at ss_hot_low with IBIAS 10% low, and the crossings below hold it at the corners that bound it. The fingers stay 20 um wide, because the middle of a 40 um p-diffusion would lie 20 um from the taps on its two sides, over the 15 um of the latch-up rule LU.3.
+The PMOS mirror runs at 10 uA a finger of 20 um by 1.05 um. Its master's gate pm is also the drain of the master's cascoded feed, and pm sits at VDD less the Vsg of the master, so a slow, cold PMOS pulls it down onto the cascode. With fingers of 20 um by 2 um at 10 uA, a review run on the schematic left that cascode 5.15 mV over its Vdsat at sf, -40 C, 1.62 V with the resistors high and IBIAS 10% high. The first repair ran the 20/2 fingers at 5 uA, which took 42 fingers and 2,329 um2. The 1.05 um finger carries the same current density at 10 uA with half the fingers, and keeps its length off the 1 um edge between two model bins. At the seven CI corners the least feed headroom is 77.3 mV, at ss_hot_low with IBIAS 10% low (``.ci/run`` on a clean clone at commit 6e1d4ab), and the crossings below hold it at the corners that bound it. The fingers stay 20 um wide, because the middle of a 40 um p-diffusion would lie 20 um from the taps on its two sides, over the 15 um of the latch-up rule LU.3.
 
 In the schematic study over the whole PVT grid, with IBIAS at 0.9, 1.0 and 1.1 times 20 uA and VREF at 0.4 VDD and 50 mV over it, both line errors and the P/N difference stay at or under 0.70% (``studies/bias_loops``, 270 points).
 
@@ -153,7 +153,7 @@ Each line is decoupled by MOS fingers and by its two MIM plates. The MOS unit is
 
 With MOS fingers alone the lines took 34, 15, 43 and 19 fingers. The plates save 44 line fingers, and the 13 fingers of nz, pz and VSTARVE, which stay for the loops' compensation and the starving line, sit under the plates of VBP_BIG and VBN_SMALL.
 
-The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz in the first layout. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling keeps every diffusion contact and one row of li-to-met1 contacts every 2 um. The plated rows add the path from a line's pin through its lane, its bus and the jogs to the fingers, and through its junction to the plates. A scratch AC run of the extracted cell alone (ff, 85 C, 1.98 V, only VBN_BIG driven) read VBN_BIG 20.66 pF at 56 MHz, 20.29 pF at 100 MHz and 19.16 pF at 178 MHz. With jogs of one via and 0.36 um lanes on the lines it read 20.08 pF at 100 MHz, so the jogs are two vias wide and the line lanes over the landing margin 1 um. The bench, which drives all four lines at once, reads 20.08 pF at ff_hot_high.
+The bias bench measures each line's capacitance on the extracted cell at 100 MHz, where the line's 5 kohm path to its diode takes under 3% of the current, and prints it beside the drawn value. The line's series resistance matters at that frequency, because a kick must reach the capacitance within the lobe. With 0.34 um line trunks VBN_BIG read 11.5 pF at 100 MHz in the first layout. With wide lines but li-to-met1 contacts only under the straps and a fifth of the diffusion contacts, it read 16.5 pF at 100 MHz against 18.4 pF at 10 MHz, about 27 ohm in series and a time constant of 0.5 ns, half a slot. The decoupling keeps every diffusion contact and one row of li-to-met1 contacts every 2 um. The plated rows add the path from a line's pin through its lane, its bus and the jogs to the fingers, and through its junction to the plates. A scratch AC run of the extracted cell alone (ff, 85 C, 1.98 V, only VBN_BIG driven) read VBN_BIG 20.66 pF at 56 MHz, 20.29 pF at 100 MHz and 19.16 pF at 178 MHz. With jogs of one via and 0.36 um lanes on the lines it read 20.08 pF at 100 MHz, so the jogs are two vias wide and the line lanes over the landing margin 1 um. The bench, which drives all four lines at once, reads 20.08 pF at ff_hot_high (``.ci/run`` at commit 6e1d4ab).
 
 Note that a lumped MOS model has no channel resistance. A 3 um channel in inversion has a distributed time constant of roughly 0.1 ns, short against a 1 ns slot, which is why the unit is no longer.
 
@@ -183,7 +183,7 @@ The cell takes 11,742 um2 against the 12,000 um2 of ``bias_area``. It is the sec
      - 11,742
      - ``klomp cell ipg_bias`` and ``signoff run signoff/ipg.toml`` at commit 5d521ea
 
-The second floorplan was estimated from the widths of its placed blocks and the rule widths of the junctions before its routing was closed. Each group's length in its row includes its 0.6 um gap.
+The second floorplan was estimated from the widths of its placed blocks and the rule widths of the junctions before its routing was closed; the lengths below are the placed groups of ``klomp cell ipg_bias`` at commit 5d521ea. Each group's length in its row includes its 0.6 um gap.
 
 .. list-table::
    :header-rows: 1
