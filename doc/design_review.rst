@@ -389,3 +389,19 @@ The dense bias cell was run again at its crossings, its code and tests were read
      - No slot holds both groups, so a same-slot big against small skew cannot be measured.
      - The spread of every drive's delay on the decoder bench.
      - Not covered yet (``unbuilt:cell:slot_decoder``).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - fault
+     - covered by
+     - status
+   * - K1
+     - The bias page said the lobe fit takes a diode's mismatch out; it takes out only what both polarities share, leaving half a P/N difference in every lobe.
+     - The page's sentence, mended.
+     - Mended (words only).

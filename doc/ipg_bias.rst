@@ -1,7 +1,7 @@
 ipg_bias, the gate-line bias
 ============================
 
-``ipg_bias`` sets the four gate lines of the DAC and the starving line of the delay row from the 20 uA IBIAS. One diode per polarity is made of eight unit fingers of the cell's own devices at 20 uA a finger, so it runs at the cell's current density, and each diode feeds the big and the small line of its polarity through its own 5 kohm poly resistor. Each diode's drain is held at VREF by a level loop, and in the block VREF is OUT's own standby level, so every diode finger sees what a cell's finger sees when it drives OUT. Each line is decoupled in proportion to the cells it feeds. A mismatch of a diode therefore moves both lobes of its polarity by the same fraction, which the common-gain fit of the lobe measure takes out, and the kick of one switching group stays on its own line.
+``ipg_bias`` sets the four gate lines of the DAC and the starving line of the delay row from the 20 uA IBIAS. One diode per polarity is made of eight unit fingers of the cell's own devices at 20 uA a finger, so it runs at the cell's current density, and each diode feeds the big and the small line of its polarity through its own 5 kohm poly resistor. Each diode's drain is held at VREF by a level loop, and in the block VREF is OUT's own standby level, so every diode finger sees what a cell's finger sees when it drives OUT. Each line is decoupled in proportion to the cells it feeds. A mismatch of a diode therefore moves both lobes of its polarity by the same fraction, and the kick of one switching group stays on its own line. The common-gain fit of the lobe measure takes out only the part that both polarities share, so half of a P/N difference stays in every lobe's error, with opposite signs on the two polarities.
 
 .. image:: img/ipg_bias.png
    :width: 100%
